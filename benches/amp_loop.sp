@@ -1,0 +1,121 @@
+tubscf loop gain of each amplifier, network frozen in p1, in p2 and in test mode
+
+.include ../cells/tubscf.spice
+.param vdd=1.8 vcm=0.9
+.param clock_level=0 hold_level=0 fb1_level=0 fb2_level=0 sel1_level=0 sel2_level=0
+.param vac1=0 iac1=0 vac2=0 iac2=0
+
+* SUPPLIES AND REFERENCES
+VDD vdd 0 {vdd}
+VBENCH bench_vdd 0 {vdd}
+VREF vcm_source 0 {vcm}
+RREF vcm_source vcm 20
+IBIAS bench_vdd ibias 10u
+VIN_SRC vin_source 0 {vcm}
+RSRC vin_source vin 1k
+
+* STATIC CLOCK AND CONTROLS THROUGH KIT CELLS
+* clock_level 0 gives CLK high at the macro, so p1; 1 gives p2
+VCLK clock_source 0 {clock_level * vdd}
+XCLKDRV clock_source 0 0 bench_vdd bench_vdd clk sky130_fd_sc_hd__inv_2
+VHOLD hold_source 0 {hold_level * vdd}
+XHOLD hold_source 0 0 bench_vdd bench_vdd hold sky130_fd_sc_hd__buf_2
+VFB1 fb1_source 0 {fb1_level * vdd}
+XFB1 fb1_source 0 0 bench_vdd bench_vdd fb1 sky130_fd_sc_hd__buf_2
+VFB2 fb2_source 0 {fb2_level * vdd}
+XFB2 fb2_source 0 0 bench_vdd bench_vdd fb2 sky130_fd_sc_hd__buf_2
+VSEL1 sel1_source 0 {sel1_level * vdd}
+XSEL1 sel1_source 0 0 bench_vdd bench_vdd sel1 sky130_fd_sc_hd__buf_2
+VSEL2 sel2_source 0 {sel2_level * vdd}
+XSEL2 sel2_source 0 0 bench_vdd bench_vdd sel2 sky130_fd_sc_hd__buf_2
+
+* MACRO LEAVES, WIRED AS IN THE TOP CELL, LOOPS BROKEN AT THE CORE OUTPUTS
+XCORE vcm inn1 amp_out1 inn2 amp_out2 ibias vdd 0 tubscf_core
+XSC vin vcm inn1 out1 inn2 out2 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 tubscf_sc
+XCLK clk hold p1 p1b p1d p1db p2 p2b p2d p2db valid vdd 0 tubscf_clkgen
+XMUX out1 inn1 out2 inn2 fb1 fb2 sel1 sel2 atest vdd 0 tubscf_testmux
+CW9 inn1 0 10f
+CW10 inn2 0 10f
+CW11 out1 0 25f
+CW12 out2 0 25f
+
+* TIAN PROBES
+VPR1 out1 amp_out1 dc 0 ac {vac1}
+IPR1 0 amp_out1 dc 0 ac {iac1}
+VPR2 out2 amp_out2 dc 0 ac {vac2}
+IPR2 0 amp_out2 dc 0 ac {iac2}
+
+* BENCH-ONLY DC PATHS
+* a frozen network leaves each INN with capacitors only; 1 GOhm sets the operating point far below crossover
+RDC1 out1 inn1 1g
+RDC2 out2 inn2 1g
+
+* LOADS
+CADC out2 0 2p
+CSTROBE valid 0 50f
+CPAD atest 0 10p
+RMETER atest 0 10meg
+
+.control
+set num_threads=1
+
+* each amplifier in p1 and in p2, then each in test mode
+foreach case 1 2 3 4 5 6
+  set amplifier = 1
+  if $case = 2
+    set amplifier = 2
+  end
+  if $case = 3
+    alterparam clock_level=1
+  end
+  if $case = 4
+    set amplifier = 2
+  end
+  if $case = 5
+    alterparam clock_level=0
+    alterparam hold_level=1
+    alterparam fb1_level=1
+    alterparam sel1_level=1
+  end
+  if $case = 6
+    set amplifier = 2
+    alterparam fb1_level=0
+    alterparam sel1_level=0
+    alterparam fb2_level=1
+    alterparam sel2_level=1
+  end
+
+    * VOLTAGE INJECTION
+    alterparam vac$amplifier=1
+    alterparam iac$amplifier=0
+    reset
+    op
+    let offset = 1000 * abs(v(out$amplifier) - v(vcm))
+    echo out_offset_mv = $&offset
+    ac dec 20 1 1g
+    let forward = v(out$amplifier)
+    let returned = v(amp_out$amplifier)
+    set voltage_plot = $curplot
+
+    * CURRENT INJECTION
+    alterparam vac$amplifier=0
+    alterparam iac$amplifier=1
+    reset
+    ac dec 20 1 1g
+    let tv = -{$voltage_plot}.returned / {$voltage_plot}.forward
+    let ti = -1 / i(vpr$amplifier) - 1
+    let loop = (tv * ti - 1) / (tv + ti + 2)
+    let loop_db = db(loop)
+    let loop_phase = 180 / pi * cph(loop)
+    meas ac crossing when loop_db=0
+    meas ac crossing_phase find loop_phase at=crossing
+    let margin = 180 + crossing_phase
+    let crossing_mhz = crossing / 1e6
+    echo phase_margin_deg = $&margin
+    echo crossing_mhz = $&crossing_mhz
+    echo loop of amplifier $amplifier in case $case
+    alterparam iac$amplifier=0
+end
+.endc
+
+.end

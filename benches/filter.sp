@@ -1,0 +1,44 @@
+tubscf whole filter, three small tones at the typical sampling instant
+
+.include ../cells/tubscf.spice
+.param vdd=1.8 vcm=0.9
+.param tone=0.05
+
+* SUPPLIES AND REFERENCES
+VDD vdd 0 {vdd}
+VBENCH bench_vdd 0 {vdd}
+VREF vcm_source 0 {vcm}
+RREF vcm_source vcm 20
+IBIAS bench_vdd ibias 10u
+
+* CLOCK THROUGH A KIT INVERTER
+VCLK clock_source 0 pulse(0 {vdd} 0 0.5n 0.5n 99.5n 200n)
+XCLKDRV clock_source 0 0 bench_vdd bench_vdd clk sky130_fd_sc_hd__inv_2
+
+* INPUT TONES THROUGH 1 KOHM
+V100K src tone_a sin(0 {tone} 100k)
+V500K tone_a tone_b sin(0 {tone} 500k)
+V2M tone_b vcm_dc sin(0 {tone} 2meg)
+VDC vcm_dc 0 {vcm}
+RSRC src vin 1k
+
+* MACRO, FILTER MODE
+XDUT vin vout valid atest clk ibias vcm 0 0 0 0 0 vdd 0 tubscf
+
+* LOADS
+CADC vout 0 2p
+CSTROBE valid 0 50f
+CPAD atest 0 10p
+RMETER atest 0 10meg
+
+.save v(src) v(vout) v(valid) i(vdd)
+.tran 0.5n 15u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata filter.dat v(src) v(vout) v(valid) i(vdd)
+.endc
+
+.end

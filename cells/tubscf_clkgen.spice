@@ -1,0 +1,94 @@
+.subckt tubscf_clkgen_inv A Y VDD VSS wn=0.65 wp=1.5 l=0.15
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 l={l} w={wn} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ set per instance
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 l={l} w={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ set per instance, about 2.3 times wn
+.ends
+
+.subckt tubscf_clkgen_nor3 A B C Y VDD VSS wn=0.65 wp=4.5
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ minimum practical, one of three in parallel
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ as XMNA
+XMNC Y C VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ as XMNA
+XMPA VDD A pa VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ three in series, three times an inverter PMOS
+XMPB pa B pb VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ as XMPA
+XMPC pb C Y VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ as XMPA
+.ends
+
+.subckt tubscf_clkgen CLK HOLD P1 P1B P1D P1DB P2 P2B P2D P2DB VALID VDD VSS
+
+* CLOCK INPUT
+XICLKB CLK clkb VDD VSS tubscf_clkgen_inv $ minimum, one gate load on CLK
+XICLKT clkb clkt VDD VSS tubscf_clkgen_inv $ minimum, drives one NOR input
+
+* NON-OVERLAP LATCH
+* The feedback, which arrives last before a phase rises, takes the stack device next to the output, so
+* the inner nodes of the PMOS stack are already charged when it switches.
+XN1 HOLD clkb fb2 x1 VDD VSS tubscf_clkgen_nor3 $ drives only XA1
+XN2 HOLD clkt fb1 x2 VDD VSS tubscf_clkgen_nor3 $ drives only XA2
+
+* PHASE 1
+XA1 x1 s1 VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ fanout of about 4 into XB1 and XP1
+XB1 s1 t1 VDD VSS tubscf_clkgen_inv wn=1.5 wp=3.5 $ drives XP1B and the delay chain
+XP1 s1 P1 VDD VSS tubscf_clkgen_inv wn=2 wp=5 $ 12 NMOS gates and wire, about 160 fF, under 0.4 ns edges
+XP1B t1 P1B VDD VSS tubscf_clkgen_inv wn=6 wp=14 $ 12 PMOS gates and wire, about 250 fF; stronger so it turns with P1 within 0.1 ns
+
+* PHASE 1 DELAYED
+* Long channels set the bottom-plate delay, 1.3 ns at typical and within 1 to 2 ns at the corners.
+XD1A t1 d1a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.1 $ delay stage, length sets the delay
+XD1B d1a d1 VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.1 $ as XD1A
+XA1D d1 s1d VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ as XA1, squares up the slow edge
+XB1D s1d t1d VDD VSS tubscf_clkgen_inv wn=1.5 wp=3.5 $ as XB1
+XP1D s1d P1D VDD VSS tubscf_clkgen_inv wn=2 wp=5 $ as XP1
+XP1DB t1d P1DB VDD VSS tubscf_clkgen_inv wn=6 wp=14 $ as XP1B
+
+* PHASE 1 FEEDBACK
+* The gap is timed from P1DB, the last line of phase 1 to turn off, so phase 2 waits for its own load's
+* edge. Five long stages give 4 ns at typical and 3.3 ns at fast_hot.
+XF1A P1DB f1a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ gap delay stage
+XF1B f1a f1b VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ as XF1A
+XF1C f1b f1c VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ as XF1A
+XF1D f1c f1d VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ as XF1A
+XF1E f1d fb1 VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ as XF1A
+
+* PHASE 2
+XA2 x2 s2 VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ as XA1
+XB2 s2 t2 VDD VSS tubscf_clkgen_inv wn=1.5 wp=3.5 $ as XB1
+XP2 s2 P2 VDD VSS tubscf_clkgen_inv wn=2 wp=5 $ as XP1
+XP2B t2 P2B VDD VSS tubscf_clkgen_inv wn=6 wp=14 $ as XP1B
+
+* PHASE 2 DELAYED
+XD2A t2 d2a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.1 $ as XD1A
+XD2B d2a d2 VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.1 $ as XD1A
+XA2D d2 s2d VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ as XA1
+XB2D s2d t2d VDD VSS tubscf_clkgen_inv wn=1.5 wp=3.5 $ as XB1
+XP2D s2d P2D VDD VSS tubscf_clkgen_inv wn=2 wp=5 $ as XP1
+XP2DB t2d P2DB VDD VSS tubscf_clkgen_inv wn=6 wp=14 $ as XP1B
+
+* PHASE 2 FEEDBACK
+XF2A P2DB f2a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ as XF1A
+XF2B f2a f2b VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ as XF1A
+XF2C f2b f2c VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ as XF1A
+XF2D f2c f2d VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ as XF1A
+XF2E f2d fb2 VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ as XF1A
+
+* VALID BUFFER
+XV1 P2 valid_b VDD VSS tubscf_clkgen_inv $ minimum, light tap on the P2 line
+XV2 valid_b VALID VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ 50 fF strobe input in about 0.3 ns
+
+* WIRE LOADS
+CWCLKB clkb VSS 3f
+CWCLKT clkt VSS 3f
+CWX1 x1 VSS 2f
+CWX2 x2 VSS 2f
+CWS1 s1 VSS 3f
+CWS2 s2 VSS 3f
+CWT1 t1 VSS 3f
+CWT2 t2 VSS 3f
+CWD1 d1 VSS 2f
+CWD2 d2 VSS 2f
+CWS1D s1d VSS 3f
+CWS2D s2d VSS 3f
+CWT1D t1d VSS 3f
+CWT2D t2d VSS 3f
+CWFB1 fb1 VSS 5f
+CWFB2 fb2 VSS 5f
+CWVALID valid_b VSS 2f
+.ends

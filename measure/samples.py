@@ -1,0 +1,121 @@
+import math
+import warnings
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# TABLE READING
+
+def read_table(path):
+    """Read an ngspice wrdata table (wr_singlescale, wr_vecnames) into named columns."""
+    try:
+        with open(path) as table:
+            names = table.readline().lower().split()
+            if not names:
+                raise MeasureError(f"{path}: no header line")
+            try:
+                with warnings.catch_warnings():
+                    warnings.simplefilter("ignore")
+                    rows = np.loadtxt(table, ndmin=2)
+            except ValueError as error:
+                raise MeasureError(f"{path}: garbled data ({error})") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+
+    if rows.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two data lines")
+    if rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: {rows.shape[1]} columns under {len(names)} names")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: data holds nan or inf")
+    if np.any(np.diff(rows[:, 0]) < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    return dict(zip(names, rows.T))
+
+
+def column(table, name):
+    try:
+        return table[name.lower()]
+    except KeyError:
+        raise MeasureError(f"no column {name} (have {', '.join(table)})") from None
+
+
+# EDGES AND SAMPLES
+
+def falling_edges(time, signal, threshold):
+    """Interpolated instants at which signal falls through threshold."""
+    above = signal >= threshold
+    index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (signal[index] - threshold) / (signal[index] - signal[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample_instants(time, valid, threshold, settle, fs, window):
+    """Falling edges of VALID that make up a coherent record of window seconds after settle.
+
+    Returns the instants and the record's (start, stop) in seconds.
+    """
+    count = whole_number(window * fs, "window times fs")
+    start, stop = settle, settle + window
+    if time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"record ends at {time[-1]:.6g} s, before the window ends at {stop:.6g} s")
+
+    edges = falling_edges(time, valid, threshold)
+    if edges.size == 0:
+        raise MeasureError("no falling edge of VALID")
+    edges = edges[edges >= start][:count]
+    if edges.size < count or edges[-1] >= stop:
+        inside = np.count_nonzero((edges >= start) & (edges < stop))
+        raise MeasureError(f"{inside} falling edges of VALID in the window, {count} expected")
+
+    # A wrong fs, or a VALID glitch through the threshold, shows up as an uneven period.
+    period = np.diff(edges)
+    if np.any(np.abs(period * fs - 1) > 0.01):
+        raise MeasureError(f"VALID period {period.min():.6g} to {period.max():.6g} s, not 1/fs")
+    return edges, (start, stop)
+
+
+def sample(time, values, instants):
+    return np.interp(instants, time, values)
+
+
+# SPECTRAL AND AVERAGE FIGURES
+
+def tone_phasor(samples, frequency, fs):
+    """Single-bin DFT of a coherent record at frequency."""
+    count = samples.size
+    cycles = whole_number(frequency * count / fs, f"cycles of {frequency:g} Hz in the record")
+    if not 0 < cycles < count / 2:
+        raise MeasureError(f"tone {frequency:g} Hz is not between 0 and fs/2")
+    k = np.arange(count)
+    return np.sum(samples * np.exp(-2j * np.pi * cycles * k / count))
+
+
+def tone_gain_db(inputs, outputs, frequency, fs):
+    x = tone_phasor(inputs, frequency, fs)
+    y = tone_phasor(outputs, frequency, fs)
+
+    # An input amplitude under 1 uV means no tone was applied at this frequency.
+    if 2 * abs(x) / inputs.size < 1e-6:
+        raise MeasureError(f"no input tone at {frequency:g} Hz")
+    if y == 0:
+        raise MeasureError(f"no output at {frequency:g} Hz")
+    return 20 * math.log10(abs(y / x))
+
+
+def window_mean(time, values, start, stop):
+    """Time average over [start, stop] on the simulator's uneven time grid."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return np.trapezoid(np.interp(grid, time, values), grid) / (stop - start)
+
+
+def whole_number(value, what):
+    nearest = round(value)
+    if abs(value - nearest) > 1e-6 * max(1, abs(value)):
+        raise MeasureError(f"{what} is {value:.6g}, not a whole number")
+    return nearest

@@ -1,0 +1,161 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.filter import main, reference_gain_db
+
+ROOT = Path(__file__).resolve().parent.parent
+FS = 5e6
+VDD = 1.8
+VCM = 0.9
+STOP = 15e-6
+HEADER = "time v(src) v(vout) v(valid) i(vdd)"
+TONES = {100e3: 0.98, 500e3: 0.71, 2e6: 0.0112}  # output gain at each input tone
+
+
+# SYNTHETIC RUN
+
+def synthetic_table(tones=TONES, supply_current=-2e-3):
+    starts = np.arange(round(STOP * FS)) / FS
+    breakpoints = np.sort(np.concatenate([starts + 20e-9, starts + 21e-9, starts + 110e-9, starts + 111e-9]))
+    levels = np.tile([0.0, VDD, VDD, 0.0], starts.size)
+    rng = np.random.default_rng(3)
+    time = np.unique(np.concatenate(([0.0, STOP], breakpoints, rng.uniform(0, STOP, 20000))))
+
+    src = np.full_like(time, VCM)
+    vout = np.full_like(time, VCM)
+    for frequency, gain in tones.items():
+        src += 0.05 * np.sin(2 * np.pi * frequency * time)
+        vout += 0.05 * gain * np.sin(2 * np.pi * frequency * time - 0.8)
+    valid = np.interp(time, breakpoints, levels)
+    current = np.full_like(time, supply_current)
+    return np.column_stack([time, src, vout, valid, current])
+
+
+def write_table(folder, rows, header=HEADER, name="filter.dat"):
+    path = folder / name
+    np.savetxt(path, rows, fmt="%.8e", header=header, comments=" ")
+    return path
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    return tmp_path
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+# REFERENCE RESPONSE
+
+@pytest.mark.parametrize("frequency, gain, tolerance",
+                         [(100e3, -0.006, 5e-4), (500e3, -3.010, 5e-4), (2e6, -39.06, 5e-3)])
+def test_reference_gain(frequency, gain, tolerance):
+    assert reference_gain_db(frequency) == pytest.approx(gain, abs=tolerance)
+
+
+# FIGURES
+
+def test_gain_figures(run, capsys):
+    write_table(run, synthetic_table())
+    assert main(["filter.dat", "--tone", "100e3", "gain_100k_db", "--tone", "2e6", "gain_2m_db"]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert list(printed) == ["gain_100k_db", "gain_2m_db"]
+    assert printed["gain_100k_db"] == pytest.approx(20 * np.log10(0.98), abs=0.01)
+    assert printed["gain_2m_db"] == pytest.approx(20 * np.log10(0.0112), abs=0.01)
+
+
+def test_power_sign_and_scale(run, capsys):
+    write_table(run, synthetic_table(supply_current=-2e-3))
+    assert main(["filter.dat", "--power", "power_mw"]) == 0
+    assert figures(capsys.readouterr().out) == {"power_mw": pytest.approx(3.6, rel=1e-6)}
+
+
+@pytest.mark.parametrize("offset", [-0.2, 0.2])
+def test_error_is_a_magnitude(run, capsys, offset):
+    gain = 10 ** ((reference_gain_db(2e6) + offset) / 20)
+    write_table(run, synthetic_table(tones={100e3: 1.0, 2e6: gain}))
+    assert main(["filter.dat", "--error", "2e6", "gain_2m_error_db"]) == 0
+    assert figures(capsys.readouterr().out) == {"gain_2m_error_db": pytest.approx(0.2, abs=0.01)}
+
+
+# FAILURES
+
+def expect_failure(arguments, capsys, message):
+    assert main(arguments) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert len(output.err.splitlines()) == 1
+    assert message in output.err
+
+
+def test_missing_file(run, capsys):
+    expect_failure(["filter.dat", "--tone", "100e3", "gain_100k_db"], capsys, "No such file")
+
+
+def test_missing_column(run, capsys):
+    write_table(run, synthetic_table()[:, :4], header="time v(src) v(vout) v(valid)")
+    expect_failure(["filter.dat", "--tone", "100e3", "gain_100k_db", "--power", "power_mw"],
+                   capsys, "no column i(vdd)")
+
+
+@pytest.mark.parametrize("line", ["1.0e-6 9.0e-01 abc 1.8 -2e-3", "1.0e-6 9.0e-01 9.0e-01 1.8"])
+def test_garbled_line(run, capsys, line):
+    path = write_table(run, synthetic_table())
+    lines = path.read_text().splitlines()
+    lines[500] = line
+    path.write_text("\n".join(lines) + "\n")
+    expect_failure(["filter.dat", "--tone", "100e3", "gain_100k_db"], capsys, "garbled")
+
+
+def test_no_figure_when_one_fails(run, capsys):
+    write_table(run, synthetic_table())
+    expect_failure(["filter.dat", "--tone", "100e3", "gain_100k_db", "--tone", "150e3", "gain_150k_db"],
+                   capsys, "not a whole number")
+
+
+def test_supply_not_given(run, capsys, monkeypatch):
+    write_table(run, synthetic_table())
+    monkeypatch.delenv("SIGNOFF_VDD")
+    expect_failure(["filter.dat", "--power", "power_mw"], capsys, "SIGNOFF_VDD")
+
+
+# COMMAND
+
+def command(folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    return subprocess.run([sys.executable, "-m", "measure.filter", "filter.dat", *arguments],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+
+
+def test_command_prints_figures(tmp_path):
+    write_table(tmp_path, synthetic_table())
+    result = command(tmp_path, "--tone", "100e3", "gain_100k_db", "--tone", "500e3", "gain_500k_db",
+                     "--tone", "2e6", "gain_2m_db", "--error", "2e6", "gain_2m_error_db",
+                     "--power", "power_mw")
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert list(printed) == ["gain_100k_db", "gain_500k_db", "gain_2m_db", "gain_2m_error_db", "power_mw"]
+    for frequency, name in [(100e3, "gain_100k_db"), (500e3, "gain_500k_db"), (2e6, "gain_2m_db")]:
+        assert printed[name] == pytest.approx(20 * np.log10(TONES[frequency]), abs=0.01)
+    expected_error = abs(20 * np.log10(TONES[2e6]) - reference_gain_db(2e6))
+    assert printed["gain_2m_error_db"] == pytest.approx(expected_error, abs=0.01)
+    assert printed["power_mw"] == pytest.approx(3.6, rel=1e-6)
+
+
+def test_command_fails_without_data(tmp_path):
+    result = command(tmp_path, "--tone", "100e3", "gain_100k_db")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1

@@ -1,0 +1,189 @@
+import numpy as np
+import pytest
+
+from measure.samples import (MeasureError, falling_edges, sample, sample_instants, tone_gain_db,
+                             window_mean)
+
+FS = 5e6
+PERIOD = 1 / FS
+VDD = 1.8
+VCM = 0.9
+STOP = 15e-6
+SETTLE = 5e-6
+WINDOW = 10e-6
+RISE_AT = 20e-9  # VALID starts to rise, within each period
+FALL_AT = 110e-9  # VALID starts to fall
+EDGE = 1e-9
+
+
+# SYNTHETIC WAVEFORMS
+
+def period_starts(stop=STOP):
+    return np.arange(round(stop * FS)) * PERIOD
+
+
+def valid_wave(stop=STOP):
+    starts = period_starts(stop)
+    times = np.concatenate([starts + RISE_AT, starts + RISE_AT + EDGE,
+                            starts + FALL_AT, starts + FALL_AT + EDGE])
+    levels = np.repeat([0.0, VDD, VDD, 0.0], starts.size)
+    order = np.argsort(times)
+    return times[order], levels[order]
+
+
+def time_grid(breakpoints, stop=STOP):
+    # Uneven steps, as the simulator writes them.
+    rng = np.random.default_rng(7)
+    return np.unique(np.concatenate(([0.0, stop], breakpoints, rng.uniform(0, stop, 30000))))
+
+
+def setup_run(stop=STOP):
+    breakpoints, levels = valid_wave(stop)
+    time = time_grid(breakpoints, stop)
+    return time, np.interp(time, breakpoints, levels)
+
+
+def sine(time, amplitude, frequency, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * frequency * time + phase)
+
+
+def measured_gain_db(time, valid, src, vout, frequency, fs=FS, window=WINDOW):
+    instants, _ = sample_instants(time, valid, VDD / 2, SETTLE, fs, window)
+    return tone_gain_db(sample(time, src, instants), sample(time, vout, instants), frequency, fs)
+
+
+# EDGES
+
+def test_falling_edges_at_threshold_crossing():
+    time, valid = setup_run()
+    expected = period_starts() + FALL_AT + EDGE / 2
+    assert np.allclose(falling_edges(time, valid, VDD / 2), expected, rtol=0, atol=1e-15)
+
+
+def test_record_is_whole_periods_after_settle():
+    time, valid = setup_run()
+    instants, (start, stop) = sample_instants(time, valid, VDD / 2, SETTLE, FS, WINDOW)
+    assert (start, stop) == (SETTLE, SETTLE + WINDOW)
+    assert instants.size == 50
+    assert instants[0] == pytest.approx(SETTLE + FALL_AT + EDGE / 2, abs=1e-15)
+
+
+# GAIN
+
+@pytest.mark.parametrize("frequency", [100e3, 500e3, 2e6])
+def test_known_gain(frequency):
+    time, valid = setup_run()
+    src = VCM + sine(time, 0.1, frequency)
+    vout = VCM + sine(time, 0.07, frequency, phase=-1.1)
+    gain = measured_gain_db(time, valid, src, vout, frequency)
+    assert gain == pytest.approx(20 * np.log10(0.7), abs=0.01)
+
+
+def test_factor_of_two_in_output():
+    time, valid = setup_run()
+    src = VCM + sine(time, 0.1, 500e3)
+    vout = VCM + sine(time, 0.07, 500e3)
+    doubled = VCM + 2 * sine(time, 0.07, 500e3)
+    single = measured_gain_db(time, valid, src, vout, 500e3)
+    double = measured_gain_db(time, valid, src, doubled, 500e3)
+    assert double - single == pytest.approx(6.0206, abs=0.01)
+    assert double == pytest.approx(20 * np.log10(1.4), abs=0.01)
+
+
+def test_tones_read_apart():
+    time, valid = setup_run()
+    gains = {100e3: 1.0, 500e3: 0.7, 2e6: 0.011}
+    src = VCM + sum(sine(time, 0.05, frequency) for frequency in gains)
+    vout = VCM + sum(sine(time, 0.05 * gain, frequency, phase=-0.5) for frequency, gain in gains.items())
+    for frequency, gain in gains.items():
+        measured = measured_gain_db(time, valid, src, vout, frequency)
+        assert measured == pytest.approx(20 * np.log10(gain), abs=0.01)
+
+
+def test_falling_edge_not_rising_edge():
+    # VOUT holds gain times the input sampled at the falling edge from 3 ns after the rise until
+    # 5 ns after the fall, and follows a different gain while VALID is low.
+    time, valid = setup_run()
+    frequency, held_gain, low_gain = 500e3, 0.5, 1.5
+    src = VCM + sine(time, 0.1, frequency)
+
+    falls = period_starts() + FALL_AT + EDGE / 2
+    held_from = period_starts() + RISE_AT + EDGE + 3e-9
+    held_until = falls + 5e-9
+    index = np.clip(np.searchsorted(held_until, time), 0, falls.size - 1)
+    holding = (time >= held_from[index]) & (time <= held_until[index])
+    held = VCM + held_gain * (np.interp(falls, time, src) - VCM)
+    vout = np.where(holding, held[index], VCM + low_gain * (src - VCM))
+
+    on_fall = measured_gain_db(time, valid, src, vout, frequency)
+    on_rise = measured_gain_db(time, VDD - valid, src, vout, frequency)
+    assert on_fall == pytest.approx(20 * np.log10(held_gain), abs=0.01)
+    assert on_rise == pytest.approx(20 * np.log10(low_gain), abs=0.01)
+    assert abs(on_rise - on_fall) > 3
+
+
+# AVERAGE
+
+def test_window_mean_weights_uneven_steps():
+    time = np.array([0.0, 1.0, 1.1, 1.2, 1.3, 4.0, 10.0])
+    assert window_mean(time, 2 * time, 0.5, 8.0) == pytest.approx(8.5, rel=1e-12)
+    assert np.mean(2 * time[(time > 0.5) & (time < 8.0)]) != pytest.approx(8.5, rel=1e-2)
+
+
+# ERRORS
+
+def test_tone_not_coherent():
+    time, valid = setup_run()
+    src = VCM + sine(time, 0.1, 150e3)
+    with pytest.raises(MeasureError, match="not a whole number"):
+        measured_gain_db(time, valid, src, src, 150e3)
+
+
+def test_tone_at_nyquist():
+    time, valid = setup_run()
+    src = VCM + sine(time, 0.1, 2.5e6)
+    with pytest.raises(MeasureError, match="fs/2"):
+        measured_gain_db(time, valid, src, src, 2.5e6)
+
+
+def test_no_input_tone():
+    time, valid = setup_run()
+    src = VCM + sine(time, 0.1, 100e3)
+    with pytest.raises(MeasureError, match="no input tone"):
+        measured_gain_db(time, valid, src, src, 500e3)
+
+
+def test_window_longer_than_record():
+    time, valid = setup_run(stop=12e-6)
+    src = VCM + sine(time, 0.1, 100e3)
+    with pytest.raises(MeasureError, match="before the window ends"):
+        measured_gain_db(time, valid, src, src, 100e3)
+
+
+def test_too_few_edges():
+    time, valid = setup_run()
+    valid[time > 12e-6] = 0.0
+    src = VCM + sine(time, 0.1, 100e3)
+    with pytest.raises(MeasureError, match="35 falling edges of VALID in the window, 50 expected"):
+        measured_gain_db(time, valid, src, src, 100e3)
+
+
+def test_no_falling_edge():
+    time, _ = setup_run()
+    src = VCM + sine(time, 0.1, 100e3)
+    with pytest.raises(MeasureError, match="no falling edge"):
+        measured_gain_db(time, np.full_like(time, VDD), src, src, 100e3)
+
+
+def test_wrong_sampling_rate():
+    time, valid = setup_run()
+    src = VCM + sine(time, 0.1, 100e3)
+    with pytest.raises(MeasureError, match="not 1/fs"):
+        measured_gain_db(time, valid, src, src, 100e3, fs=4e6)
+
+
+def test_window_not_whole_periods():
+    time, valid = setup_run()
+    src = VCM + sine(time, 0.1, 100e3)
+    with pytest.raises(MeasureError, match="not a whole number"):
+        measured_gain_db(time, valid, src, src, 100e3, window=10.1e-6)
