@@ -46,9 +46,15 @@ VPR2 out2 amp_out2 dc 0 ac {vac2}
 IPR2 0 amp_out2 dc 0 ac {iac2}
 
 * BENCH-ONLY DC PATHS
-* a frozen network leaves each INN with capacitors only; 1 GOhm sets the operating point far below crossover
-RDC1 out1 inn1 1g
-RDC2 out2 inn2 1g
+* A frozen network leaves each INN with capacitors only. A 1 TH choke closes each loop at DC, resonates
+* with the network near 0.1 Hz and is over 600 TOhm at the 100 Hz start of the sweep. A 1 GOhm resistor here
+* let gmin and source stepping fail at slow_cold.
+LDC1 out1 inn1 1t
+LDC2 out2 inn2 1t
+
+* OPERATING POINT
+* Without a larger gmin, gmin and source stepping fail at slow_cold and the transient fallback stops short.
+.option gmin=1e-10
 
 * LOADS
 CADC out2 0 2p
@@ -92,7 +98,7 @@ foreach case 1 2 3 4 5 6
     op
     let offset = 1000 * abs(v(out$amplifier) - v(vcm))
     echo out_offset_mv = $&offset
-    ac dec 20 1 1g
+    ac dec 20 100 1g
     let forward = v(out$amplifier)
     let returned = v(amp_out$amplifier)
     set voltage_plot = $curplot
@@ -101,7 +107,7 @@ foreach case 1 2 3 4 5 6
     alterparam vac$amplifier=0
     alterparam iac$amplifier=1
     reset
-    ac dec 20 1 1g
+    ac dec 20 100 1g
     let tv = -{$voltage_plot}.returned / {$voltage_plot}.forward
     let ti = -1 / i(vpr$amplifier) - 1
     let loop = (tv * ti - 1) / (tv + ti + 2)

@@ -25,6 +25,10 @@ RSRC src vin 1k
 * MACRO, FILTER MODE
 XDUT vin vout valid atest clk ibias vcm 0 0 0 0 0 vdd 0 tubscf
 
+* START WITH THE VIRTUAL GROUNDS AT VCM
+* the integrators have no DC path, so the operating point is otherwise undefined
+.ic v(xdut.inn1)={vcm} v(xdut.inn2)={vcm}
+
 * LOADS
 CADC vout 0 2p
 CSTROBE valid 0 50f
