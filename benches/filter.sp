@@ -26,8 +26,8 @@ RSRC src vin 1k
 XDUT vin vout valid atest clk ibias vcm 0 0 0 0 0 vdd 0 tubscf
 
 * START WITH THE VIRTUAL GROUNDS AT VCM
-* the integrators have no DC path, so the operating point is otherwise undefined
-.ic v(xdut.inn1)={vcm} v(xdut.inn2)={vcm}
+* the integrators have no DC path, so the operating point is otherwise undefined; outputs start there too
+.ic v(xdut.inn1)={vcm} v(xdut.inn2)={vcm} v(xdut.out1)={vcm} v(vout)={vcm}
 
 * LOADS
 CADC vout 0 2p

@@ -37,8 +37,8 @@ XSEL2 sel2_source 0 0 bench_vdd bench_vdd sel2 sky130_fd_sc_hd__buf_2
 XDUT vin vout valid atest clk ibias vcm hold fb1 fb2 sel1 sel2 vdd 0 tubscf
 
 * START WITH THE VIRTUAL GROUNDS AT VCM
-* the integrators have no DC path, so the operating point is otherwise undefined
-.ic v(xdut.inn1)={vcm} v(xdut.inn2)={vcm}
+* the integrators have no DC path, so the operating point is otherwise undefined; outputs start there too
+.ic v(xdut.inn1)={vcm} v(xdut.inn2)={vcm} v(xdut.out1)={vcm} v(vout)={vcm}
 
 * LOADS, A TESTER'S METER ON ATEST
 CADC vout 0 2p

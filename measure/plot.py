@@ -22,7 +22,7 @@ def plot_samples(data, image, vdd, settle=5e-6, window=10e-6, fs=5e6):
     axes.plot(instants * 1e6, sample(time, vout, instants), "s", markersize=3, label="VOUT at VALID fall")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("volts")
-    axes.legend(loc="upper right", fontsize=7)
+    axes.legend(loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=3, fontsize=7, frameon=False)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(image)

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand arithmetic only. Findings 1 to 11
+come from that review and findings 12 to 16 from a second reading of the plan against the specification.
+Each line names the case that failed, the fix taken and the test or run that now covers it. Where the part
+is not built yet, the line says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Output phase and sampling instant undefined. Sampled half a period late, the ideal network gives
+       -1.48 dB at 100 kHz and -2.78 dB at 500 kHz.
+     - serious
+     - p2 is the output phase. VOUT is valid at the falling edge of p2, which leaves the macro as VALID,
+       and every bench samples there.
+     - ``tests/test_samples.py`` (a waveform that differs between phases, read at the falling edge and
+       wrong at the rising edge); the filter benches sample at VALID's falling edge.
+   * - 2
+     - With the network frozen, each INN sees only capacitors and off switches, so the loop and noise
+       benches have no DC operating point.
+     - serious
+     - The bench closes each amplifier at DC only (a 1 TH choke from OUT to INN, see the design notes for
+       why not 1 GOhm) and prints OUT - VCM.
+     - ``amp_loop`` prints ``out_offset_mv`` in every configuration, held to 50 mV by the project row
+       ``loop_operating_point``.
+   * - 3
+     - Phase margin at fast_hot eaten by the drift of the res_high_po zero.
+     - serious
+     - Margin comes from p2 through gm6, with the zero at 1.2 GBW at typical. In simulation the tightest
+       case moved to slow_cold in a capacitive stand-in loop, and the real loops hold at all three corners.
+     - ``phase_margin`` at every corner, on the schematic core.
+   * - 4
+     - Test-mode unity feedback with the 10 pF ATEST pad misses 55 degrees at fast_hot.
+     - serious
+     - A res_high_po in series after the mux switch makes the path 1.5 to 2.5 kOhm; the feedback tap stays
+       at OUT.
+     - ``amp_loop`` cases 5 and 6 (test mode, 10 pF and 10 MOhm on ATEST); project rows ``atest_path``
+       and ``atest_drop``; ``test_mode`` with the pad load.
+   * - 5
+     - CI budget counted the longest run, not the number of runs.
+     - serious
+     - CPU is measured per bench and for the whole run.
+     - The CPU table in the README, from the runs named there.
+   * - 6
+     - One amplifier sized for a load that amplifier 2 exceeds.
+     - moderate
+     - Both instances are sized for amplifier 2's output phase (about 5 pF with the ADC load), 55 uA tail
+       and 192 uA second stage.
+     - ``amp`` at 5 pF; ``power`` at typical.
+   * - 7
+     - The low-Q form with damping around amplifier 2 overloads amplifier 1 at full scale.
+     - moderate
+     - Damping is placed around amplifier 1. With the chosen counts the ideal peak of V1 is 0.91 of the
+       input, at 520 kHz.
+     - ``function_typical`` and ``function_corners``; ``filter_fullscale`` prints the swing of V1.
+   * - 8
+     - Serial word crossing and reset re-entry in the sequencer.
+     - moderate
+     - Word and bit-count flag captured at TCS_N's rise, a toggle through a two-flop synchroniser, both
+       cleared by RST_N.
+     - Not built yet (``sequencer`` in ``signoff/pending``).
+   * - 9
+     - A capacitor-count fault moves the model and the transistors together, so it cannot fail
+       model_agreement.
+     - moderate
+     - The model fault is a branch clocked on the wrong phase.
+     - Not built yet (``fault_model`` in ``signoff/pending``).
+   * - 10
+     - Transmission gates at mid-supply near threshold at slow_cold.
+     - moderate
+     - lvt switches sized at slow_cold (10/18 um). The fallback of a bootstrapped clock was not needed.
+     - Project row ``switch_on_resistance`` (1.24 kOhm at 0.9 V, slow_cold) and ``switch_leakage``.
+   * - 11
+     - Settling with 3 kOhm switches at slow_cold costs 0.15 to 0.3 dB at 500 kHz.
+     - moderate
+     - Switches within 1.5 kOhm at slow_cold.
+     - ``gain_500k`` at slow_cold (-3.03 dB on the schematic).
+   * - 12
+     - A test word that arrives during a mode change has no defined result, and an invalid word during a
+       change of amplifier can alter it.
+     - moderate
+     - Each valid word sets a CLK-domain target; the sequencer finishes its step and then moves towards the
+       latest target. Invalid words change nothing.
+     - Not built yet (``sequencer`` in ``signoff/pending`` carries the rule).
+   * - 13
+     - The ATEST row passes when the unity-feedback switch never closes, because OUT and ATEST are two ends
+       of one resistor.
+     - serious
+     - The direct value is V(INN) - VCM at the amplifier's own input, and VIN is held 0.2 V away from VCM
+       so that a held output cannot pass for an offset.
+     - ``test_mode``.
+   * - 14
+     - Error figures with only an upper limit pass when they are negative.
+     - moderate
+     - ``atest_error_mv``, ``gain_2m_error_db`` and ``out_offset_mv`` are printed as magnitudes; the
+       model's ``gain_500k_error_db`` will be too.
+     - ``test_mode``; ``tests/test_filter.py`` (an error of either sign); the model is not built yet.
+   * - 15
+     - The test-mode bench reads only one amplifier, so a mux wired to the wrong output ships.
+     - serious
+     - Every run enters test mode on amplifier 1, returns to filter mode and enters on amplifier 2, and
+       prints both errors.
+     - ``test_mode``, 20 samples at each corner.
+   * - 16
+     - No bench checks the stopband, so a numerator slip that keeps both passband rows can pass 10 dB more
+       at 2 MHz.
+     - moderate
+     - A 2 MHz tone in the filter bench, held to the reference response.
+     - Project row ``stopband_2m`` at every corner.
