@@ -50,15 +50,17 @@ RMETER atest 0 10meg
 .tran 1n 6.9u
 
 * READINGS, THE LAST 50 NS OF EACH SELECTION
+* no par() expressions here, because ngspice adds a B source for each and the operating point then fails in
+* some mismatch samples
 .meas tran atest_1 avg v(atest) from=3.0u to=3.05u
-.meas tran direct_1 avg par('v(xdut.inn1) - v(vcm)') from=3.0u to=3.05u
+.meas tran inn_1 avg v(xdut.inn1) from=3.0u to=3.05u
 .meas tran vcm_1 avg v(vcm) from=3.0u to=3.05u
 .meas tran atest_2 avg v(atest) from=6.85u to=6.9u
-.meas tran direct_2 avg par('v(xdut.inn2) - v(vcm)') from=6.85u to=6.9u
+.meas tran inn_2 avg v(xdut.inn2) from=6.85u to=6.9u
 .meas tran vcm_2 avg v(vcm) from=6.85u to=6.9u
-.meas tran offset_mv param='1000 * direct_1'
-.meas tran offset_mv param='1000 * direct_2'
-.meas tran atest_error_mv param='1000 * abs(atest_1 - vcm_1 - direct_1)'
-.meas tran atest_error_mv param='1000 * abs(atest_2 - vcm_2 - direct_2)'
+.meas tran offset_mv param='1000 * (inn_1 - vcm_1)'
+.meas tran offset_mv param='1000 * (inn_2 - vcm_2)'
+.meas tran atest_error_mv param='1000 * abs(atest_1 - inn_1)'
+.meas tran atest_error_mv param='1000 * abs(atest_2 - inn_2)'
 
 .end

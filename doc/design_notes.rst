@@ -49,6 +49,9 @@ Benches
 - **Transient fallback at the start of the filter runs.** The integrators have no DC path, so the
   operating point was undefined in filter and test mode. The decks now set both virtual grounds to VCM
   with ``.ic`` for the operating point only.
+- **Transient fallback in one test_mode sample of sixty.** The readings used ``par()`` expressions, for each
+  of which ngspice adds a B source to the circuit, and with them the operating point failed at slow_cold
+  in sample 20. The readings now measure plain node voltages and combine them afterwards.
 - **The full-scale transient ran twice.** With ``.meas`` cards in the netlist and ``run`` in the control
   block, ngspice ran the analysis once for each, and the ratio measure failed on the second. The measures
   were moved into the control block.
