@@ -1,5 +1,3 @@
-* tubscf switched-capacitor Butterworth low-pass macro
-
 .include tubscf_core.spice
 .include tubscf_sc.spice
 .include tubscf_clkgen.spice

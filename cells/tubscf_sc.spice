@@ -1,17 +1,16 @@
-* Fleischer-Laker biquad network, damped around amplifier 1, unit cap_mim_m3_1 4 um x 4 um
-
 .include tubscf_tgate.spice
 
 .subckt tubscf_sc VIN VCM INN1 OUT1 INN2 OUT2 P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS
 
+* Every switch is tubscf_tgate at its 10/18 um default, sized for 1.5 kOhm at slow_cold. Every capacitor
+* has its top plate (c0) on the virtual-ground side and its bottom plate on the driven side.
+
 * INTEGRATING CAPACITORS
-* top plate (c0) on the virtual ground, bottom plate on the driven side throughout
-XCA INN1 OUT1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=26 mult=26
-XCB INN2 OUT2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=104 mult=104
+XCA INN1 OUT1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=26 mult=26 $ the unit of amplifier 1's ratios, each within 0.3 %
+XCB INN2 OUT2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=104 mult=104 $ the least count that puts both K3 = 7/104 and K7 = 17/104 within 0.5 %
 
 * DAMPING AROUND AMPLIFIER 1
-* 37/26 units set the pole radius 1/(1 + K6) = 0.4128
-XC6 DAMP_R DAMP_L sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=37 mult=37
+XC6 DAMP_R DAMP_L sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=37 mult=37 $ K6 = 1.423 sets the pole product 1/(1 + K6) = 0.413
 XS6A DAMP_L OUT1 P1D P1DB VDD VSS tubscf_tgate
 XS6B DAMP_L VCM P2D P2DB VDD VSS tubscf_tgate
 XS6C DAMP_R INN1 P1 P1B VDD VSS tubscf_tgate
@@ -19,8 +18,8 @@ XS6D DAMP_R VCM P2 P2B VDD VSS tubscf_tgate
 
 * INPUT AND LOOP BRANCHES INTO AMPLIFIER 1
 * both sample in p2 and dump in p1, so they share their right-hand switches
-XCIN1 IN1_R IN1_L sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=35 mult=35
-XC5 IN1_R LOOP_L sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=29 mult=29
+XCIN1 IN1_R IN1_L sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=35 mult=35 $ K4 Kin = 0.790 sets the middle numerator term
+XC5 IN1_R LOOP_L sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=29 mult=29 $ K4 K5 = 0.654 sets the pole sum with K6
 XSIN1A IN1_L VIN P2D P2DB VDD VSS tubscf_tgate
 XSIN1B IN1_L VCM P1D P1DB VDD VSS tubscf_tgate
 XS5A LOOP_L OUT2 P2D P2DB VDD VSS tubscf_tgate
@@ -30,8 +29,8 @@ XS1D IN1_R INN1 P1 P1B VDD VSS tubscf_tgate
 
 * COUPLING AND DIRECT INPUT INTO AMPLIFIER 2
 * inverting toggles active in p2; V1 is held in p2, so the coupling adds no delay
-XC4 CPL_R CPL_L sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=61 mult=61
-XC3 CPL_R IN3_L sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=7 mult=7
+XC4 CPL_R CPL_L sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=61 mult=61 $ scales V1 to a peak of 0.91 of the input
+XC3 CPL_R IN3_L sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=7 mult=7 $ K3 = 0.0673, the z^2 term of the numerator
 XS4A CPL_L OUT1 P2D P2DB VDD VSS tubscf_tgate
 XS4B CPL_L VCM P1D P1DB VDD VSS tubscf_tgate
 XS3A IN3_L VIN P2D P2DB VDD VSS tubscf_tgate
@@ -41,7 +40,7 @@ XS2D CPL_R VCM P1 P1B VDD VSS tubscf_tgate
 
 * DELAYED INPUT INTO AMPLIFIER 2
 * samples VIN in p2 and dumps in p1, so VOUT moves during p1
-XC7 IN7_R IN7_L sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=17 mult=17
+XC7 IN7_R IN7_L sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=17 mult=17 $ K7 = 0.1635, the constant term of the numerator
 XS7A IN7_L VIN P2D P2DB VDD VSS tubscf_tgate
 XS7B IN7_L VCM P1D P1DB VDD VSS tubscf_tgate
 XS7C IN7_R VCM P2 P2B VDD VSS tubscf_tgate

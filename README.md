@@ -25,21 +25,21 @@ falling edge of VALID and moves during p1, so the ADC samples VOUT there.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tubscf.toml` on the schematic: the core is not drawn
-yet, so the rows that the specification holds on the extracted core are met on the schematic core only.
-The model, the sequencer and the layout are not built yet (see Open items).
+Every figure below comes from `signoff run signoff/tubscf.toml` in `.ci/run` on a clean clone, on the
+schematic. The core is not drawn yet, so the rows that the specification holds on the extracted core are
+met on the schematic core only. The model, the sequencer and the layout are not built yet (see Open items).
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
 | gain_500k (dB) | -3.5 to -2.5 | -3.010 | -3.025 | -3.022 |
 | gain_100k (dB) | -0.2 to 0.2 | -0.029 | -0.040 | -0.035 |
-| function_typical, function_corners, 0.8 Vpp at 100 kHz (dB) | -0.2 to 0.2 | -0.030 | -0.032 | -0.034 |
+| function_typical, function_corners, 0.8 Vpp at 100 kHz (dB) | -0.2 to 0.2 | -0.030 | -0.034 | -0.034 |
 | power (mW) | at most 3, at typical | 0.93 | | |
 | amp_dc_gain (dB) | at least 60, at slow_cold | | 65.3 | |
 | phase_margin, least of six loops (deg) | at least 55 | 81.3 | 87.3 | 70.2 |
 | yield_gain, 100 samples at slow_cold (dB) | at least 55 | | 65.23 to 65.41 | |
 | yield_saturation, 100 samples at slow_cold (mV) | at least 0 | | 134 to 146 | |
-| test_mode, 20 samples a corner, both amplifiers (mV) | at most 0.5 | 0.17 | 0.21 | 0.15 |
+| test_mode, 20 samples a corner, both amplifiers (mV) | at most 0.5 | 0.18 | 0.21 | 0.15 |
 | noise, estimated from .noise (uVrms, stretch) | at most 300 | 437 | 418 | 490 |
 | stopband_2m, against the reference's -39.06 dB (dB, project row) | at most 3 | 2.33 | 1.62 | 2.19 |
 
@@ -95,18 +95,18 @@ on each configuration.
 
 ## Benches and CPU
 
-Measured in one whole `signoff run` on 8 cores (4 min 30 s of wall time, 32.5 CPU-minutes); a 2-core machine
-needs about 17 minutes.
+Measured in `.ci/run` on a clean clone with 8 cores: 5 min 4 s of wall time and 33.6 CPU-minutes in all, so a
+2-core machine needs about 18 minutes.
 
 | Bench | Runs | CPU a run (s) | What it prints |
 |---|---|---|---|
-| filter | 3 | 84 to 92 | gain_100k_db, gain_500k_db, gain_2m_db, gain_2m_error_db, power_mw |
-| filter_fullscale | 3 | 82 to 92 | gain_db, v1_swing_ratio |
+| filter | 3 | 91 to 95 | gain_100k_db, gain_500k_db, gain_2m_db, gain_2m_error_db, power_mw |
+| filter_fullscale | 3 | 92 to 97 | gain_db, v1_swing_ratio |
 | test_mode | 60 | 18 to 25 | atest_error_mv and offset_mv for each amplifier |
 | amp_mismatch | 100 | 0.2 to 0.4 | dc_gain_db, saturation_margin_mv |
-| amp_loop | 3 | 8 to 23 | phase_margin_deg and out_offset_mv for six loops |
-| clkgen | 3 | 34 to 37 | nonoverlap_ns, edge_ns, hold_ok |
-| noise | 3 | 3 to 8 | output_uvrms |
+| amp_loop | 3 | 9 to 20 | phase_margin_deg and out_offset_mv for six loops |
+| clkgen | 3 | 34 to 40 | nonoverlap_ns, edge_ns, hold_ok |
+| noise | 3 | 3 to 9 | output_uvrms |
 | amp, switch, testmux | 1, 3, 3 | under 1 | dc_gain_db; ron_ohm, leak_pa; atest_path_ohm, drop_uv |
 
 ## Open items
