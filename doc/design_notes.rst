@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from the schematic
-unless an entry says otherwise.
+Each entry is a failure met while designing, with its cause and the fix. Figures come from
+``signoff sim`` runs of the bench named in the entry, on the schematic, or from the whole ``signoff run``
+of ``.ci/run`` where the entry says so.
 
 Amplifier
 ---------
