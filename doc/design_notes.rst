@@ -65,8 +65,9 @@ Filter
   closed loop, about 8 ns. The error is close to K3 times 2 pi f times that lag, 0.0067 of the input at
   2 MHz, at about 90 degrees to the ideal response. It is an error of the output sample only, since the
   charge held on CB is nearly exact, and it is 0.02 dB at 500 kHz. ``filter`` gives -36.7 dB at typical
-  against -39.06 dB for the reference. The project row ``stopband_2m`` holds the difference within 3 dB,
-  which still catches a numerator slip of the 10 dB kind.
+  against -39.06 dB for the reference, so the project row ``stopband_2m`` (within 1 dB) is unmet at
+  every corner and stands in ``signoff/pending``. A faster amplifier 2 in p2, or a direct branch that does
+  not track VIN during the output phase, is the way to close it.
 - **Noise estimate over the stretch row.** ``noise`` estimates 437 uVrms at typical, 418 at slow_cold and
   490 at fast_hot against 300 uVrms. Amplifier 1's frozen output noise in p1 (244 uV integrated from
   1 kHz to 1 GHz) is the largest part. It stands in ``signoff/pending`` as ``noise_estimate``.

@@ -114,4 +114,5 @@ is not built yet, the line says so, and the part stands in ``signoff/pending``.
        at 2 MHz.
      - moderate
      - A 2 MHz tone in the filter bench, held to the reference response.
-     - Project row ``stopband_2m`` at every corner.
+     - Project row ``stopband_2m`` at every corner, unmet so far (2.33 dB at typical against 1 dB, listed in
+       ``signoff/pending``).

@@ -41,7 +41,7 @@ met on the schematic core only. The model, the sequencer and the layout are not 
 | yield_saturation, 100 samples at slow_cold (mV) | at least 0 | | 134 to 146 | |
 | test_mode, 20 samples a corner, both amplifiers (mV) | at most 0.5 | 0.18 | 0.21 | 0.15 |
 | noise, estimated from .noise (uVrms, stretch) | at most 300 | 437 | 418 | 490 |
-| stopband_2m, against the reference's -39.06 dB (dB, project row) | at most 3 | 2.33 | 1.62 | 2.19 |
+| stopband_2m, against the reference's -39.06 dB (dB, project row, unmet) | at most 1 | 2.33 | 1.62 | 2.18 |
 
 Gains are read on the output samples at VALID's falling edge, against the source ahead of the 1 kOhm input
 resistance. Rows held at one corner by the specification are run there only. The noise of a clocked circuit cannot be simulated in ngspice, so the noise
@@ -114,7 +114,7 @@ Measured in `.ci/run` on a clean clone with 8 cores: 5 min 4 s of wall time and 
 `signoff/pending` lists every row and part that is not met or not built, and CI prints it. Not built yet:
 the drawn and extracted core, the real-number model with its agreement row and THD, the test-mode sequencer
 with its bench, reset test and flow, the planted faults that wait for those parts, and the datasheet. The
-noise estimate misses its stretch row.
+project row stopband_2m is unmet (2.33 dB against 1 dB), and the noise estimate misses its stretch row.
 
 ## References
 
