@@ -3,17 +3,17 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tubscf.toml
 OUT := build/signoff
 
-.PHONY: filter test signoff bench crossings clean
+.PHONY: filter test signoff bench crossings layout clean
 
 # Whole filter at the typical corner, with a plot of its output samples
-filter:
+filter: layout
 	$(SIGNOFF) sim $(CONFIG) filter --corner typical --out $(OUT)/filter
 	$(PYTHON) -m measure.plot $(OUT)/filter/spec/filter/typical/filter.dat doc/filter_samples.png
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -22,8 +22,32 @@ signoff:
 # One bench at one corner while designing: make bench BENCH=amp CORNER=slow_cold
 BENCH ?= filter
 CORNER ?= typical
-bench:
+bench: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT)/$(BENCH)-$(CORNER)
+
+# Each block's shortest bench once at the crossings that the three corners leave out
+CROSSING_CONFIG := crossings/tubscf_crossings.toml
+CROSSING_BENCHES := amp amp_loop switch clkgen testmux recovery filter
+JOBS ?= 4
+crossings: layout
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  echo "$$bench slow_hot --corner slow_cold --at temp=85"; \
+	  echo "$$bench fast_cold --corner fast_hot --at temp=-40"; \
+	  echo "$$bench fast_hot_low --corner fast_hot --at vdd=1.62"; \
+	  echo "$$bench slow_passives_low --corner slow_passives_low"; \
+	  echo "$$bench fast_passives_high --corner fast_passives_high"; \
+	done | xargs -P $(JOBS) -L 1 sh -c \
+	  '$(SIGNOFF) sim $(CROSSING_CONFIG) $$0 $$2 $$3 $$4 $$5 --out build/crossings/$$0-$$1 \
+	    > build/crossings/$$0-$$1.log 2>&1; grep -E "^$$0 " build/crossings/$$0-$$1.log || echo "$$0 $$1: no figures"'
+
+# Core layout; Magic's cell views and the GDS stay in build/layout
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/tubscf_core.tcl > magic.log 2>&1
+	test -s build/layout/tubscf_core.gds
 
 clean:
 	rm -rf build

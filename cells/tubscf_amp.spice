@@ -27,10 +27,4 @@ XRC X Z VSS sky130_fd_pr__res_high_po w=1.41 l=8.95 ; 2.34 kohm at typical, 1/gm
 XCC1 Z OUT sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; two 0.98 pF halves make Cc = 1.96 pF
 XCC2 Z OUT sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* WIRE LOADS
-CW1 N1 VSS 5f ; wire load
-CW2 X VSS 10f ; wire load, gate line of XM6
-CW3 TAIL VSS 6f ; wire load
-CW4 Z VSS 4f ; wire load
-
 .ends tubscf_amp

@@ -5,5 +5,4 @@
 XAMP1 VCM INN1 OUT1 NBIAS VDD VSS tubscf_amp
 XAMP2 VCM INN2 OUT2 NBIAS VDD VSS tubscf_amp
 XBIAS IBIAS NBIAS VDD VSS tubscf_bias
-CW1 NBIAS VSS 20f ; wire load, gate line to both amplifiers
 .ends tubscf_core

@@ -1,0 +1,50 @@
+tubscf whole filter, recovery of both integrators from opposite rails with the input at VCM
+
+.include ../cells/tubscf.spice
+.param vdd=1.8 vcm=0.9
+.param high=1 $ 1 starts OUT1 at VDD and VOUT at ground, 0 the other way round
+
+* SUPPLIES AND REFERENCES
+VDD vdd 0 {vdd}
+VBENCH bench_vdd 0 {vdd}
+VREF vcm_source 0 {vcm}
+RREF vcm_source vcm 20
+IBIAS bench_vdd ibias 10u
+
+* CLOCK THROUGH A KIT INVERTER
+VCLK clock_source 0 pulse(0 {vdd} 0 0.5n 0.5n 99.5n 200n)
+XCLKDRV clock_source 0 0 bench_vdd bench_vdd clk sky130_fd_sc_hd__inv_2
+
+* INPUT HELD AT VCM THROUGH 1 KOHM
+VDC vcm_dc 0 {vcm}
+RSRC vcm_dc vin 1k
+
+* MACRO, FILTER MODE
+XDUT vin vout valid atest clk ibias vcm 0 0 0 0 0 vdd 0 tubscf
+
+* START FROM OPPOSITE RAILS
+* The virtual grounds start at VCM, so both integrating capacitors start charged to about 0.9 V.
+.ic v(xdut.inn1)={vcm} v(xdut.inn2)={vcm} v(xdut.out1)={high*vdd} v(vout)={(1-high)*vdd}
+
+* LOADS
+CADC vout 0 2p
+CSTROBE valid 0 50f
+CPAD atest 0 10p
+RMETER atest 0 10meg
+
+.save v(vout) v(valid) v(vcm_source) v(xdut.out1)
+.tran 0.5n 8u
+
+* OUT1 HIGH AND VOUT LOW, THEN THE OTHER WAY ROUND
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata recovery_high.dat v(vout) v(valid) v(vcm_source) v(xdut.out1)
+alterparam high=0
+reset
+run
+wrdata recovery_low.dat v(vout) v(valid) v(vcm_source) v(xdut.out1)
+.endc
+
+.end
