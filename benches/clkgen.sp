@@ -1,6 +1,6 @@
-tubscf clock generator phases, gaps and hold
+tubscf clock generator into the switch network, phases, gaps, order and hold
 .param vdd=1.8 vcm=0.9
-.include ../cells/tubscf_tgate.spice
+.include ../cells/tubscf_sc.spice
 .include ../cells/tubscf_clkgen.spice
 
 VDD vdd 0 {vdd}
@@ -16,70 +16,19 @@ XHOLDDRV holdsrc 0 0 vdd vdd hold sky130_fd_sc_hd__inv_1
 XDUT clk hold p1 p1b p1d p1db p2 p2b p2d p2db valid vdd 0 tubscf_clkgen
 
 * PHASE LOADS
-* Real switches load the lines, since the PMOS gate charge depends on where its channel forms.
-* p1 and p1b: twelve signal switches and their wire
-XLP1_1 vcm vcm p1 p1b vdd 0 tubscf_tgate
-XLP1_2 vcm vcm p1 p1b vdd 0 tubscf_tgate
-XLP1_3 vcm vcm p1 p1b vdd 0 tubscf_tgate
-XLP1_4 vcm vcm p1 p1b vdd 0 tubscf_tgate
-XLP1_5 vcm vcm p1 p1b vdd 0 tubscf_tgate
-XLP1_6 vcm vcm p1 p1b vdd 0 tubscf_tgate
-XLP1_7 vcm vcm p1 p1b vdd 0 tubscf_tgate
-XLP1_8 vcm vcm p1 p1b vdd 0 tubscf_tgate
-XLP1_9 vcm vcm p1 p1b vdd 0 tubscf_tgate
-XLP1_10 vcm vcm p1 p1b vdd 0 tubscf_tgate
-XLP1_11 vcm vcm p1 p1b vdd 0 tubscf_tgate
-XLP1_12 vcm vcm p1 p1b vdd 0 tubscf_tgate
-CWP1 p1 0 50f
-CWP1B p1b 0 50f
+* The network itself loads the lines, since a switch's gate charge depends on where its channel forms.
+* Its signal nodes are held at VCM, where the switches sit in operation.
+XSC vcm vcm vcm vcm vcm vcm p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 tubscf_sc
 
-* p1d and p1db: twelve signal switches and their wire
-XLP1D_1 vcm vcm p1d p1db vdd 0 tubscf_tgate
-XLP1D_2 vcm vcm p1d p1db vdd 0 tubscf_tgate
-XLP1D_3 vcm vcm p1d p1db vdd 0 tubscf_tgate
-XLP1D_4 vcm vcm p1d p1db vdd 0 tubscf_tgate
-XLP1D_5 vcm vcm p1d p1db vdd 0 tubscf_tgate
-XLP1D_6 vcm vcm p1d p1db vdd 0 tubscf_tgate
-XLP1D_7 vcm vcm p1d p1db vdd 0 tubscf_tgate
-XLP1D_8 vcm vcm p1d p1db vdd 0 tubscf_tgate
-XLP1D_9 vcm vcm p1d p1db vdd 0 tubscf_tgate
-XLP1D_10 vcm vcm p1d p1db vdd 0 tubscf_tgate
-XLP1D_11 vcm vcm p1d p1db vdd 0 tubscf_tgate
-XLP1D_12 vcm vcm p1d p1db vdd 0 tubscf_tgate
-CWP1D p1d 0 50f
-CWP1DB p1db 0 50f
-
-* p2 and p2b: twelve signal switches and their wire
-XLP2_1 vcm vcm p2 p2b vdd 0 tubscf_tgate
-XLP2_2 vcm vcm p2 p2b vdd 0 tubscf_tgate
-XLP2_3 vcm vcm p2 p2b vdd 0 tubscf_tgate
-XLP2_4 vcm vcm p2 p2b vdd 0 tubscf_tgate
-XLP2_5 vcm vcm p2 p2b vdd 0 tubscf_tgate
-XLP2_6 vcm vcm p2 p2b vdd 0 tubscf_tgate
-XLP2_7 vcm vcm p2 p2b vdd 0 tubscf_tgate
-XLP2_8 vcm vcm p2 p2b vdd 0 tubscf_tgate
-XLP2_9 vcm vcm p2 p2b vdd 0 tubscf_tgate
-XLP2_10 vcm vcm p2 p2b vdd 0 tubscf_tgate
-XLP2_11 vcm vcm p2 p2b vdd 0 tubscf_tgate
-XLP2_12 vcm vcm p2 p2b vdd 0 tubscf_tgate
-CWP2 p2 0 50f
-CWP2B p2b 0 50f
-
-* p2d and p2db: twelve signal switches and their wire
-XLP2D_1 vcm vcm p2d p2db vdd 0 tubscf_tgate
-XLP2D_2 vcm vcm p2d p2db vdd 0 tubscf_tgate
-XLP2D_3 vcm vcm p2d p2db vdd 0 tubscf_tgate
-XLP2D_4 vcm vcm p2d p2db vdd 0 tubscf_tgate
-XLP2D_5 vcm vcm p2d p2db vdd 0 tubscf_tgate
-XLP2D_6 vcm vcm p2d p2db vdd 0 tubscf_tgate
-XLP2D_7 vcm vcm p2d p2db vdd 0 tubscf_tgate
-XLP2D_8 vcm vcm p2d p2db vdd 0 tubscf_tgate
-XLP2D_9 vcm vcm p2d p2db vdd 0 tubscf_tgate
-XLP2D_10 vcm vcm p2d p2db vdd 0 tubscf_tgate
-XLP2D_11 vcm vcm p2d p2db vdd 0 tubscf_tgate
-XLP2D_12 vcm vcm p2d p2db vdd 0 tubscf_tgate
-CWP2D p2d 0 50f
-CWP2DB p2db 0 50f
+* TOP-LEVEL WIRE LOADS
+CWP1 p1 0 40f
+CWP1B p1b 0 40f
+CWP1D p1d 0 40f
+CWP1DB p1db 0 40f
+CWP2 p2 0 40f
+CWP2B p2b 0 40f
+CWP2D p2d 0 40f
+CWP2DB p2db 0 40f
 
 * ADC STROBE INPUT
 CVALID valid 0 50f
@@ -188,6 +137,78 @@ foreach line p1 p1d p2 p2d
 end
 let skew_ns = 1e9*skew_largest
 echo "skew_ns = $&skew_ns"
+
+* BOTTOM-PLATE ORDER
+* The early group counts as off with its NMOS gate below 10 % and its PMOS gate above 90 %, and the
+* delayed group starts to turn off once its NMOS gate is below 90 % or its PMOS gate above 10 %. The
+* turn-off that HOLD forces at 1110 ns is judged with the clock's own.
+foreach phase 1 2
+  if $phase = 1
+    set edges = ( 150n 350n 550n 750n 950n 1100n 1550n 1750n )
+  else
+    set edges = ( 250n 450n 650n 850n 1050n 1450n 1650n )
+  end
+  let margin_least = 1
+  foreach edge $edges
+    let early_n = 1
+    let early_p = 1
+    let late_n = -1
+    let late_p = -1
+    meas tran early_n when v(p{$phase})=$&low fall=1 td=$edge > /dev/null
+    meas tran early_p when v(p{$phase}b)=$&high rise=1 td=$edge > /dev/null
+    meas tran late_n when v(p{$phase}d)=$&high fall=1 td=$edge > /dev/null
+    meas tran late_p when v(p{$phase}db)=$&low rise=1 td=$edge > /dev/null
+    let early_off = early_n
+    if early_p > early_off
+      let early_off = early_p
+    end
+    let late_start = late_n
+    if late_p < late_start
+      let late_start = late_p
+    end
+    if late_start - early_off < margin_least
+      let margin_least = late_start - early_off
+    end
+  end
+  let margin_ns = 1e9*margin_least
+  echo "order_margin_ns = $&margin_ns"
+end
+
+* STROBE
+* VALID must fall after the p2 top plates are off, so that amplifier 2 has settled on the held charge,
+* and before the p2d switch on VOUT starts to turn off.
+let hold_least = 1
+let strobe_least = 1
+foreach edge 250n 450n 650n 850n 1050n 1450n 1650n
+  let early_n = 1
+  let early_p = 1
+  let strobe = 0
+  let late_n = -1
+  let late_p = -1
+  meas tran early_n when v(p2)=$&low fall=1 td=$edge > /dev/null
+  meas tran early_p when v(p2b)=$&high rise=1 td=$edge > /dev/null
+  meas tran strobe when v(valid)=$&mid fall=1 td=$edge > /dev/null
+  meas tran late_n when v(p2d)=$&high fall=1 td=$edge > /dev/null
+  meas tran late_p when v(p2db)=$&low rise=1 td=$edge > /dev/null
+  let early_off = early_n
+  if early_p > early_off
+    let early_off = early_p
+  end
+  let late_start = late_n
+  if late_p < late_start
+    let late_start = late_p
+  end
+  if strobe - early_off < hold_least
+    let hold_least = strobe - early_off
+  end
+  if late_start - strobe < strobe_least
+    let strobe_least = late_start - strobe
+  end
+end
+let hold_ns = 1e9*hold_least
+let strobe_ns = 1e9*strobe_least
+echo "strobe_hold_ns = $&hold_ns"
+echo "strobe_margin_ns = $&strobe_ns"
 
 * HOLD
 let hold_on = 1

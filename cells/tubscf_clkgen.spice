@@ -1,6 +1,6 @@
-.subckt tubscf_clkgen_inv A Y VDD VSS wn=0.65 wp=1.5 l=0.15
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 l={l} w={wn} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ set per instance
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 l={l} w={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ set per instance, about 2.3 times wn
+.subckt tubscf_clkgen_inv A Y VDD VSS wn=0.65 wp=1.5 lnmos=0.15 lpmos=0.15
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 l={lnmos} w={wn} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ set per instance
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 l={lpmos} w={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ set per instance, about 2.3 times wn
 .ends
 
 .subckt tubscf_clkgen_nor3 A B C Y VDD VSS wn=0.65 wp=4.5
@@ -32,8 +32,8 @@ XP1B t1 P1B VDD VSS tubscf_clkgen_inv wn=6 wp=14 $ 12 PMOS gates and wire, about
 
 * PHASE 1 DELAYED
 * Long channels set the bottom-plate delay, 1.3 ns at typical and within 1 to 2 ns at the corners.
-XD1A t1 d1a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.1 $ delay stage, length sets the delay
-XD1B d1a d1 VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.1 $ as XD1A
+XD1A t1 d1a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.1 lpmos=1.1 $ delay stage, length sets the delay
+XD1B d1a d1 VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.1 lpmos=1.1 $ as XD1A
 XA1D d1 s1d VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ as XA1, squares up the slow edge
 XB1D s1d t1d VDD VSS tubscf_clkgen_inv wn=1.5 wp=3.5 $ as XB1
 XP1D s1d P1D VDD VSS tubscf_clkgen_inv wn=2 wp=5 $ as XP1
@@ -42,11 +42,11 @@ XP1DB t1d P1DB VDD VSS tubscf_clkgen_inv wn=6 wp=14 $ as XP1B
 * PHASE 1 FEEDBACK
 * The gap is timed from P1DB, the last line of phase 1 to turn off, so phase 2 waits for its own load's
 * edge. Five long stages give 4 ns at typical and 3.3 ns at fast_hot.
-XF1A P1DB f1a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ gap delay stage
-XF1B f1a f1b VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ as XF1A
-XF1C f1b f1c VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ as XF1A
-XF1D f1c f1d VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ as XF1A
-XF1E f1d fb1 VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ as XF1A
+XF1A P1DB f1a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.3 lpmos=1.3 $ gap delay stage
+XF1B f1a f1b VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.3 lpmos=1.3 $ as XF1A
+XF1C f1b f1c VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.3 lpmos=1.3 $ as XF1A
+XF1D f1c f1d VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.3 lpmos=1.3 $ as XF1A
+XF1E f1d fb1 VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.3 lpmos=1.3 $ as XF1A
 
 * PHASE 2
 XA2 x2 s2 VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ as XA1
@@ -54,23 +54,34 @@ XB2 s2 t2 VDD VSS tubscf_clkgen_inv wn=1.5 wp=3.5 $ as XB1
 XP2 s2 P2 VDD VSS tubscf_clkgen_inv wn=2 wp=5 $ as XP1
 XP2B t2 P2B VDD VSS tubscf_clkgen_inv wn=6 wp=14 $ as XP1B
 
+* OUTPUT HOLD
+* The direct input branch makes amplifier 2 track VIN through p2 with a lag of its closed loop. The strobe
+* therefore falls 8.9 ns after p2 (7.3 to 13 ns over the corners), once the top plates are off and
+* amplifier 2 has settled on the held charge. Only the falling edge is slow, so p2d still rises 1.8 ns
+* after p2 and only the p1 window gives up the hold.
+XH2A t2 h2a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.42 lpmos=3 $ long PMOS, slow rise only
+XH2B h2a h2b VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=3 $ long NMOS, slow fall only
+XH2C h2b h2c VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.42 lpmos=3 $ as XH2A
+XH2D h2c strobe VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=3 $ as XH2B
+
 * PHASE 2 DELAYED
-XD2A t2 d2a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.1 $ as XD1A
-XD2B d2a d2 VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.1 $ as XD1A
+* timed from the strobe, so the switch on VOUT opens 1.5 to 2.4 ns after the ADC has sampled
+XD2A strobe d2a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.1 lpmos=1.1 $ as XD1A
+XD2B d2a d2 VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.1 lpmos=1.1 $ as XD1A
 XA2D d2 s2d VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ as XA1
 XB2D s2d t2d VDD VSS tubscf_clkgen_inv wn=1.5 wp=3.5 $ as XB1
 XP2D s2d P2D VDD VSS tubscf_clkgen_inv wn=2 wp=5 $ as XP1
 XP2DB t2d P2DB VDD VSS tubscf_clkgen_inv wn=6 wp=14 $ as XP1B
 
 * PHASE 2 FEEDBACK
-XF2A P2DB f2a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ as XF1A
-XF2B f2a f2b VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ as XF1A
-XF2C f2b f2c VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ as XF1A
-XF2D f2c f2d VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ as XF1A
-XF2E f2d fb2 VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 l=1.3 $ as XF1A
+XF2A P2DB f2a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.3 lpmos=1.3 $ as XF1A
+XF2B f2a f2b VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.3 lpmos=1.3 $ as XF1A
+XF2C f2b f2c VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.3 lpmos=1.3 $ as XF1A
+XF2D f2c f2d VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.3 lpmos=1.3 $ as XF1A
+XF2E f2d fb2 VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.3 lpmos=1.3 $ as XF1A
 
 * VALID BUFFER
-XV1 P2 valid_b VDD VSS tubscf_clkgen_inv $ minimum, light tap on the P2 line
+XV1 strobe valid_b VDD VSS tubscf_clkgen_inv $ minimum, light load on the hold chain
 XV2 valid_b VALID VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ 50 fF strobe input in about 0.3 ns
 
 * WIRE LOADS
@@ -91,4 +102,5 @@ CWT2D t2d VSS 3f
 CWFB1 fb1 VSS 5f
 CWFB2 fb2 VSS 5f
 CWVALID valid_b VSS 2f
+CWSTROBE strobe VSS 3f
 .ends
