@@ -54,7 +54,10 @@ LDC2 out2 inn2 1t
 
 * OPERATING POINT
 * Without a larger gmin, gmin and source stepping fail at slow_cold and the transient fallback stops short.
+* Without the nodesets, the voltage and current injections of one loop could settle on different points
+* at fast and cold, and the loop gain then had no crossing.
 .option gmin=1e-10
+.nodeset v(out1)={vcm} v(out2)={vcm} v(inn1)={vcm} v(inn2)={vcm} v(amp_out1)={vcm} v(amp_out2)={vcm}
 
 * LOADS
 CADC out2 0 2p

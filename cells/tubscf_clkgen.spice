@@ -56,16 +56,17 @@ XP2B t2 P2B VDD VSS tubscf_clkgen_inv wn=6 wp=14 $ as XP1B
 
 * OUTPUT HOLD
 * The direct input branch makes amplifier 2 track VIN through p2 with a lag of its closed loop. The strobe
-* therefore falls 8.9 ns after p2 (7.3 to 13 ns over the corners), once the top plates are off and
+* therefore falls 11.6 ns after p2 (9.6 to 16.9 ns over the corners), once the top plates are off and
 * amplifier 2 has settled on the held charge. Only the falling edge is slow, so p2d still rises 1.8 ns
-* after p2 and only the p1 window gives up the hold.
-XH2A t2 h2a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.42 lpmos=3 $ long PMOS, slow rise only
-XH2B h2a h2b VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=3 $ long NMOS, slow fall only
-XH2C h2b h2c VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.42 lpmos=3 $ as XH2A
-XH2D h2c strobe VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=3 $ as XH2B
+* after p2 and only the p1 window gives up the hold. The fast process with slow passives sets the length,
+* because there the chain is fastest and amplifier 2 slowest.
+XH2A t2 h2a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.42 lpmos=3.5 $ long PMOS, slow rise only
+XH2B h2a h2b VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=3.5 $ long NMOS, slow fall only
+XH2C h2b h2c VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.42 lpmos=3.5 $ as XH2A
+XH2D h2c strobe VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=3.5 $ as XH2B
 
 * PHASE 2 DELAYED
-* timed from the strobe, so the switch on VOUT opens 1.5 to 2.4 ns after the ADC has sampled
+* timed from the strobe, so the switch on VOUT opens 1.7 to 2.6 ns after the ADC has sampled
 XD2A strobe d2a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.1 lpmos=1.1 $ as XD1A
 XD2B d2a d2 VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.1 lpmos=1.1 $ as XD1A
 XA2D d2 s2d VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ as XA1

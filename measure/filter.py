@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure.samples import (MeasureError, column, read_table, sample, sample_instants,
+from measure.samples import (MeasureError, column, read_table, report, sample, sample_instants,
                              tone_gain_db, window_mean)
 
 # REFERENCE RESPONSE
@@ -102,15 +102,7 @@ def measure(arguments):
 
 
 def main(argv=None):
-    arguments = parse_arguments(argv)
-    try:
-        figures = measure(arguments)
-    except MeasureError as error:
-        print(f"measure.filter: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("measure.filter", measure, parse_arguments(argv))
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from measure.filter import supply_voltage
-from measure.samples import MeasureError, column, falling_edges, read_table, sample
+from measure.samples import MeasureError, column, falling_edges, read_table, report, sample
 
 
 # COMMAND LINE
@@ -93,15 +93,7 @@ def measure(arguments):
 
 
 def main(argv=None):
-    arguments = parse_arguments(argv)
-    try:
-        figures = measure(arguments)
-    except MeasureError as error:
-        print(f"measure.recovery: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("measure.recovery", measure, parse_arguments(argv))
 
 
 if __name__ == "__main__":

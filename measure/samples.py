@@ -1,4 +1,5 @@
 import math
+import sys
 import warnings
 
 import numpy as np
@@ -119,3 +120,17 @@ def whole_number(value, what):
     if abs(value - nearest) > 1e-6 * max(1, abs(value)):
         raise MeasureError(f"{what} is {value:.6g}, not a whole number")
     return nearest
+
+
+# COMMAND LINE
+
+def report(program, measure, arguments):
+    """Print every figure as 'name = value', or the error on stderr; returns the exit code."""
+    try:
+        figures = measure(arguments)
+    except MeasureError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
