@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix. Figures come from
-``signoff sim`` runs of the bench named in the entry, on the schematic, or from the whole ``signoff run``
-of ``.ci/run`` where the entry says so.
+``signoff sim`` runs of the bench named in the entry, or from the whole ``signoff run`` of ``.ci/run``
+where the entry says so. They are on the schematic up to the core layout, and on the extracted core
+where the entry says so.
 
 Amplifier
 ---------
@@ -32,11 +33,35 @@ Switches, clock generator and test multiplexer
   (``testmux``).
 - **Bottom-plate delay over 2 ns.** The wire loads pushed the P1 to P1D delay to 2.02 ns at slow_cold.
   Delay stages of L = 1.1 um in place of 1.15 um give 1.89 ns.
+- **Clock bench on stand-in switches.** The bench loaded each phase line with twelve stand-in switches,
+  while the network hangs four on each early line and six on each delayed line. With the network leaf and
+  the top's 40 fF a line as its load, the p1 to p1d delay at fast and cold (1.98 V, -40 C) is 0.91 ns. What
+  the bottom-plate scheme needs is the order of the edges, so the project row ``bottom_plate_order`` holds
+  the time from each early group being off to its delayed group starting to turn off above zero. It is
+  0.92 ns at fast_hot and 0.76 ns at fast and cold (``clkgen``).
 - **Feedback switch leaking 97 pA.** The minimum-length lvt PMOS leaks at fast, 85 C and 1.62 V, onto an
   integrator's virtual ground. It was drawn at L = 0.7 um (0.51 pA). Its 11.8 kOhm at slow_cold does not
   matter, since it only closes the test-mode loop around CA.
 - **A parameter named ln.** ngspice reads ``ln`` as its logarithm, so the gate lengths of tubscf_tgate are
   ``lnmos`` and ``lpmos``.
+
+Core layout
+-----------
+
+- **Stray via2 under metal3.** Magic wrote a via2 wherever metal3 was painted over a via1, and that via2 had
+  too little metal2 around it (KLayout rule via2.5). The via2 on each gate strap now sits 0.6 um from the
+  via1, and no metal3 reaches the via1.
+- **Latch-up distance.** The 20 um PMOS rows and the middle of the bias array were more than 15 um from any
+  tap (LU.2, LU.3). Tap strips without metal1 were added between the PMOS rows and under every array row.
+- **Stale cell views.** Magic read old generator views back from its working folder, so a build could use
+  out-of-date cells. ``make layout`` now empties ``build/layout`` first.
+- **Array centroids.** Spreading the unit fingers of the tails, sinks and bias diode by error diffusion
+  alone left the tails' and sinks' centroids about 1 um off centre. Letting the two amplifiers take turns
+  1 2 2 1 within each kind brought every centroid within 0.05 um of the array's middle.
+- **Lower GBW on the extraction.** The drawn core adds about 88 fF between OUT and Z of each amplifier, in
+  parallel with Cc, so the unit-gain frequency in the ``amp`` bench fell by about 8 % (34.9 to 32.0 MHz at
+  typical). DC gain did not move (65.33 dB at slow_cold on both), and the least phase margin in
+  ``amp_loop`` went from 70.4 to 68.8 degrees at fast_hot. No size was changed for it.
 
 Benches
 -------
@@ -53,6 +78,13 @@ Benches
 - **Transient fallback in one test_mode sample of sixty.** The readings used ``par()`` expressions, for each
   of which ngspice adds a B source to the circuit, and with them the operating point failed at slow_cold
   in sample 20. The readings now measure plain node voltages and combine them afterwards.
+  With the extracted core, three of the sixty runs (slow_cold, samples 1, 6 and 8) again reach their
+  operating point only through the transient fallback. Their ATEST errors (0.21 mV) are in line with the
+  other samples at that corner.
+- **Device probes lost on the extraction.** Once the core's layout key was set, ``amp_mismatch`` simulated
+  the extracted core, whose devices are renamed, and every one of its 100 runs failed on its ``@m`` probes
+  in the first ``.ci/run``. The yield rows hold the schematic, so the bench now places both amplifiers and
+  the bias mirror from their schematics, as ``tubscf_core`` does.
 - **The full-scale transient ran twice.** With ``.meas`` cards in the netlist and ``run`` in the control
   block, ngspice ran the analysis once for each, and the ratio measure failed on the second. The measures
   were moved into the control block.
@@ -63,23 +95,142 @@ Filter
 - **Stopband about 2 dB above the reference at 2 MHz.** The direct input branch (7 units into amplifier 2,
   a toggle active in p2) makes VOUT follow VIN during p2, and amplifier 2 follows it with the lag of its
   closed loop, about 8 ns. The error is close to K3 times 2 pi f times that lag, 0.0067 of the input at
-  2 MHz, at about 90 degrees to the ideal response. It is an error of the output sample only, since the
-  charge held on CB is nearly exact, and it is 0.02 dB at 500 kHz. ``filter`` gives -36.7 dB at typical
-  against -39.06 dB for the reference, so the project row ``stopband_2m`` (within 1 dB) is unmet at
-  every corner and stands in ``signoff/pending``. A faster amplifier 2 in p2, or a direct branch that does
-  not track VIN during the output phase, is the way to close it.
-- **Noise estimate over the stretch row.** ``noise`` estimates 437 uVrms at typical, 418 at slow_cold and
-  490 at fast_hot against 300 uVrms. Amplifier 1's frozen output noise in p1 (244 uV integrated from
-  1 kHz to 1 GHz) is the largest part. It stands in ``signoff/pending`` as ``noise_estimate``.
+  2 MHz, at about 90 degrees to the ideal response, and it is 0.02 dB at 500 kHz. With the strobe at p2's
+  falling edge the project row ``stopband_2m`` (within 1 dB of the reference's -39.06 dB) was missed at every
+  corner. We made three attempts, each run with ``filter`` at the three corners.
 
-Crossing results not yet closed
--------------------------------
+  .. list-table::
+     :header-rows: 1
+     :widths: 40 12 12 12 24
 
-The short benches of the switch, the clock generator and the test multiplexer were run once outside CI at
-fast and cold (1.98 V, -40 C), slow and hot (1.62 V, 85 C) and fast and hot at 1.62 V. Two results are
-outside the design values, and neither is a row yet.
+     * - Attempt
+       - typical
+       - slow_cold
+       - fast_hot
+       - Run
+     * - 1. Network as first built, strobe at p2's falling edge
+       - 2.33 dB
+       - 1.62 dB
+       - 2.18 dB
+       - ``.ci/run`` of the first landing, schematic core
+     * - 2. Every current three times larger (IBIAS 30 uA in a trial copy of the deck)
+       - 1.06 dB
+       - 0.90 dB
+       - 0.91 dB
+       - ``signoff sim`` of the trial deck, schematic core, 2.68 mW at typical
+     * - 3. Strobe after an 11.6 ns hold that starts at p2's falling edge
+       - 0.53 dB
+       - 0.31 dB
+       - 0.36 dB
+       - ``.ci/run`` on a clean clone, extracted core
 
-- The P1 to P1D delay is 0.89 ns at fast and cold, below the 1 to 2 ns that was aimed for. The order of the
-  edges still holds (the early phase group turns off first).
-- The signal switch leaks 217 pA with 1.3 V across it at fast, 85 C and 1.62 V, about 22 uV on 1 pF over a
-  100 ns phase.
+  Attempt 2 still missed at typical and left little of the power row (2.97 mW at fast_hot), so it was
+  not taken. A network in which every input branch samples VIN on its capacitor, so that none tracks VIN
+  in p2, was considered first and rejected by analysis. Samples taken at one instant of the clock reach
+  the integrators within half a period, so the only memory at the strobe is the two integrator charges,
+  and the numerator then has two taps one period apart. (1 + z^-1)^2 needs three taps over two periods,
+  which would take a capacitor that holds its sample for a whole period (two capacitors in ping-pong on a
+  divided clock). The fresh review of attempt 3 reached the same result.
+
+  Attempt 3 was taken. At p2's falling edge every top plate of the p2 group opens, so the direct branch's
+  charge and the two sampling branches all see VIN at that one instant, and amplifier 2 then settles on the
+  held charge with only CB around it. The hold does not recover the whole error, because the charge that
+  reaches CB is short by the coupling and direct capacitors times the error still left on INN2 at that
+  edge (a point of the review). The design changes are in the clock generator only: the strobe chain
+  below and p2d timed from it.
+- **Strobe on the kick of the VOUT switch.** The first trial of attempt 3 lengthened the p2d delay on both
+  edges and took VALID from p2d. The passband gain rose by 0.1 dB (+0.083 dB at 100 kHz, typical),
+  because the bottom-plate switch of the loop branch sits on VOUT and its charge injection reached VOUT
+  just as VALID fell. VALID now comes from a chain that is slow on its falling edge only, and p2d is
+  timed from it, so that switch opens 1.7 to 2.6 ns after the strobe (project row ``strobe_order``).
+  The rising edge of p2d stays 1.8 ns behind p2, so only the p1 window gives up the hold.
+- **Hold too short on the fast process.** With 2.5 um devices in the strobe chain the hold was 6.4 ns at
+  typical, and the stopband error 0.73, 0.68 and 1.07 dB at the three corners (schematic core). 3 um
+  devices gave 8.9 ns and 0.56, 0.49 and 0.65 dB on the extracted core, but 1.16 dB at the fast process
+  with slow passives (see Crossings). 3.5 um devices give 11.6 ns at typical, 16.9 ns at slow_cold and
+  9.6 ns at fast_hot (``clkgen``).
+- **Noise estimate over the stretch row.** ``noise`` estimates 409 uVrms at typical, 375 at slow_cold and
+  460 at fast_hot against 300 uVrms, with the extracted core (``.ci/run``; 437, 418 and 490 on the
+  schematic core with its wire loads). Amplifier 1's frozen output noise in p1 (244 uV integrated from
+  1 kHz to 1 GHz on the schematic) is the largest part. The stopband was closed by the strobe timing, not
+  by resizing the amplifiers, so no larger Cc or current was taken for the noise either. It stands in
+  ``signoff/pending`` as ``noise_estimate``.
+
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at the five crossings that the locked corners leave
+out, by ``make crossings`` (one run a bench and crossing, logs in ``build/crossings``). The core is the
+extracted one and the other blocks are schematics. The passive crossings are corners of
+``crossings/tubscf_crossings.toml``, which includes ``signoff/tubscf.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 15 15 15 15 16
+
+   * - Bench, figures
+     - ss, 1.62 V, 85 C
+     - ff, 1.98 V, -40 C
+     - ff, 1.62 V, 85 C
+     - ss, 1.62 V, -40 C, passives low
+     - ff, 1.98 V, 85 C, passives high
+   * - ``amp``: DC gain (dB), GBW (MHz)
+     - 65.35, 28.9
+     - 66.03, 38.3
+     - 63.86, 26.8
+     - 65.33, 39.0
+     - 64.36, 28.6
+   * - ``amp_loop``: least phase margin (deg)
+     - 85.1
+     - 74.6
+     - 69.0
+     - 80.4
+     - 81.2
+   * - ``switch``: worst Ron (Ohm), leakage (pA)
+     - 712, 3.6
+     - 247, 0.18
+     - 435, 217 (unmet)
+     - 1326, 0.18
+     - 273, 3.3
+   * - ``clkgen``: gap, order margin, hold (ns)
+     - 6.09, 1.69, 18.2
+     - 2.59, 0.76, 7.12
+     - 4.72, 1.34, 14.2
+     - 5.55, 1.66, 16.9
+     - 3.29, 0.92, 9.58
+   * - ``testmux``: ATEST path (Ohm), drop (uV)
+     - 2335, 210
+     - 1584, 143
+     - 1743, 157
+     - 1850, 166
+     - 2224, 200
+   * - ``recovery``: cycles, output offset (mV)
+     - 17, 6.0
+     - 17, -2.4
+     - 17, 22.2
+     - 17, -6.2
+     - 17, 7.9
+   * - ``filter``: stopband error, gain at 500 kHz (dB)
+     - 0.03, -3.027
+     - 0.37, -3.031
+     - 0.25, -3.043
+     - 0.43, -3.044
+     - 0.63, -3.031
+
+Three cases failed on the first pass and are handled as follows.
+
+- **Stopband at the fast process with slow passives.** With the first 8.9 ns hold, the strobe chain gave
+  only 7.3 ns at ff, 1.98 V and 85 C, where amplifier 2 is slowest with Cc high, and ``stopband_2m`` read
+  1.16 dB. 3.5 um devices in the chain give 9.6 ns there and 0.63 dB. The project row ``strobe_hold`` holds
+  at least 9 ns at fast_hot, where the chain is as fast as at that crossing.
+- **No loop crossing in amp_loop at fast and cold.** After the strobe chain changed, the voltage and current
+  injections of one loop converged on different operating points, and the loop gain had no 0 dB crossing.
+  The bench now sets nodesets at VCM on both amplifiers' inputs and outputs. It then converges at all
+  three corners and all five crossings.
+- **Switch leakage at the fast process, 85 C and 1.62 V.** The off signal switch leaks 217 pA with 0.4 V
+  across it at 1.3 V, against the 100 pA of the project row ``switch_leakage``. The lvt PMOS carries it
+  (221 pA in a copy of the switch bench that prints device currents), since at 1.62 V its gate is only
+  0.32 V above the 1.3 V side. The filter's gain rows are not affected, but the
+  leakage into the virtual grounds raises the output offset to 22 mV there. It is listed in
+  ``signoff/pending`` as ``crossing_switch_leakage``, since a longer PMOS would cost on-resistance at
+  slow_cold, where the switch is already at 1.33 kOhm against 1.5 kOhm.

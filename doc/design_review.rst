@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading and hand arithmetic only. Findings 1 to 11
 come from that review and findings 12 to 16 from a second reading of the plan against the specification.
+Findings 17 to 21 come from a fresh review of the change to the output strobe, read against the
+specification and the plan before it was built, and findings 22 to 25 from a review of the first landing.
 Each line names the case that failed, the fix taken and the test or run that now covers it. Where the part
 is not built yet, the line says so, and the part stands in ``signoff/pending``.
 
@@ -36,7 +38,7 @@ is not built yet, the line says so, and the part stands in ``signoff/pending``.
      - serious
      - Margin comes from p2 through gm6, with the zero at 1.2 GBW at typical. In simulation the tightest
        case moved to slow_cold in a capacitive stand-in loop, and the real loops hold at all three corners.
-     - ``phase_margin`` at every corner, on the schematic core.
+     - ``phase_margin`` at every corner, on the extracted core.
    * - 4
      - Test-mode unity feedback with the 10 pF ATEST pad misses 55 degrees at fast_hot.
      - serious
@@ -82,7 +84,7 @@ is not built yet, the line says so, and the part stands in ``signoff/pending``.
      - Settling with 3 kOhm switches at slow_cold costs 0.15 to 0.3 dB at 500 kHz.
      - moderate
      - Switches within 1.5 kOhm at slow_cold.
-     - ``gain_500k`` at slow_cold (-3.03 dB on the schematic).
+     - ``gain_500k`` at slow_cold (-3.04 dB with the extracted core).
    * - 12
      - A test word that arrives during a mode change has no defined result, and an invalid word during a
        change of amplifier can alter it.
@@ -114,5 +116,65 @@ is not built yet, the line says so, and the part stands in ``signoff/pending``.
        at 2 MHz.
      - moderate
      - A 2 MHz tone in the filter bench, held to the reference response.
-     - Project row ``stopband_2m`` at every corner, unmet so far (2.33 dB at typical against 1 dB, listed in
-       ``signoff/pending``).
+     - Project row ``stopband_2m`` at every corner, met after the strobe change of findings 17 to 21
+       (0.31 to 0.53 dB with the extracted core, three attempts in the design notes).
+   * - 17
+     - The strobe change relies on the charge that p2 leaves on CB being exact. It is short by the coupling
+       and direct capacitors times the tracking error left on INN2 when p2 opens, so a later strobe wins
+       back at most about 64 % of the output error, and the first estimate of 0.2 to 0.3 dB at 2 MHz was
+       optimistic.
+     - serious
+     - The hold was sized on transistors rather than on the estimate, and lengthened for the fast process
+       with slow passives. An 11.6 ns hold at typical gives 0.53 dB, and 0.31 and 0.36 dB at slow_cold
+       and fast_hot (0.63 dB at that crossing).
+     - ``stopband_2m`` at every corner, extracted core.
+   * - 18
+     - Delaying both edges of p2d shortens both phase windows, to 73 to 79 ns at slow_cold, below the
+       plan's 80 ns settling window.
+     - moderate
+     - Only the falling edge of the strobe chain is slow. p2d rises 1.8 ns after p2, so the p2 window is
+       kept and only p1 gives up the hold.
+     - ``clkgen`` prints ``strobe_hold_ns`` (9.6 to 16.9 ns); ``gain_500k`` and ``gain_100k`` at every
+       corner.
+   * - 19
+     - Nothing measures the new delay, which now sets the output sample, and the model has no source for it.
+     - minor
+     - ``clkgen`` prints the hold and the margin from VALID to the p2d switches on VOUT.
+     - Project row ``strobe_order``. The model is not built yet, and its row in ``signoff/pending`` says that
+       it must read VOUT after ``strobe_hold_ns``.
+   * - 20
+     - VALID is no longer p2 through a buffer, so the interface text of the plan is out of date.
+     - minor
+     - The README gives VALID as the strobe at the end of the hold. VOUT holds from p2's falling edge
+       until p1 begins, and VALID falls inside that interval.
+     - ``strobe_order``; the datasheet is not written yet.
+   * - 21
+     - The plan's second lever, a network in which every input branch samples VIN, cannot realise H(z) at
+       one sampling instant. The review found the analysis right.
+     - minor
+     - Not built. The reason is in the design notes under the stopband entry.
+     - None needed.
+   * - 22
+     - The clock generator bench loaded each phase line with twelve stand-in switches, while the network
+       hangs four on each early line and six on each delayed line, so the gap and delays were not the
+       macro's.
+     - moderate
+     - The bench drives an instance of ``tubscf_sc`` and the top's 40 fF a line.
+     - ``clkgen`` at every corner (``clock_gap``).
+   * - 23
+     - The bottom-plate delay fell to 0.89 ns at fast and cold with no requirement on it.
+     - moderate
+     - The requirement is the order of the edges: each early group must be off before its delayed group
+       starts to turn off. It holds with 0.77 ns to spare at fast and cold.
+     - Project row ``bottom_plate_order``; the crossing runs in the design notes.
+   * - 24
+     - No bench showed that the filter recovers from an arbitrary integrator state, at power-up or after a
+       test-mode hold.
+     - moderate
+     - A recovery bench starts OUT1 and VOUT at opposite rails, both ways round, with VIN at VCM.
+     - Project row ``recovery_cycles`` (at most 25) at every corner; it prints the output offset too.
+   * - 25
+     - The blocks were run at the three locked corners only, not at the crossings that the ranges allow.
+     - moderate
+     - Each block's shortest bench is run once at five crossings by ``make crossings``, outside CI.
+     - The crossing table in the design notes.

@@ -8,7 +8,7 @@ routes its output to ATEST, so that a production tester can read each amplifier'
 
 ```
             CLK ──► tubscf_clkgen ──► p1 p1d p2 p2d and complements ───────────┐
-           HOLD ──►   (HOLD forces every phase low)      └──► VALID (p2)        │
+           HOLD ──►   (HOLD forces every phase low)   └──► VALID (after the hold) │
                                                                                ▼
   VIN ──► ┌───────────────────────────── tubscf_sc ───────────────────────────────┐
           │ input and loop caps ─► [INN1 ◄ amp 1 ► OUT1] ─► coupling cap ─►       │
@@ -20,53 +20,74 @@ routes its output to ATEST, so that a production tester can read each amplifier'
 ```
 
 The network realises H(z) = 0.067455 (z + 1)^2 / (z^2 - 1.142980 z + 0.412802), inverting, from integer
-counts of one 4 um by 4 um cap_mim_m3_1 unit (34.4 fF at typical), 10.9 pF in all. VOUT is valid at the
-falling edge of VALID and moves during p1, so the ADC samples VOUT there.
+counts of one 4 um by 4 um cap_mim_m3_1 unit (34.4 fF at typical), 10.9 pF in all.
+
+p2 is the output phase. At p2's falling edge the top plates open, so every input branch holds VIN of that
+instant and VOUT stops following VIN through the direct branch. Amplifier 2 then settles on the held
+charge for 11.6 ns at typical (9.6 to 16.9 ns over the corners) before VALID falls, and p2d opens the
+switch on VOUT 1.7 to 2.6 ns after that. VOUT moves again during p1, so the ADC samples VOUT at VALID's
+falling edge.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tubscf.toml` in `.ci/run` on a clean clone, on the
-schematic. The core is not drawn yet, so the rows that the specification holds on the extracted core are
-met on the schematic core only. The model, the sequencer and the layout are not built yet (see Open items).
+Every figure below comes from `signoff run signoff/tubscf.toml` in `.ci/run` on a clean clone. The core
+(both amplifiers and the bias mirror) is drawn, and these runs simulate its extraction (capacitance only);
+the network, the clock generator and the test multiplexer are schematics. The yield rows are held on the
+schematic, as the specification asks, so that bench places the core's schematic itself. The model, the
+sequencer and the datasheet are not built yet (see Open items).
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain_500k (dB) | -3.5 to -2.5 | -3.010 | -3.025 | -3.022 |
-| gain_100k (dB) | -0.2 to 0.2 | -0.029 | -0.040 | -0.035 |
+| gain_500k (dB) | -3.5 to -2.5 | -3.023 | -3.042 | -3.037 |
+| gain_100k (dB) | -0.2 to 0.2 | -0.027 | -0.037 | -0.034 |
 | function_typical, function_corners, 0.8 Vpp at 100 kHz (dB) | -0.2 to 0.2 | -0.030 | -0.034 | -0.034 |
 | power (mW) | at most 3, at typical | 0.93 | | |
 | amp_dc_gain (dB) | at least 60, at slow_cold | | 65.3 | |
-| phase_margin, least of six loops (deg) | at least 55 | 81.3 | 87.3 | 70.2 |
-| yield_gain, 100 samples at slow_cold (dB) | at least 55 | | 65.23 to 65.41 | |
-| yield_saturation, 100 samples at slow_cold (mV) | at least 0 | | 134 to 146 | |
+| phase_margin, least of six loops (deg) | at least 55 | 79.1 | 86.8 | 68.8 |
+| yield_gain, 100 samples at slow_cold, schematic (dB) | at least 55 | | 65.23 to 65.41 | |
+| yield_saturation, 100 samples at slow_cold, schematic (mV) | at least 0 | | 134 to 146 | |
 | test_mode, 20 samples a corner, both amplifiers (mV) | at most 0.5 | 0.18 | 0.21 | 0.15 |
-| noise, estimated from .noise (uVrms, stretch) | at most 300 | 437 | 418 | 490 |
-| stopband_2m, against the reference's -39.06 dB (dB, project row, unmet) | at most 1 | 2.33 | 1.62 | 2.18 |
+| noise, estimated from .noise (uVrms, stretch) | at most 300 | 409 | 375 | 460 |
+| stopband_2m, against the reference's -39.06 dB (dB, project row) | at most 1 | 0.53 | 0.31 | 0.36 |
+| recovery_cycles, from opposite rails (project row) | at most 25 | 17 | 17 | 17 |
+| strobe_hold (ns, project row) | at least 9, at fast_hot | | | 9.58 |
 
 Gains are read on the output samples at VALID's falling edge, against the source ahead of the 1 kOhm input
-resistance. Rows held at one corner by the specification are run there only. The noise of a clocked circuit cannot be simulated in ngspice, so the noise
-figure is an estimate: the integrated `.noise` of the network frozen in each phase and the sampled kT/C
-charges, carried to the output through the network's difference equations (`measure/noise.py`). It misses
-the stretch row.
+resistance. Rows held at one corner by the specification are run there only. The noise of a clocked circuit
+cannot be simulated in ngspice, so the noise figure is an estimate: the integrated `.noise` of the network
+frozen in each phase and the sampled kT/C charges, carried to the output through the network's difference
+equations (`measure/noise.py`). It misses the stretch row.
+
+`signoff run signoff/tubscf_core.toml` judges the drawn core alone: zero DRC errors in KLayout's deck and
+Magic's rules, an LVS match, 18,916 um2, and its open-loop gain on the extraction (65.3 dB at slow_cold).
+Its planted layout fault, one finger of each input pair drawn on the other gate, fails LVS.
 
 ![Output samples of the filter at typical](doc/filter_samples.png)
 
-The plot is from `make filter` (schematic, typical): three 50 mV tones at 100 kHz, 500 kHz and 2 MHz.
+The plot is from `make filter` (extracted core, typical): three 50 mV tones at 100 kHz, 500 kHz and 2 MHz.
+
+![Layout of tubscf_core](doc/core_layout.png)
+
+The core layout, from `make layout` and `layout/plot_layout.py`: the two amplifiers on top, each with its
+input pair and Rc in a p-tap ring and its Cc halves beside it, over the shared array of tail, sink and bias
+fingers.
 
 ## Set-up
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the
-SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Python 3 with
-numpy, scipy, matplotlib and pytest runs the measurement scripts and their tests.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Magic,
+Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is
+signed off. Python 3 with numpy, scipy, matplotlib and pytest runs the measurement scripts and their tests.
 
 ```
 make filter    # the whole filter at typical: prints its gains and writes doc/filter_samples.png
 make test      # the tests of the measurement scripts (pytest)
 ```
 
-`make bench BENCH=amp_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs
-`signoff run` on every configuration in `signoff/`. CI (`.ci/run`) runs `make test` and then `signoff run`
-on each configuration.
+`make layout` builds the core's GDS from its script into `build/layout`, and every target that simulates
+builds it first. `make bench BENCH=amp_loop CORNER=slow_cold` runs one bench at one corner, `make signoff`
+runs `signoff run` on every configuration in `signoff/`, and `make crossings` runs each block's shortest
+bench at the five crossings of the design notes. CI (`.ci/run`) runs `make test`, `make layout` and then
+`signoff run` on each configuration.
 
 ## Ports
 
@@ -77,8 +98,8 @@ on each configuration.
 | VCM | input | 0.9 V reference |
 | CLK | input | 5 MHz, 50 % duty; p1 while CLK is high |
 | VIN | input | signal around VCM, up to 0.8 Vpp |
-| VOUT | output | amplifier 2 output, valid at the falling edge of VALID |
-| VALID | output | p2 through a buffer, 1.8 V logic |
+| VOUT | output | amplifier 2 output, held from the end of p2 until p1 begins |
+| VALID | output | strobe, 1.8 V logic; falls at least 9.6 ns after p2, while VOUT is held, and the ADC samples VOUT there |
 | ATEST | inout | test bus to a pad; 1.5 to 2.5 kOhm from the selected amplifier |
 | HOLD, FB1, FB2, SEL1, SEL2 | input | test-mode controls, 1.8 V logic, active high |
 
@@ -87,34 +108,44 @@ on each configuration.
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit a block; `tubscf.spice` is the top |
+| `layout/` | the Magic script of the core and the script that draws its picture |
 | `benches/` | ngspice decks, one a bench |
-| `measure/` | output sampling, coherent DFT, power and the noise estimate, in Python |
-| `signoff/` | the configuration, the locked limits and the open items |
+| `measure/` | output sampling, coherent DFT, power, recovery and the noise estimate, in Python |
+| `signoff/` | the two configurations, the locked limits and the open items |
+| `crossings/` | the configuration of the passive crossing corners, kept out of CI |
 | `tests/` | pytest tests of `measure/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |
 
 ## Benches and CPU
 
-Measured in `.ci/run` on a clean clone with 8 cores: 5 min 4 s of wall time and 33.6 CPU-minutes in all, so a
-2-core machine needs about 18 minutes.
+Measured in `.ci/run` on a clean clone with 8 cores: 20 min 37 s of wall time and 124 CPU-minutes in all,
+so a 2-core machine needs about 65 minutes. The extracted core holds 317 transistors (one for each finger,
+dummies included) against 15 in its schematic, so every transient of the whole macro takes about 3.5 times
+as long as it did on the schematic core. The filter runs exceed the 5 minutes that the plan allows one run.
 
 | Bench | Runs | CPU a run (s) | What it prints |
 |---|---|---|---|
-| filter | 3 | 91 to 95 | gain_100k_db, gain_500k_db, gain_2m_db, gain_2m_error_db, power_mw |
-| filter_fullscale | 3 | 92 to 97 | gain_db, v1_swing_ratio |
-| test_mode | 60 | 18 to 25 | atest_error_mv and offset_mv for each amplifier |
+| filter | 3 | 332 to 348 | gain_100k_db, gain_500k_db, gain_2m_db, gain_2m_error_db, power_mw |
+| filter_fullscale | 3 | 329 to 359 | gain_db, v1_swing_ratio |
+| test_mode | 60 | 58 to 100 | atest_error_mv and offset_mv for each amplifier |
+| recovery | 3 | 282 to 307 | recovery_cycles and output_offset_mv, each way round |
 | amp_mismatch | 100 | 0.2 to 0.4 | dc_gain_db, saturation_margin_mv |
-| amp_loop | 3 | 9 to 20 | phase_margin_deg and out_offset_mv for six loops |
-| clkgen | 3 | 34 to 40 | nonoverlap_ns, edge_ns, hold_ok |
-| noise | 3 | 3 to 9 | output_uvrms |
-| amp, switch, testmux | 1, 3, 3 | under 1 | dc_gain_db; ron_ohm, leak_pa; atest_path_ohm, drop_uv |
+| amp_loop | 3 | 13 to 97 | phase_margin_deg and out_offset_mv for six loops |
+| clkgen | 3 | 24 to 27 | nonoverlap_ns, order_margin_ns, strobe_hold_ns, strobe_margin_ns, hold_ok |
+| noise | 3 | 4 to 7 | output_uvrms |
+| amp, switch, testmux | 1, 3, 3 | under 2 | dc_gain_db; ron_ohm, leak_pa; atest_path_ohm, drop_uv |
+
+Three of the sixty test_mode runs (slow_cold, samples 1, 6 and 8) reached their operating point only
+through ngspice's transient fallback, which signoff notes. Their ATEST errors (0.21 mV) are in line with
+the other samples at that corner.
 
 ## Open items
 
 `signoff/pending` lists every row and part that is not met or not built, and CI prints it. Not built yet:
-the drawn and extracted core, the real-number model with its agreement row and THD, the test-mode sequencer
-with its bench, reset test and flow, the planted faults that wait for those parts, and the datasheet. The
-project row stopband_2m is unmet (2.33 dB against 1 dB), and the noise estimate misses its stretch row.
+the real-number model with its agreement row and THD, the test-mode sequencer with its bench, reset test
+and flow, the planted faults that wait for those parts, and the datasheet. The noise estimate misses its
+stretch row (409 uVrms at typical against 300). Outside CI, the crossing runs found the signal switch
+leaking 217 pA at the fast process, 85 C and 1.62 V, against the project's 100 pA.
 
 ## References
 
