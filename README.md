@@ -118,21 +118,21 @@ bench at the five crossings of the design notes. CI (`.ci/run`) runs `make test`
 
 ## Benches and CPU
 
-Measured in `.ci/run` on a clean clone with 8 cores: 20 min 37 s of wall time and 124 CPU-minutes in all,
-so a 2-core machine needs about 65 minutes. The extracted core holds 317 transistors (one for each finger,
+Measured in `.ci/run` on a clean clone with 8 cores: 21 min 11 s of wall time and 129 CPU-minutes in all,
+so a 2-core machine needs about 70 minutes. The extracted core holds 317 transistors (one for each finger,
 dummies included) against 15 in its schematic, so every transient of the whole macro takes about 3.5 times
 as long as it did on the schematic core. The filter runs exceed the 5 minutes that the plan allows one run.
 
 | Bench | Runs | CPU a run (s) | What it prints |
 |---|---|---|---|
-| filter | 3 | 332 to 348 | gain_100k_db, gain_500k_db, gain_2m_db, gain_2m_error_db, power_mw |
-| filter_fullscale | 3 | 329 to 359 | gain_db, v1_swing_ratio |
-| test_mode | 60 | 58 to 100 | atest_error_mv and offset_mv for each amplifier |
-| recovery | 3 | 282 to 307 | recovery_cycles and output_offset_mv, each way round |
-| amp_mismatch | 100 | 0.2 to 0.4 | dc_gain_db, saturation_margin_mv |
-| amp_loop | 3 | 13 to 97 | phase_margin_deg and out_offset_mv for six loops |
+| filter | 3 | 334 to 348 | gain_100k_db, gain_500k_db, gain_2m_db, gain_2m_error_db, power_mw |
+| filter_fullscale | 3 | 336 to 365 | gain_db, v1_swing_ratio |
+| test_mode | 60 | 56 to 94 | atest_error_mv and offset_mv for each amplifier |
+| recovery | 3 | 290 to 300 | recovery_cycles and output_offset_mv, each way round |
+| amp_mismatch | 100 | 0.2 to 0.5 | dc_gain_db, saturation_margin_mv |
+| amp_loop | 3 | 14 to 94 | phase_margin_deg and out_offset_mv for six loops |
 | clkgen | 3 | 24 to 27 | nonoverlap_ns, order_margin_ns, strobe_hold_ns, strobe_margin_ns, hold_ok |
-| noise | 3 | 4 to 7 | output_uvrms |
+| noise | 3 | 4 to 6 | output_uvrms |
 | amp, switch, testmux | 1, 3, 3 | under 2 | dc_gain_db; ron_ohm, leak_pa; atest_path_ohm, drop_uv |
 
 Three of the sixty test_mode runs (slow_cold, samples 1, 6 and 8) reached their operating point only
