@@ -42,13 +42,6 @@ def write_table(folder, rows, header=HEADER, name="filter.dat"):
     return path
 
 
-@pytest.fixture
-def run(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    return tmp_path
-
-
 def figures(text):
     values = {}
     for line in text.splitlines():

@@ -41,13 +41,6 @@ def write_table(folder, rows, name="recovery_high.dat"):
     return name
 
 
-@pytest.fixture
-def run(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    return tmp_path
-
-
 def printed(text):
     return [(name, float(value)) for name, value in (line.split(" = ") for line in text.splitlines())]
 
