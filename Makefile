@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tubscf.toml
 OUT := build/signoff
 
-.PHONY: filter test signoff bench crossings layout clean
+.PHONY: filter test signoff bench crossings layout rtl clean
 
 # Whole filter at the typical corner, with a plot of its output samples
 filter: layout
@@ -13,7 +13,7 @@ filter: layout
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: layout
+signoff: layout rtl
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -22,14 +22,14 @@ signoff: layout
 # One bench at one corner while designing: make bench BENCH=amp CORNER=slow_cold
 BENCH ?= filter
 CORNER ?= typical
-bench: layout
+bench: layout rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT)/$(BENCH)-$(CORNER)
 
 # Each block's shortest bench once at the crossings that the three corners leave out
 CROSSING_CONFIG := crossings/tubscf_crossings.toml
 CROSSING_BENCHES := amp amp_loop switch clkgen testmux recovery filter
 JOBS ?= 4
-crossings: layout
+crossings: layout rtl
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  echo "$$bench slow_hot --corner slow_cold --at temp=85"; \
@@ -48,6 +48,11 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  ../../layout/tubscf_core.tcl > magic.log 2>&1
 	test -s build/layout/tubscf_core.gds
+
+# Sequencer RTL compiled for ngspice's d_cosim
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/tubscf_seq.vvp rtl/tubscf_seq.sv
 
 clean:
 	rm -rf build

@@ -85,6 +85,16 @@ Benches
   the extracted core, whose devices are renamed, and every one of its 100 runs failed on its ``@m`` probes
   in the first ``.ci/run``. The yield rows hold the schematic, so the bench now places both amplifiers and
   the bias mirror from their schematics, as ``tubscf_core`` does.
+- **The sequencer never left reset in ngspice.** RST_N was low from time zero, and Icarus saw no falling
+  edge on an input that starts at 0, so every register stayed unknown and the bridges drove 0 V. The
+  test_mode deck now starts RST_N high and pulls it low from 20 to 60 ns.
+- **Three clock periods between FB1 and SEL1.** The bridge into the sequencer had a band between 0.4 and
+  0.6 VDD that it reported as unknown, and a slow edge of CLK went 0, X, 1. Verilog takes 0 to X and X to 1
+  as two rising edges, so the step counter lost a period. The bridge now has a single threshold at VDD/2.
+- **test_mode twice as slow with the sequencer.** ngspice lowers trtol from 7 to 1 for the whole circuit
+  once an XSPICE device is present, and the run took 114 s at typical against 63 s before, with 75 % more
+  time points. ``set xtrtol=7`` in the deck's control block restores the time-step control of the other
+  benches, and TCK runs only during a word.
 - **The full-scale transient ran twice.** With ``.meas`` cards in the netlist and ``run`` in the control
   block, ngspice ran the analysis once for each, and the ratio measure failed on the second. The measures
   were moved into the control block.
