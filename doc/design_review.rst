@@ -68,13 +68,16 @@ is not built yet, the line says so, and the part stands in ``signoff/pending``.
      - moderate
      - Word and bit-count flag captured at TCS_N's rise, a toggle through a two-flop synchroniser, both
        cleared by RST_N.
-     - Not built yet (``sequencer`` in ``signoff/pending``).
+     - ``sequencer_bench`` (resets 40 to 640 ns after a word, in mid-frame and in every step) and
+       ``sequencer_reset``; ``sequencer_flow`` times the crossings as asynchronous clock groups.
    * - 9
      - A capacitor-count fault moves the model and the transistors together, so it cannot fail
        model_agreement.
      - moderate
-     - The model fault is a branch clocked on the wrong phase.
-     - Not built yet (``fault_model`` in ``signoff/pending``).
+     - The model fault is a branch clocked on the wrong phase: the right-hand switches of C7 swap phases,
+       so C7 acts as a second direct branch into amplifier 2.
+     - Planted fault ``wrong_phase_branch``, aimed at ``model_agreement`` at every corner (5.1 dB in the
+       runs of the ``model`` bench on a patched copy).
    * - 10
      - Transmission gates at mid-supply near threshold at slow_cold.
      - moderate
@@ -91,7 +94,8 @@ is not built yet, the line says so, and the part stands in ``signoff/pending``.
      - moderate
      - Each valid word sets a CLK-domain target; the sequencer finishes its step and then moves towards the
        latest target. Invalid words change nothing.
-     - Not built yet (``sequencer`` in ``signoff/pending`` carries the rule).
+     - ``sequencer_bench``: a valid word and each of the five invalid kinds arriving in every one of the 24
+       steps of entry, exit and change of amplifier. The planted fault ``parity_unchecked`` fails it.
    * - 13
      - The ATEST row passes when the unity-feedback switch never closes, because OUT and ATEST are two ends
        of one resistor.
@@ -102,14 +106,14 @@ is not built yet, the line says so, and the part stands in ``signoff/pending``.
    * - 14
      - Error figures with only an upper limit pass when they are negative.
      - moderate
-     - ``atest_error_mv``, ``gain_2m_error_db`` and ``out_offset_mv`` are printed as magnitudes; the
-       model's ``gain_500k_error_db`` will be too.
-     - ``test_mode``; ``tests/test_filter.py`` (an error of either sign); the model is not built yet.
+     - ``atest_error_mv``, ``gain_2m_error_db``, ``out_offset_mv`` and the model's ``gain_500k_error_db``
+       are printed as magnitudes.
+     - ``test_mode``; ``tests/test_filter.py`` and ``tests/test_characterise.py`` (an error of either sign).
    * - 15
      - The test-mode bench reads only one amplifier, so a mux wired to the wrong output ships.
      - serious
-     - Every run enters test mode on amplifier 1, returns to filter mode and enters on amplifier 2, and
-       prints both errors.
+     - Every run enters test mode on amplifier 1 from reset, returns to filter mode and enters on
+       amplifier 2, and prints both errors. The sequencer RTL drives the macro in the run.
      - ``test_mode``, 20 samples at each corner.
    * - 16
      - No bench checks the stopband, so a numerator slip that keeps both passband rows can pass 10 dB more
@@ -140,14 +144,14 @@ is not built yet, the line says so, and the part stands in ``signoff/pending``.
      - Nothing measures the new delay, which now sets the output sample, and the model has no source for it.
      - minor
      - ``clkgen`` prints the hold and the margin from VALID to the p2d switches on VOUT.
-     - Project row ``strobe_order``. The model is not built yet, and its row in ``signoff/pending`` says that
-       it must read VOUT after ``strobe_hold_ns``.
+     - Project row ``strobe_order``. The ``model`` bench reads the hold from its transistor run's phase
+       lines, and the model updates VOUT when VALID falls, a hold after p2.
    * - 20
      - VALID is no longer p2 through a buffer, so the interface text of the plan is out of date.
      - minor
      - The README gives VALID as the strobe at the end of the hold. VOUT holds from p2's falling edge
        until p1 begins, and VALID falls inside that interval.
-     - ``strobe_order``; the datasheet is not written yet.
+     - ``strobe_order``; the port table of ``doc/datasheet.rst``.
    * - 21
      - The plan's second lever, a network in which every input branch samples VIN, cannot realise H(z) at
        one sampling instant. The review found the analysis right.

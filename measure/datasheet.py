@@ -215,6 +215,75 @@ def write_table(run, config, output):
         handle.write("\n".join(lines) + "\n")
 
 
+# PLANTED FAULTS
+
+def read_faults(config):
+    try:
+        with open(config, "rb") as handle:
+            return tomllib.load(handle).get("fault", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{config}: {error}")
+
+
+def slip_text(patch):
+    lines = []
+    try:
+        with open(patch) as handle:
+            for line in handle:
+                if line.startswith("--- ") or line.startswith("diff "):
+                    break
+                lines.append(line.strip())
+    except OSError as error:
+        raise MeasureError(f"{patch}: {error}")
+    text = " ".join(line for line in lines if line)
+    prefix = "Deliberate test bug:"
+    if not text.startswith(prefix):
+        raise MeasureError(f"{patch}: does not begin with '{prefix}'")
+    text = text[len(prefix):].strip()
+    return text[:1].upper() + text[1:]
+
+
+def fault_rows(run, config):
+    report_path = os.path.join(run, "report.json")
+    try:
+        with open(report_path) as handle:
+            items = json.load(handle)["checks"]["faults"]["items"]
+        results = {item["name"]: (item["status"], item["text"]) for item in items}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{report_path}: {error}")
+    rows = []
+    for fault in read_faults(config):
+        name = fault.get("name") or os.path.splitext(os.path.basename(fault["patch"]))[0]
+        if name not in results:
+            raise MeasureError(f"{report_path}: no result for fault {name}")
+        status, text = results[name]
+        rows.append([f"``{name}``", slip_text(fault["patch"]), f"``{fault['fails']}``",
+                     text if status == "pass" else f"not caught ({status}): {text}"])
+    return rows
+
+
+def write_faults(runs, output):
+    rows = []
+    for run, config in runs:
+        rows += fault_rows(run, config)
+    if not rows:
+        raise MeasureError("no planted faults in the configurations")
+    lines = [
+        ".. Written by measure/datasheet.py from the report.json of each signoff run;",
+        "   edit the generator, not this file.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 14 44 14 28",
+        "",
+    ]
+    for cells in [["Fault", "Slip", "Aimed at", "Result"]] + rows:
+        lines.append(f"   * - {cells[0]}")
+        lines.extend(f"     - {cell}" for cell in cells[1:])
+    with open(output, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 # FREQUENCY RESPONSE
 
 def plot_response(run, image):
@@ -247,11 +316,16 @@ def main(argv=None):
                                                  "from one signoff run.")
     parser.add_argument("run", help="the run's folder, for example build/signoff/tubscf")
     parser.add_argument("--config", default="signoff/tubscf.toml")
+    parser.add_argument("--core", nargs=2, metavar=("RUN", "CONFIG"),
+                        default=("build/signoff/tubscf_core", "signoff/tubscf_core.toml"),
+                        help="the drawn core's run folder and configuration, for its planted fault")
+    parser.add_argument("--faults", default="doc/faults.rst")
     parser.add_argument("--table", default="doc/electrical.rst")
     parser.add_argument("--response", default="doc/frequency_response.png")
     arguments = parser.parse_args(argv)
     try:
         write_table(arguments.run, arguments.config, arguments.table)
+        write_faults([(arguments.run, arguments.config), tuple(arguments.core)], arguments.faults)
         plot_response(arguments.run, arguments.response)
     except MeasureError as error:
         print(f"measure.datasheet: {error}", file=sys.stderr)

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from measure.datasheet import main, summarise, write_table
+from measure.datasheet import main, summarise, write_faults, write_table
 from measure.samples import MeasureError
 
 LIMITS = """
@@ -127,3 +127,50 @@ def test_missing_response_fails(tmp_path):
     assert main([str(run), "--config", str(config), "--table", str(tmp_path / "t.rst"),
                  "--response", str(tmp_path / "r.png")]) == 1
     assert not (tmp_path / "r.png").exists()
+
+
+FAULT_CONFIG = """
+[[fault]]
+name = "slip"
+patch = "{patch}"
+fails = "spec:gain"
+"""
+
+
+def make_fault(tmp_path, header="Deliberate test bug: a slip in the network.\n", status="pass"):
+    patch = tmp_path / "slip.patch"
+    patch.write_text(header + "\n--- a/cells/x.spice\n+++ b/cells/x.spice\n")
+    config = tmp_path / "faults.toml"
+    config.write_text(FAULT_CONFIG.format(patch=patch))
+    run = tmp_path / "faultrun"
+    run.mkdir()
+    items = [{"name": "slip", "status": status, "text": "caught by spec:gain: -4 dB at typical"}]
+    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {"faults": {"items": items}}}))
+    return str(run), str(config)
+
+
+def test_fault_table_names_slip_and_result(tmp_path):
+    output = tmp_path / "faults.rst"
+    write_faults([make_fault(tmp_path)], str(output))
+    text = output.read_text()
+    assert "A slip in the network." in text
+    assert "caught by spec:gain: -4 dB at typical" in text
+    assert "not caught" not in text
+
+
+def test_fault_not_caught_is_said(tmp_path):
+    output = tmp_path / "faults.rst"
+    write_faults([make_fault(tmp_path, status="fail")], str(output))
+    assert "not caught (fail)" in output.read_text()
+
+
+def test_fault_patch_without_its_header_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        write_faults([make_fault(tmp_path, header="A slip.\n")], str(tmp_path / "faults.rst"))
+
+
+def test_fault_without_a_result_fails(tmp_path):
+    run, config = make_fault(tmp_path)
+    (tmp_path / "faultrun" / "report.json").write_text(json.dumps({"checks": {"faults": {"items": []}}}))
+    with pytest.raises(MeasureError):
+        write_faults([(run, config)], str(tmp_path / "faults.rst"))

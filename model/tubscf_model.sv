@@ -1,0 +1,329 @@
+`timescale 1ns/1ps
+
+// Real-number model of the tubscf switched-capacitor biquad, one charge balance a phase and amplifier.
+module tubscf_model #(
+    // Defaults are those characterised at the typical corner on the extracted core.
+
+    // CAPACITORS
+    parameter real unit_f = 34.45e-15,          // one 4 x 4 um cap_mim_m3_1
+    parameter real count_ca = 26,
+    parameter real count_cb = 104,
+    parameter real count_c3 = 7,
+    parameter real count_c4 = 61,
+    parameter real count_c5 = 29,
+    parameter real count_c6 = 37,
+    parameter real count_c7 = 17,
+    parameter real count_cin1 = 35,
+    parameter real inn1_f = 98.7e-15,           // INN1 to ground: amplifier input and wiring
+    parameter real inn2_f = 108.2e-15,
+
+    // AMPLIFIER 1
+    parameter real offset1_v = 0.0,
+    parameter real curve1_k1 = -5.290e-4,       // INN - VCM against OUT - VCM, from the DC sweep
+    parameter real curve1_k2 = -5.89e-6,
+    parameter real curve1_k3 = 1.637e-4,
+    parameter real curve1_k4 = -7.95e-5,
+    parameter real curve1_k5 = -1.910e-3,
+    parameter real curve1_k6 = 3.94e-4,
+    parameter real curve1_k7 = 6.229e-3,
+    parameter real curve1_k8 = -9.91e-4,
+    parameter real curve1_k9 = -7.816e-3,
+    parameter real low1_v = 0.158,
+    parameter real high1_v = 1.604,
+    parameter real gbw1_p1_hz = 30.5e6,         // gain-bandwidth product with this phase's load
+    parameter real gbw1_p2_hz = 30.4e6,
+    parameter real rise1_p1_v_per_us = 30.7,
+    parameter real fall1_p1_v_per_us = 25.1,
+    parameter real rise1_p2_v_per_us = 30.1,
+    parameter real fall1_p2_v_per_us = 22.3,
+
+    // AMPLIFIER 2
+    parameter real offset2_v = 0.0,
+    parameter real curve2_k1 = -5.290e-4,
+    parameter real curve2_k2 = -5.89e-6,
+    parameter real curve2_k3 = 1.637e-4,
+    parameter real curve2_k4 = -7.95e-5,
+    parameter real curve2_k5 = -1.910e-3,
+    parameter real curve2_k6 = 3.94e-4,
+    parameter real curve2_k7 = 6.229e-3,
+    parameter real curve2_k8 = -9.91e-4,
+    parameter real curve2_k9 = -7.816e-3,
+    parameter real low2_v = 0.158,
+    parameter real high2_v = 1.604,
+    parameter real gbw2_p1_hz = 30.4e6,
+    parameter real gbw2_p2_hz = 30.3e6,
+    parameter real rise2_p1_v_per_us = 29.5,
+    parameter real fall2_p1_v_per_us = 21.5,
+    parameter real rise2_p2_v_per_us = 27.4,
+    parameter real fall2_p2_v_per_us = 17.5,
+
+    // PHASE TIMING
+    parameter real clock_delay_ns = 0.40,       // CLK edge to the early phase turning off
+    parameter real p1d_delay_ns = 1.31,
+    parameter real p2d_delay_ns = 1.89,
+    parameter real strobe_hold_ns = 11.67,      // p2 off to VALID falling
+    parameter real p2d_after_strobe_ns = 2.15,
+    parameter real gap_ns = 4.20                // late group off to the other early group on
+) (
+    input wire clk, hold, fb1, fb2, sel1, sel2,
+    input real vin, vcm,
+    output real vout, atest,
+    output logic valid
+);
+
+    // CAPACITANCES
+    real ca, cb, c3, c4, c5, c6, c7, cin1;
+
+    // AMPLIFIER STATE, INDEX 1 OR 2
+    // Voltages are deviations from VCM. An amplifier's island is its INN node with every top plate joined
+    // to it; feedback is the capacitance from the island to OUT, drive the charge that the other plates
+    // push onto it, and total every capacitance on it.
+    real out [1:2];
+    real since [1:2];
+    real island [1:2];
+    real feedback [1:2];
+    real total [1:2];
+    real drive [1:2];
+    real tau [1:2];
+    real rise [1:2];
+    real fall [1:2];
+    real offset [1:2];
+    real k1 [1:2], k2 [1:2], k3 [1:2], k4 [1:2], k5 [1:2], k6 [1:2], k7 [1:2], k8 [1:2], k9 [1:2];
+    real low [1:2], high [1:2];
+
+    // HELD CHARGES
+    real held1, held2;                           // islands of CA and CB alone
+    real loop_charge;                            // CIN1 and C5 right plates, sampled at the end of p2
+    real delayed_charge;                         // C7 right plate, sampled at the end of p2
+    real input_sample, out2_sample;
+
+    // PHASES
+    logic p1 = 1'b0, p2 = 1'b0;
+    real vin_lagged;
+    real lag_ns;
+    bit started = 1'b0;
+
+    // AMPLIFIER CURVE AND SETTLING
+
+    // INN - VCM that holds the output at u
+    function automatic real input_error(input int amp, input real u);
+        return offset[amp] + u * (k1[amp] + u * (k2[amp] + u * (k3[amp] + u * (k4[amp] + u * (k5[amp]
+               + u * (k6[amp] + u * (k7[amp] + u * (k8[amp] + u * k9[amp]))))))));
+    endfunction
+
+    // Output at which the island's charge balance meets the amplifier curve. The loop gain is about
+    // 1000, so three fixed-point steps settle it to rounding.
+    function automatic real target(input int amp);
+        real u;
+        u = -(island[amp] + drive[amp]) / feedback[amp];
+        repeat (3) u = (total[amp] * input_error(amp, u) - island[amp] - drive[amp]) / feedback[amp];
+        if (vcm + u < low[amp]) u = low[amp] - vcm;
+        if (vcm + u > high[amp]) u = high[amp] - vcm;
+        return u;
+    endfunction
+
+    // Linear settling at tau, slewing while the linear rate would exceed the slew rate
+    function automatic real settle(input real start, input real goal, input real span_ns,
+                                   input real tau_ns, input real rise_v_per_ns, input real fall_v_per_ns);
+        real error, size, rate, slewing;
+        error = goal - start;
+        size = (error > 0.0) ? error : -error;
+        rate = (error > 0.0) ? rise_v_per_ns : fall_v_per_ns;
+        if (size <= rate * tau_ns)
+            return goal - error * $exp(-span_ns / tau_ns);
+        slewing = (size - rate * tau_ns) / rate;
+        if (span_ns <= slewing)
+            return start + ((error > 0.0) ? rate : -rate) * span_ns;
+        return goal - ((error > 0.0) ? rate : -rate) * tau_ns * $exp(-(span_ns - slewing) / tau_ns);
+    endfunction
+
+    function automatic real island_voltage(input int amp);
+        return (island[amp] + drive[amp] + feedback[amp] * out[amp]) / total[amp];
+    endfunction
+
+    task automatic advance(input int amp);
+        real now;
+        now = $realtime;
+        if (amp == 1 && fb1) out[1] = offset1_v;
+        else if (amp == 2 && fb2) out[2] = offset2_v;
+        else out[amp] = settle(out[amp], target(amp), now - since[amp], tau[amp], rise[amp], fall[amp]);
+        since[amp] = now;
+        show;
+    endtask
+
+    task automatic configure(input int amp, input real charge, input real fb_f, input real sum_f,
+                             input real gbw_hz, input real rise_v_per_us, input real fall_v_per_us);
+        island[amp] = charge;
+        feedback[amp] = fb_f;
+        total[amp] = sum_f;
+        drive[amp] = 0.0;
+        tau[amp] = sum_f / (fb_f * 2.0 * 3.141592653589793 * gbw_hz) * 1e9;
+        rise[amp] = rise_v_per_us * 1e-3;
+        fall[amp] = fall_v_per_us * 1e-3;
+    endtask
+
+    // Charge left on the island of CA or CB once the top plates open
+    function automatic real held_charge(input int amp, input real integrating_f, input real parasitic_f);
+        real node;
+        node = island_voltage(amp);
+        return integrating_f * (node - out[amp]) + parasitic_f * node;
+    endfunction
+
+    // HOLDING CONFIGURATIONS
+    task automatic hold_amp1;
+        configure(1, held1, ca, ca + inn1_f, gbw1_p2_hz, rise1_p2_v_per_us, fall1_p2_v_per_us);
+    endtask
+
+    task automatic hold_amp2;
+        configure(2, held2, cb, cb + inn2_f, gbw2_p1_hz, rise2_p1_v_per_us, fall2_p1_v_per_us);
+    endtask
+
+    // SET-UP
+    initial begin
+        ca = count_ca * unit_f;
+        cb = count_cb * unit_f;
+        c3 = count_c3 * unit_f;
+        c4 = count_c4 * unit_f;
+        c5 = count_c5 * unit_f;
+        c6 = count_c6 * unit_f;
+        c7 = count_c7 * unit_f;
+        cin1 = count_cin1 * unit_f;
+
+        offset[1] = offset1_v;
+        k1[1] = curve1_k1; k2[1] = curve1_k2; k3[1] = curve1_k3; k4[1] = curve1_k4;
+        k5[1] = curve1_k5; k6[1] = curve1_k6; k7[1] = curve1_k7;
+        k8[1] = curve1_k8; k9[1] = curve1_k9;
+        offset[2] = offset2_v;
+        k1[2] = curve2_k1; k2[2] = curve2_k2; k3[2] = curve2_k3; k4[2] = curve2_k4;
+        k5[2] = curve2_k5; k6[2] = curve2_k6; k7[2] = curve2_k7;
+        k8[2] = curve2_k8; k9[2] = curve2_k9;
+
+        low[1] = low1_v; high[1] = high1_v;
+        low[2] = low2_v; high[2] = high2_v;
+
+        held1 = 0.0;
+        held2 = 0.0;
+        loop_charge = 0.0;
+        delayed_charge = 0.0;
+        input_sample = 0.0;
+        out2_sample = 0.0;
+        out[1] = 0.0;
+        out[2] = 0.0;
+        since[1] = 0.0;
+        since[2] = 0.0;
+        hold_amp1;
+        hold_amp2;
+
+        // amplifier 2 follows VIN through C3 in p2 with its closed-loop lag
+        lag_ns = (cb + c4 + c3 + inn2_f) / (cb * 2.0 * 3.141592653589793 * gbw2_p2_hz) * 1e9;
+
+        vout = 0.0;
+        valid = 1'b0;
+    end
+
+    always @(vin) vin_lagged <= #(lag_ns) vin;
+
+    // END OF P2, START OF P1
+    always @(posedge clk) begin
+        if (!started) begin
+            vin_lagged = vin;
+            started = 1'b1;
+        end
+        #(clock_delay_ns);
+
+        if (p2) begin
+            advance(1);
+            drive[2] = c4 * out[1] + c3 * (vin_lagged - vcm);
+            advance(2);
+
+            // the p2 top plates open, so every input branch holds VIN of this instant
+            input_sample = vin - vcm;
+            out2_sample = out[2];
+            drive[2] = c4 * out[1] + c3 * input_sample;
+            held2 = held_charge(2, cb, inn2_f);
+            loop_charge = -cin1 * input_sample - c5 * out2_sample;
+            delayed_charge = -c7 * input_sample;
+            p2 = 1'b0;
+            hold_amp2;
+
+            #(strobe_hold_ns);
+            advance(2);
+            vout = vcm + out[2];
+            valid = 1'b0;
+
+            // p2d opens after the strobe, and p1 waits the gap behind it
+            #(p2d_after_strobe_ns + gap_ns);
+        end
+
+        if (!hold) begin
+            p1 = 1'b1;
+            #(p1d_delay_ns);
+
+            // right plates of CIN1, C5, C6 join INN1, and C7's joins INN2
+            advance(1);
+            advance(2);
+            configure(1, held1 + loop_charge, ca + c6, ca + c6 + cin1 + c5 + inn1_f,
+                      gbw1_p1_hz, rise1_p1_v_per_us, fall1_p1_v_per_us);
+            configure(2, held2 + delayed_charge, cb, cb + c7 + inn2_f,
+                      gbw2_p1_hz, rise2_p1_v_per_us, fall2_p1_v_per_us);
+        end
+    end
+
+    // END OF P1, START OF P2
+    always @(negedge clk) begin
+        #(clock_delay_ns);
+
+        if (p1) begin
+            advance(1);
+            advance(2);
+            held1 = held_charge(1, ca, inn1_f);
+            held2 = held_charge(2, cb, inn2_f);
+            p1 = 1'b0;
+            hold_amp1;
+            hold_amp2;
+            #(p1d_delay_ns + gap_ns);
+        end
+
+        if (!hold) begin
+            p2 = 1'b1;
+            valid = 1'b1;
+            #(p2d_delay_ns);
+
+            // C4 and C3 join INN2, reset in p1, so the island keeps CB's charge
+            advance(1);
+            advance(2);
+            configure(2, held2, cb, cb + c4 + c3 + inn2_f, gbw2_p2_hz, rise2_p2_v_per_us, fall2_p2_v_per_us);
+            drive[2] = c4 * out[1] + c3 * (vin_lagged - vcm);
+        end
+    end
+
+    // TEST MODE
+    // The feedback switch shorts the integrating capacitor, so the island keeps only the parasitic's charge.
+    always @(fb1) begin
+        out[1] = offset1_v;
+        since[1] = $realtime;
+        held1 = inn1_f * offset1_v;
+        hold_amp1;
+        show;
+    end
+
+    always @(fb2) begin
+        out[2] = offset2_v;
+        since[2] = $realtime;
+        held2 = inn2_f * offset2_v;
+        hold_amp2;
+        show;
+    end
+
+    // ATEST MUX
+    // Both selected shorts the two outputs through equal mux switches, taken as their mean.
+    task automatic show;
+        if (sel1 && sel2) atest = vcm + 0.5 * (out[1] + out[2]);
+        else if (sel1) atest = vcm + out[1];
+        else if (sel2) atest = vcm + out[2];
+        else atest = 0.0;
+    endtask
+
+    always @(sel1, sel2, vcm) show;
+
+endmodule
