@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tubscf.toml
 OUT := build/signoff
 
-.PHONY: filter test signoff bench crossings layout rtl clean
+.PHONY: filter test signoff bench crossings layout rtl datasheet clean
 
 # Whole filter at the typical corner, with a plot of its output samples
 filter: layout
@@ -48,6 +48,10 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  ../../layout/tubscf_core.tcl > magic.log 2>&1
 	test -s build/layout/tubscf_core.gds
+
+# Datasheet tables and frequency response from the last make signoff
+datasheet:
+	$(PYTHON) -m measure.datasheet $(OUT)/tubscf --core $(OUT)/tubscf_core signoff/tubscf_core.toml
 
 # Sequencer RTL compiled for ngspice's d_cosim
 rtl:

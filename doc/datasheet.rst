@@ -1,0 +1,255 @@
+tubscf datasheet
+================
+
+tubscf is a second-order switched-capacitor low-pass filter for SKY130 at 1.8 V, delivered as a hard macro.
+It has a Butterworth response with its -3 dB point at 500 kHz from a 5 MHz clock, and is meant as the
+anti-alias stage ahead of the ADC of a sensor readout. Two stray-insensitive integrators, each on a
+slew-balanced two-stage Miller amplifier, form a Fleischer-Laker biquad that is damped around amplifier 1.
+A test mode stops the clocks, closes one amplifier in unity feedback and routes its output to ATEST, so that
+a production tester can read each amplifier's offset. A small synthesised sequencer, loaded by an 8-bit
+serial word, drives the test mode.
+
+Block diagram
+-------------
+
+::
+
+              CLK ──► clock generator ──► p1 p1d p2 p2d ──────────────────────┐
+             HOLD ──►  (HOLD forces every phase low)  └──► VALID            │
+                                                                            ▼
+    VIN ──► ┌─────────────────────── switched-capacitor network ──────────────┐
+            │ input and loop caps ─► [INN1 ◄ amp 1 ► OUT1] ─► coupling cap ─► │
+            │ damping cap around amp 1     [INN2 ◄ amp 2 ► OUT2] ─────────────┼──► VOUT
+            │ integrating caps CA (26 units) and CB (104 units)               │
+            └─────────────────────────────────────────────────────────────────┘
+                  ▲ amp 1, amp 2 and bias mirror (drawn core)        ▲ IBIAS, VCM
+    FB1 FB2 SEL1 SEL2 ──► test multiplexer: unity feedback, mux, series res_high_po ──► ATEST
+          ▲
+    sequencer (RTL): TCK TDI TCS_N ──► word check ──► HOLD FB1 FB2 SEL1 SEL2
+
+The network realises H(z) = 0.067455 (z + 1)^2 / (z^2 - 1.142980 z + 0.412802), inverting, from integer
+counts of one 4 um by 4 um cap_mim_m3_1 unit, 10.9 pF in all.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V, one ground
+   * - IBIAS
+     - input
+     - 10 uA sourced into the bias diode
+   * - VCM
+     - input
+     - 0.9 V reference
+   * - CLK
+     - input
+     - 5 MHz, 50 % duty, p1 while CLK is high
+   * - VIN
+     - input
+     - signal around VCM, up to 0.8 Vpp
+   * - VOUT
+     - output
+     - amplifier 2 output, held from the end of p2 until p1 begins
+   * - VALID
+     - output
+     - strobe, 1.8 V logic, falls 9.6 to 16.9 ns after p2 while VOUT is held; the ADC samples there
+   * - ATEST
+     - inout
+     - test bus to a pad, 1.5 to 2.5 kOhm from the selected amplifier
+   * - HOLD, FB1, FB2, SEL1, SEL2
+     - input
+     - test-mode controls from the sequencer, 1.8 V logic, active high
+
+The sequencer has its own ports: CLK (the macro's clock), RST_N (asynchronous, active low), TCK, TDI and
+TCS_N.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Clock frequency
+     -
+     - 5
+     -
+     - MHz
+   * - Bias current IBIAS
+     -
+     - 10
+     -
+     - uA
+   * - Common-mode reference VCM
+     -
+     - 0.9
+     -
+     - V
+   * - Input swing
+     -
+     -
+     - 0.8
+     - Vpp
+   * - Load on VOUT (ADC)
+     -
+     - 2
+     -
+     - pF
+   * - Load on ATEST (pad and meter)
+     -
+     - 10 pF, 10 MOhm
+     -
+     -
+   * - TCK frequency
+     -
+     -
+     - 20
+     - MHz
+
+The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and
+fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification and of the project is in the table below, with the least and greatest
+value over the corners and mismatch samples that the row runs. The Source column says what was simulated:
+the extracted core (capacitance only) with the network, clock generator and test multiplexer as
+schematics, a schematic alone, the real-number model, or the sequencer's RTL and routed netlist. Gains are
+read on the output samples at VALID's falling edge, against the source ahead of a 1 kOhm input resistance.
+
+.. include:: electrical.rst
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the integrated ``.noise`` of
+the network frozen in each phase is combined with the sampled kT/C charges through the network's
+difference equations. The THD figure comes from a long coherent record of the model, not from transistors.
+
+Frequency response
+------------------
+
+.. image:: frequency_response.png
+
+The lines are the real-number model at each corner, with its parameters fitted to block simulations of the
+extracted core at that corner by the ``model`` bench. The circles are the whole filter on transistors (the
+``filter`` bench, one run for each corner) at 100 kHz, 500 kHz and 2 MHz.
+
+.. image:: filter_samples.png
+
+Output samples of the whole filter at typical, from ``make filter`` (extracted core): three 50 mV tones at
+100 kHz, 500 kHz and 2 MHz, read at VALID's falling edge.
+
+Test mode
+---------
+
+A test word is eight bits, shifted MSB first into TDI on TCK's rising edge while TCS_N is low. TCS_N's
+rising edge captures it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 65
+
+   * - Bits
+     - Field
+     - Value
+   * - 7 to 4
+     - key
+     - 1010
+   * - 3 to 2
+     - mode
+     - 00 filter, 01 amplifier 1, 10 amplifier 2, 11 filter
+   * - 1
+     - reserved
+     - any value (held for a later second corner frequency)
+   * - 0
+     - parity
+     - odd parity over all eight bits
+
+The words are 0xA1 for filter mode, 0xA4 for amplifier 1 and 0xA8 for amplifier 2. A word with a wrong key,
+wrong parity or other than eight bits changes nothing. Words must be at least four CLK periods apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Event
+     - Time
+   * - TCS_N rising to the first output change
+     - 3 to 4 CLK periods (760 ns in the test_mode run)
+   * - Entry: HOLD, then FBk, then SELk
+     - 4 CLK periods apart
+   * - Exit: SELk, then FBk, then HOLD low
+     - 4 CLK periods apart
+   * - SELk to the ATEST reading
+     - 0.45 us in the test_mode run
+   * - RST_N low to every output low
+     - immediate (asynchronous)
+
+A change of amplifier passes through filter mode. A valid word can arrive at any time; the sequencer
+finishes the step under way and then moves towards the latest word's mode. In the ``test_mode`` bench the
+sequencer's RTL runs inside ngspice through d_cosim with Icarus, and its outputs reach the macro through
+kit buffer cells, from reset, for amplifier 1 and then amplifier 2 in every mismatch sample.
+
+ATEST carries the selected amplifier's output, which in unity feedback is VCM plus its input offset. The
+tester reads ATEST and VCM; the difference from the direct value at the amplifier's own input is the
+``test_mode`` row.
+
+Layout
+------
+
+.. image:: core_layout.png
+
+The core (both amplifiers and the bias mirror) is drawn by ``layout/tubscf_core.tcl`` with the PDK's Magic
+device generators. Each input pair is a common-centroid ABBA array with dummies, beside its Cc and Rc.
+``signoff run signoff/tubscf_core.toml`` finds zero DRC errors and an LVS match, and gives 18,916 um2. The
+network, the clock generator and the test multiplexer are not drawn. The sequencer goes through the stock
+OpenROAD flow on sky130hd (``sequencer_flow``) at 2,355 um2 of design area.
+
+Planted faults
+--------------
+
+Each fault is a patch that ``signoff run`` applies to a copy of the project. It must turn a passing row or
+check into a failing one.
+
+.. include:: faults.rst
+
+Not met
+-------
+
+- **Integrated output noise.** The stretch row asks for less than 300 uVrms, and the estimate misses it at
+  every corner (``noise`` in the table). Amplifier 1's output noise in p1 is the largest part, and no
+  amplifier or capacitor was resized for it.
+- **THD is from the model only.** The model carries the amplifier's DC curve, finite gain, settling and
+  slew, but no charge injection and no signal-dependent switch resistance, so its figure is optimistic.
+  The full-scale rows on transistors (``function_typical``, ``function_corners``) read the gain of the
+  same 0.8 Vpp tone, not its distortion.
+- **Switch leakage at a crossing outside CI.** At the fast process, 85 C and 1.62 V the signal switch leaks
+  217 pA with 0.4 V across it, against the project's own limit of 100 pA, and the filter's output offset
+  is 22 mV there (``make crossings``, switch and recovery benches, schematic switch with the extracted
+  core). The three locked corners meet the limit.
+- **Sequencer timing at 1.98 V.** The PDK has no standard-cell Liberty above 1.95 V, so the flow's fast
+  corner is ff at 1.95 V and -40 C, 30 mV below the macro's highest supply.
+- Only the core is drawn. The network, the clock generator and the test multiplexer are simulated as
+  schematics with estimated wire loads.

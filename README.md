@@ -30,11 +30,13 @@ falling edge.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tubscf.toml` in `.ci/run` on a clean clone. The core
-(both amplifiers and the bias mirror) is drawn, and these runs simulate its extraction (capacitance only);
-the network, the clock generator and the test multiplexer are schematics. The yield rows are held on the
-schematic, as the specification asks, so that bench places the core's schematic itself. The model, the
-sequencer and the datasheet are not built yet (see Open items).
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the electrical table with every row over the
+corners, the frequency response, the test-mode word and timing, and the planted faults. Every figure below
+comes from `signoff run signoff/tubscf.toml` in `.ci/run` on a clean clone. The core (both amplifiers and
+the bias mirror) is drawn, and these runs simulate its extraction (capacitance only); the network, the
+clock generator and the test multiplexer are schematics. The yield rows are held on the schematic, as the
+specification asks, so that bench places the core's schematic itself. The model rows come from the
+real-number model, with its parameters fitted to block simulations of the extracted core at each corner.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -74,20 +76,24 @@ fingers.
 
 ## Set-up
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Magic,
-Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is
-signed off. Python 3 with numpy, scipy, matplotlib and pytest runs the measurement scripts and their tests.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice (with
+its d_cosim code model and Icarus's libvvp), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME`, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is
+`SIGNOFF PASS` is signed off. Python 3 with numpy, scipy, matplotlib and pytest runs the measurement
+scripts, the model's characterisation and their tests.
 
 ```
 make filter    # the whole filter at typical: prints its gains and writes doc/filter_samples.png
-make test      # the tests of the measurement scripts (pytest)
+make test      # the tests of the measurement and characterisation scripts (pytest)
 ```
 
-`make layout` builds the core's GDS from its script into `build/layout`, and every target that simulates
-builds it first. `make bench BENCH=amp_loop CORNER=slow_cold` runs one bench at one corner, `make signoff`
-runs `signoff run` on every configuration in `signoff/`, and `make crossings` runs each block's shortest
-bench at the five crossings of the design notes. CI (`.ci/run`) runs `make test`, `make layout` and then
-`signoff run` on each configuration.
+`make layout` builds the core's GDS from its script into `build/layout`, and `make rtl` compiles the
+sequencer for ngspice's d_cosim into `build/rtl`. Every target that simulates builds what it needs first.
+`make bench BENCH=amp_loop CORNER=slow_cold` runs one bench at one corner, `make signoff` runs
+`signoff run` on every configuration in `signoff/`, and `make crossings` runs each block's shortest bench
+at the five crossings of the design notes. `make datasheet` writes the datasheet's electrical table, fault
+table and frequency response from the last `make signoff`. CI (`.ci/run`) runs `make test`, `make layout`,
+`make rtl` and then `signoff run` on each configuration.
 
 ## Ports
 
@@ -109,12 +115,15 @@ bench at the five crossings of the design notes. CI (`.ci/run`) runs `make test`
 |---|---|
 | `cells/` | one hand-written subcircuit a block; `tubscf.spice` is the top |
 | `layout/` | the Magic script of the core and the script that draws its picture |
-| `benches/` | ngspice decks, one a bench |
-| `measure/` | output sampling, coherent DFT, power, recovery and the noise estimate, in Python |
+| `rtl/` | the test-mode sequencer, SystemVerilog |
+| `model/` | the real-number model of the filter and the `model` bench that fits and runs it |
+| `benches/` | ngspice decks, one a bench, and the sequencer's Icarus benches |
+| `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints |
+| `measure/` | output sampling, coherent DFT, power, recovery, the noise estimate and the datasheet tables, in Python |
 | `signoff/` | the two configurations, the locked limits and the open items |
 | `crossings/` | the configuration of the passive crossing corners, kept out of CI |
-| `tests/` | pytest tests of `measure/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design notes and plots |
+| `tests/` | pytest tests of `measure/` and `model/`, and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design notes and plots |
 
 ## Benches and CPU
 
