@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.samples import (MeasureError, column, falling_edges, read_table, sample, sample_instants,
-                             tone_gain_db, whole_number)
+                             report, tone_gain_db, whole_number)
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "tubscf_model.sv"
@@ -724,14 +724,7 @@ def characterise():
 
 
 def main():
-    try:
-        figures = characterise()
-    except MeasureError as error:
-        print(f"model.characterise: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("model.characterise", lambda _: characterise(), None)
 
 
 if __name__ == "__main__":

@@ -299,21 +299,21 @@ module tubscf_model #(
 
     // TEST MODE
     // The feedback switch shorts the integrating capacitor, so the island keeps only the parasitic's charge.
-    always @(fb1) begin
-        out[1] = offset1_v;
-        since[1] = $realtime;
-        held1 = inn1_f * offset1_v;
-        hold_amp1;
+    task automatic short_integrator(input int amp);
+        out[amp] = offset[amp];
+        since[amp] = $realtime;
+        if (amp == 1) begin
+            held1 = inn1_f * offset1_v;
+            hold_amp1;
+        end else begin
+            held2 = inn2_f * offset2_v;
+            hold_amp2;
+        end
         show;
-    end
+    endtask
 
-    always @(fb2) begin
-        out[2] = offset2_v;
-        since[2] = $realtime;
-        held2 = inn2_f * offset2_v;
-        hold_amp2;
-        show;
-    end
+    always @(fb1) short_integrator(1);
+    always @(fb2) short_integrator(2);
 
     // ATEST MUX
     // Both selected shorts the two outputs through equal mux switches, taken as their mean.
