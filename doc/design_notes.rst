@@ -78,9 +78,10 @@ Benches
 - **Transient fallback in one test_mode sample of sixty.** The readings used ``par()`` expressions, for each
   of which ngspice adds a B source to the circuit, and with them the operating point failed at slow_cold
   in sample 20. The readings now measure plain node voltages and combine them afterwards.
-  With the extracted core, three of the sixty runs (slow_cold, samples 1, 6 and 8) again reach their
-  operating point only through the transient fallback. Their ATEST errors (0.21 mV) are in line with the
-  other samples at that corner.
+  With the extracted core, three of the sixty runs (slow_cold, samples 1, 6 and 8) again reached their
+  operating point only through the transient fallback. With the sequencer driving the run, one remains
+  (slow_cold, sample 8, ``.ci/run``), and its ATEST errors (0.213 and 0.214 mV) are in line with the other
+  samples at that corner.
 - **Device probes lost on the extraction.** Once the core's layout key was set, ``amp_mismatch`` simulated
   the extracted core, whose devices are renamed, and every one of its 100 runs failed on its ``@m`` probes
   in the first ``.ci/run``. The yield rows hold the schematic, so the bench now places both amplifiers and
@@ -165,6 +166,19 @@ Filter
   1 kHz to 1 GHz on the schematic) is the largest part. The stopband was closed by the strobe timing, not
   by resizing the amplifiers, so no larger Cc or current was taken for the noise either. It stands in
   ``signoff/pending`` as ``noise_estimate``.
+
+Sequencer
+---------
+
+- **A word rejected after an empty TCS_N pulse.** In the first sequencer a pulse of TCS_N with no bits
+  flipped the capture toggle a second time, so the bit counter took the next word for a continuation and
+  counted nine bits. ``sequencer_bench`` found it. A mark set at TCS_N's rise (``frame_mark``) now tells
+  the first TCK edge of every word to restart the count.
+- **Hold repair skipped on the serial input.** With the capture clock defined on the TCS_N port, it ran
+  through the shift enable into the TCK flops' data pins, which the resizer then treated as clock pins,
+  and TDI to ``shift[0]`` was left at -0.04 ns of hold slack while the flow reported no violation. The
+  clock is now defined on the capture flops' clock pins (``flow/tubscf_seq.sdc``), and the routed slacks
+  are 37.1 ns for setup and 0.14 ns for hold (``sequencer_flow``).
 
 Crossings
 ---------

@@ -53,12 +53,27 @@ real-number model, with its parameters fitted to block simulations of the extrac
 | stopband_2m, against the reference's -39.06 dB (dB, project row) | at most 1 | 0.53 | 0.31 | 0.36 |
 | recovery_cycles, from opposite rails (project row) | at most 25 | 17 | 17 | 17 |
 | strobe_hold (ns, project row) | at least 9, at fast_hot | | | 9.58 |
+| model_agreement, model against transistors at 500 kHz (dB) | at most 0.3 | 0.015 | 0.0005 | 0.004 |
+| thd, 0.8 Vpp at 100 kHz, from the model (dB, stretch) | at most -60 | -103.7 | -93.0 | -101.2 |
+| sequencer_bench, failed checks of 227 cases | 0 | 0 | | |
+| sequencer_reset, outputs unknown after reset | 0 | 0 | | |
+| sequencer_setup, sequencer_hold, routed, slow and fast Liberty (ns) | at least 0 | 37.08, 0.138 | | |
+| sequencer_routing, sequencer_antenna (violations) | 0 | 0, 0 | | |
 
 Gains are read on the output samples at VALID's falling edge, against the source ahead of the 1 kOhm input
 resistance. Rows held at one corner by the specification are run there only. The noise of a clocked circuit
 cannot be simulated in ngspice, so the noise figure is an estimate: the integrated `.noise` of the network
 frozen in each phase and the sampled kT/C charges, carried to the output through the network's difference
-equations (`measure/noise.py`). It misses the stretch row.
+equations (`measure/noise.py`). It misses the stretch row. The THD figure comes from a long coherent
+record of the model, which has the amplifier's curve and slewing but no switch nonlinearity, so it is
+optimistic. The sequencer rows run once, without an ngspice corner: its flow times its own slow
+(ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate. The PDK has no
+standard-cell Liberty above 1.95 V, 30 mV short of the macro's 1.98 V.
+
+In `test_mode` the sequencer's RTL runs inside ngspice through d_cosim with Icarus, and its outputs reach
+the macro through kit buffer cells. Each run starts from reset, shifts the word for amplifier 1 at TCK
+20 MHz, reads ATEST 0.45 us after SEL1, then shifts the word for amplifier 2, so that the sequencer leaves
+through filter mode and enters again.
 
 `signoff run signoff/tubscf_core.toml` judges the drawn core alone: zero DRC errors in KLayout's deck and
 Magic's rules, an LVS match, 18,916 um2, and its open-loop gain on the extraction (65.3 dB at slow_cold).
@@ -127,34 +142,39 @@ table and frequency response from the last `make signoff`. CI (`.ci/run`) runs `
 
 ## Benches and CPU
 
-Measured in `.ci/run` on a clean clone with 8 cores: 21 min 11 s of wall time and 129 CPU-minutes in all,
-so a 2-core machine needs about 70 minutes. The extracted core holds 317 transistors (one for each finger,
+Measured in `.ci/run` on a clean clone with 8 cores: WALL_TIME of wall time and CPU_MIN CPU-minutes in all, so a
+2-core machine needs about TWO_CORE minutes. The extracted core holds 317 transistors (one for each finger,
 dummies included) against 15 in its schematic, so every transient of the whole macro takes about 3.5 times
-as long as it did on the schematic core. The filter runs exceed the 5 minutes that the plan allows one run.
+as long as it did on the schematic core. The filter and recovery runs exceed the 5 minutes that the plan
+allows one run. The times a run below are wall times of single-threaded runs on the loaded machine.
 
-| Bench | Runs | CPU a run (s) | What it prints |
+| Bench | Runs | Time a run (s) | What it prints |
 |---|---|---|---|
-| filter | 3 | 334 to 348 | gain_100k_db, gain_500k_db, gain_2m_db, gain_2m_error_db, power_mw |
-| filter_fullscale | 3 | 336 to 365 | gain_db, v1_swing_ratio |
-| test_mode | 60 | 56 to 94 | atest_error_mv and offset_mv for each amplifier |
-| recovery | 3 | 290 to 300 | recovery_cycles and output_offset_mv, each way round |
-| amp_mismatch | 100 | 0.2 to 0.5 | dc_gain_db, saturation_margin_mv |
-| amp_loop | 3 | 14 to 94 | phase_margin_deg and out_offset_mv for six loops |
-| clkgen | 3 | 24 to 27 | nonoverlap_ns, order_margin_ns, strobe_hold_ns, strobe_margin_ns, hold_ok |
-| noise | 3 | 4 to 6 | output_uvrms |
+| filter | 3 | 292 to 314 | gain_100k_db, gain_500k_db, gain_2m_db, gain_2m_error_db, power_mw |
+| filter_fullscale | 3 | 302 to 322 | gain_db, v1_swing_ratio |
+| recovery | 3 | 343 to 355 | recovery_cycles and output_offset_mv, each way round |
+| model | 3 | 252 to 253 | gain_500k_error_db, thd_db, the model's and the transistors' gain, the fitted parameters |
+| test_mode | 60 | 67 to 107 | atest_error_mv and offset_mv for each amplifier, the sequencer's HOLD and SEL times |
+| sequencer_flow | 1 | 99 | setup_slack_ns, hold_slack_ns, route_violations, antenna_violations |
+| amp_loop | 3 | 17 to 90 | phase_margin_deg and out_offset_mv for six loops |
+| clkgen | 3 | 30 to 33 | nonoverlap_ns, order_margin_ns, strobe_hold_ns, strobe_margin_ns, hold_ok |
+| noise | 3 | 5 to 7 | output_uvrms |
+| sequencer_bench, sequencer_reset | 1, 1 | under 2 | failures; unknown_outputs |
+| amp_mismatch | 100 | 0.2 to 0.4 | dc_gain_db, saturation_margin_mv |
 | amp, switch, testmux | 1, 3, 3 | under 2 | dc_gain_db; ron_ohm, leak_pa; atest_path_ohm, drop_uv |
 
-Three of the sixty test_mode runs (slow_cold, samples 1, 6 and 8) reached their operating point only
-through ngspice's transient fallback, which signoff notes. Their ATEST errors (0.21 mV) are in line with
-the other samples at that corner.
+The planted faults rerun their rows: `half_compensation` runs amp_loop at three corners,
+`wrong_phase_branch` the model bench at three corners, and `parity_unchecked` the sequencer bench once.
+One of the sixty test_mode runs (slow_cold, sample 8) reached its operating point only through ngspice's
+transient fallback, which signoff notes. Its ATEST errors (0.213 and 0.214 mV) are in line with the other
+samples at that corner.
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not met or not built, and CI prints it. Not built yet:
-the real-number model with its agreement row and THD, the test-mode sequencer with its bench, reset test
-and flow, the planted faults that wait for those parts, and the datasheet. The noise estimate misses its
-stretch row (409 uVrms at typical against 300). Outside CI, the crossing runs found the signal switch
-leaking 217 pA at the fast process, 85 C and 1.62 V, against the project's 100 pA.
+`signoff/pending` lists every row and part that is not met, and CI prints it. Every row of the
+specification is built and every binding row is met. The noise estimate misses its stretch row (409 uVrms
+at typical against 300). Outside CI, the crossing runs found the signal switch leaking 217 pA at the fast
+process, 85 C and 1.62 V, against the project's 100 pA.
 
 ## References
 
