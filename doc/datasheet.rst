@@ -154,7 +154,8 @@ Frequency response
 
 The lines are the real-number model at each corner, with its parameters fitted to block simulations of the
 extracted core at that corner by the ``model`` bench. The circles are the whole filter on transistors (the
-``filter`` bench, one run for each corner) at 100 kHz, 500 kHz and 2 MHz.
+``filter`` bench, one run for each corner) at 100 kHz, 500 kHz and 2 MHz. The dashed line is the
+reference H(z), whose zero at 2.5 MHz the model's sweep stops short of.
 
 .. image:: filter_samples.png
 

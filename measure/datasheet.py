@@ -11,7 +11,9 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import numpy as np
 
+from measure.filter import reference_gain_db
 from measure.samples import MeasureError
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
@@ -30,6 +32,7 @@ SOURCES = {
     "clkgen": "schematic",
     "testmux": "schematic",
     "model": "model against extracted core",
+    "model.thd_db": "model, fitted to the extracted core",
     "sequencer_bench": "RTL and model, Icarus",
     "sequencer_reset": "RTL, Icarus",
     "sequencer_flow": "routed sequencer, OpenROAD",
@@ -162,13 +165,19 @@ def limit_text(row):
     return ", ".join(parts)
 
 
-def status_text(row, status):
+def holds(row, value):
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def status_text(row, status, entries):
+    if row.get("stretch"):
+        if not entries:
+            return "not run (stretch)"
+        return "met (stretch)" if all(holds(row, value) for _, value in entries) else "missed (stretch)"
     if status is None:
         return "not run"
     if status == "pass":
         return "met"
-    if row.get("stretch"):
-        return "missed (stretch)" if status in ("fail", "stretch") else status
     return "not met" if status == "fail" else status
 
 
@@ -193,8 +202,8 @@ def row_cells(row, values, statuses):
         least = middle = greatest = None
         where = "not measured"
     return [f"``{row['name']}``", row.get("about", ""), number(least), number(middle), number(greatest),
-            limit_text(row), row.get("unit", ""), where, SOURCES.get(bench, bench),
-            status_text(row, statuses.get(row["name"]))]
+            limit_text(row), row.get("unit", ""), where, SOURCES.get(row["figure"], SOURCES.get(bench, bench)),
+            status_text(row, statuses.get(row["name"]), entries)]
 
 
 def write_table(run, config, output):
@@ -300,6 +309,8 @@ def plot_response(run, image):
         axes.semilogx([f for f, _ in points], [figures[name] for _, name in points], "o",
                       color=colours[corner], markersize=4, markerfacecolor="none",
                       label=f"transistors, {corner}")
+    frequency = np.logspace(4, math.log10(2.45e6), 200)
+    axes.semilogx(frequency, reference_gain_db(frequency), "k--", linewidth=0.8, label="reference H(z)")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
     axes.set_ylim(-60, 5)

@@ -174,3 +174,24 @@ def test_fault_without_a_result_fails(tmp_path):
     (tmp_path / "faultrun" / "report.json").write_text(json.dumps({"checks": {"faults": {"items": []}}}))
     with pytest.raises(MeasureError):
         write_faults([(run, config)], str(tmp_path / "faults.rst"))
+
+
+def test_stretch_row_status_comes_from_its_values(tmp_path):
+    run, config = make_run(tmp_path)
+    text = config.read_text() + '''
+[[spec]]
+name = "noise"
+figure = "noise.output_uvrms"
+max = 300
+stretch = true
+about = "Noise"
+'''
+    config.write_text(text)
+    values = VALUES + "noise,typical,409,uV,schematic\nnoise,fast_hot,290,uV,schematic\n"
+    (run / "spec" / "values.csv").write_text(values)
+    table = tmp_path / "table.rst"
+    write_table(str(run), str(config), str(table))
+    assert cells_of(table.read_text(), "noise")[8] == "missed (stretch)"
+    (run / "spec" / "values.csv").write_text(VALUES + "noise,typical,290,uV,schematic\n")
+    write_table(str(run), str(config), str(table))
+    assert cells_of(table.read_text(), "noise")[8] == "met (stretch)"
