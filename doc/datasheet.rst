@@ -136,7 +136,9 @@ Electrical characteristics
 --------------------------
 
 Every row of the specification and of the project is in the table below, with the least and greatest
-value over the corners and mismatch samples that the row runs. The Source column says what was simulated:
+value over the corners and mismatch samples that the row runs. The table, the fault table and the
+frequency response were written by ``make datasheet`` from the ``signoff run`` of ``.ci/run`` on a clean
+clone of commit 53d841c, whose verdict was SIGNOFF PASS for both configurations. The Source column says what was simulated:
 the extracted core (capacitance only) with the network, clock generator and test multiplexer as
 schematics, a schematic alone, the real-number model, or the sequencer's RTL and routed netlist. Gains are
 read on the output samples at VALID's falling edge, against the source ahead of a 1 kOhm input resistance.

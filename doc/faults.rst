@@ -1,0 +1,27 @@
+.. Written by measure/datasheet.py from the report.json of each signoff run;
+   edit the generator, not this file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 44 14 28
+
+   * - Fault
+     - Slip
+     - Aimed at
+     - Result
+   * - ``half_compensation``
+     - The compensation capacitor of the amplifier keeps only one of its two halves, in the schematic and in the drawn core alike, so LVS still matches. Phase margin must then fall below the specification in some loop of amp_loop.
+     - ``spec:phase_margin``
+     - caught by spec:phase_margin: 36.9245 deg (at least 55) at fast_hot; 18 values from 36.925 to 94.427, 5 outside
+   * - ``wrong_phase_branch``
+     - The right-hand switches of the delayed input branch (C7) are clocked on each other's phase, so C7 joins INN2 in p2 as a second direct branch instead of dumping its sample of VIN in p1. The capacitor counts are unchanged, so the model keeps the designed response while the transistors do not, and model_agreement must fail at every corner.
+     - ``spec:model_agreement``
+     - caught by spec:model_agreement: 5.1398 dB (at most 0.3) at typical; 3 values from 5.122 to 5.1398, 3 outside
+   * - ``parity_unchecked``
+     - The sequencer checks the key and the bit count of a word but not its parity, so a word with the parity bit inverted is acted on. sequencer_bench must count failures.
+     - ``spec:sequencer_bench``
+     - caught by spec:sequencer_bench: 28 (at most 0) at typical
+   * - ``pair_finger``
+     - The last active finger of each input pair is drawn as an XM2 finger, so XM1 gets three fingers and XM2 five. LVS must find the pair unmatched.
+     - ``lvs``
+     - caught by lvs:tubscf_core: XAMP1/XM1 is nfet_01v8_lvt W=20 L=1 in the schematic and W=15 L=1 in the layout; XAMP1/XM2 is nfet_01v8_lvt W=20 L=1 in the schematic and W=25 L=1 in the layout; XAMP2/XM1 is nfet_01v8_lvt W=20 L=1 in the schematic and W=15 L=1 in the layout; XAMP2/XM2 is nfet_01v8_lvt W=20 L=1 in the schematic and W=25 L=1 in the layout

@@ -142,25 +142,26 @@ table and frequency response from the last `make signoff`. CI (`.ci/run`) runs `
 
 ## Benches and CPU
 
-Measured in `.ci/run` on a clean clone with 8 cores: WALL_TIME of wall time and CPU_MIN CPU-minutes in all, so a
-2-core machine needs about TWO_CORE minutes. The extracted core holds 317 transistors (one for each finger,
+Measured in `.ci/run` on a clean clone with 8 cores: 27 min 46 s of wall time and 157 CPU-minutes in all, so a
+2-core machine needs about 80 minutes. The extracted core holds 317 transistors (one for each finger,
 dummies included) against 15 in its schematic, so every transient of the whole macro takes about 3.5 times
 as long as it did on the schematic core. The filter and recovery runs exceed the 5 minutes that the plan
-allows one run. The times a run below are wall times of single-threaded runs on the loaded machine.
+allows one run. The times a run below are wall times of single-threaded runs on the loaded machine. The
+planted faults took 393 s of the wall time.
 
 | Bench | Runs | Time a run (s) | What it prints |
 |---|---|---|---|
-| filter | 3 | 292 to 314 | gain_100k_db, gain_500k_db, gain_2m_db, gain_2m_error_db, power_mw |
-| filter_fullscale | 3 | 302 to 322 | gain_db, v1_swing_ratio |
-| recovery | 3 | 343 to 355 | recovery_cycles and output_offset_mv, each way round |
-| model | 3 | 252 to 253 | gain_500k_error_db, thd_db, the model's and the transistors' gain, the fitted parameters |
-| test_mode | 60 | 67 to 107 | atest_error_mv and offset_mv for each amplifier, the sequencer's HOLD and SEL times |
-| sequencer_flow | 1 | 99 | setup_slack_ns, hold_slack_ns, route_violations, antenna_violations |
-| amp_loop | 3 | 17 to 90 | phase_margin_deg and out_offset_mv for six loops |
-| clkgen | 3 | 30 to 33 | nonoverlap_ns, order_margin_ns, strobe_hold_ns, strobe_margin_ns, hold_ok |
-| noise | 3 | 5 to 7 | output_uvrms |
+| filter | 3 | 318 to 338 | gain_100k_db, gain_500k_db, gain_2m_db, gain_2m_error_db, power_mw |
+| filter_fullscale | 3 | 318 to 329 | gain_db, v1_swing_ratio |
+| recovery | 3 | 294 to 326 | recovery_cycles and output_offset_mv, each way round |
+| model | 3 | 228 to 235 | gain_500k_error_db, thd_db, the model's and the transistors' gain, the fitted parameters |
+| test_mode | 60 | 68 to 106 | atest_error_mv and offset_mv for each amplifier, the sequencer's HOLD and SEL times |
+| sequencer_flow | 1 | 81 | setup_slack_ns, hold_slack_ns, route_violations, antenna_violations |
+| amp_loop | 3 | 15 to 95 | phase_margin_deg and out_offset_mv for six loops |
+| clkgen | 3 | 27 to 31 | nonoverlap_ns, order_margin_ns, strobe_hold_ns, strobe_margin_ns, hold_ok |
+| noise | 3 | 5 to 6 | output_uvrms |
 | sequencer_bench, sequencer_reset | 1, 1 | under 2 | failures; unknown_outputs |
-| amp_mismatch | 100 | 0.2 to 0.4 | dc_gain_db, saturation_margin_mv |
+| amp_mismatch | 100 | 0.2 to 0.3 | dc_gain_db, saturation_margin_mv |
 | amp, switch, testmux | 1, 3, 3 | under 2 | dc_gain_db; ron_ohm, leak_pa; atest_path_ohm, drop_uv |
 
 The planted faults rerun their rows: `half_compensation` runs amp_loop at three corners,
@@ -172,7 +173,8 @@ samples at that corner.
 ## Open items
 
 `signoff/pending` lists every row and part that is not met, and CI prints it. Every row of the
-specification is built and every binding row is met. The noise estimate misses its stretch row (409 uVrms
+specification is built and every binding row is met, and the run above ends in SIGNOFF PASS for both
+`signoff/tubscf.toml` and `signoff/tubscf_core.toml`, with all four planted faults caught. The noise estimate misses its stretch row (409 uVrms
 at typical against 300). Outside CI, the crossing runs found the signal switch leaking 217 pA at the fast
 process, 85 C and 1.62 V, against the project's 100 pA.
 
