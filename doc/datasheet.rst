@@ -200,13 +200,13 @@ wrong parity or other than eight bits changes nothing. Words must be at least fo
    * - Event
      - Time
    * - TCS_N rising to the first output change
-     - 3 to 4 CLK periods (760 ns in the test_mode run)
+     - 3 to 4 CLK periods (762 ns in the test_mode runs of the same ``.ci/run``)
    * - Entry: HOLD, then FBk, then SELk
      - 4 CLK periods apart
    * - Exit: SELk, then FBk, then HOLD low
      - 4 CLK periods apart
    * - SELk to the ATEST reading
-     - 0.45 us in the test_mode run
+     - 0.45 us in the test_mode bench
    * - RST_N low to every output low
      - immediate (asynchronous)
 
@@ -226,9 +226,9 @@ Layout
 
 The core (both amplifiers and the bias mirror) is drawn by ``layout/tubscf_core.tcl`` with the PDK's Magic
 device generators. Each input pair is a common-centroid ABBA array with dummies, beside its Cc and Rc.
-``signoff run signoff/tubscf_core.toml`` finds zero DRC errors and an LVS match, and gives 18,916 um2. The
+``signoff run signoff/tubscf_core.toml`` in that ``.ci/run`` finds zero DRC errors and an LVS match, and gives 18,916 um2. The
 network, the clock generator and the test multiplexer are not drawn. The sequencer goes through the stock
-OpenROAD flow on sky130hd (``sequencer_flow``) at 2,355 um2 of design area.
+OpenROAD flow on sky130hd (``sequencer_flow`` in the same ``.ci/run``) at 2,355 um2 of design area.
 
 Planted faults
 --------------
