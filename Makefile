@@ -25,12 +25,15 @@ CORNER ?= typical
 bench: layout rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT)/$(BENCH)-$(CORNER)
 
-# Each block's shortest bench once at the crossings that the three corners leave out
+# Each block's shortest bench once at the crossings that the three corners leave out. Every run
+# finishes and prints its figures, and then the target fails if any run failed, missed a row or
+# printed no figures.
 CROSSING_CONFIG := crossings/tubscf_crossings.toml
 CROSSING_BENCHES := amp amp_loop switch clkgen testmux recovery filter
+CROSSING_OUT ?= build/crossings
 JOBS ?= 4
 crossings: layout rtl
-	mkdir -p build/crossings
+	mkdir -p $(CROSSING_OUT)
 	for bench in $(CROSSING_BENCHES); do \
 	  echo "$$bench slow_hot --corner slow_cold --at temp=85"; \
 	  echo "$$bench fast_cold --corner fast_hot --at temp=-40"; \
@@ -38,8 +41,15 @@ crossings: layout rtl
 	  echo "$$bench slow_passives_low --corner slow_passives_low"; \
 	  echo "$$bench fast_passives_high --corner fast_passives_high"; \
 	done | xargs -P $(JOBS) -L 1 sh -c \
-	  '$(SIGNOFF) sim $(CROSSING_CONFIG) $$0 $$2 $$3 $$4 $$5 --out build/crossings/$$0-$$1 \
-	    > build/crossings/$$0-$$1.log 2>&1; grep -E "^$$0 " build/crossings/$$0-$$1.log || echo "$$0 $$1: no figures"'
+	  'log=$(CROSSING_OUT)/$$0-$$1.log; \
+	   $(SIGNOFF) sim $(CROSSING_CONFIG) $$0 $$2 $$3 $$4 $$5 --out $(CROSSING_OUT)/$$0-$$1 > $$log 2>&1; \
+	   status=$$?; \
+	   grep -E "^($$0 |row )" $$log; \
+	   if ! grep -qE "^$$0 [^:]*: [A-Za-z_][A-Za-z0-9_]*=[-+.0-9]" $$log; then \
+	     echo "$$0 $$1: no figures, see $$log"; exit 1; \
+	   fi; \
+	   if [ $$status -ne 0 ]; then echo "$$0 $$1: signoff sim exited with $$status, see $$log"; exit 1; fi' \
+	  || { echo "crossings: a run failed, missed a row or printed no figures" >&2; exit 1; }
 
 # Core layout; Magic's cell views and the GDS stay in build/layout
 layout:

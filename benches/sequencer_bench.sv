@@ -12,6 +12,7 @@ module sequencer_bench;
     localparam int  MOVE_CYCLES = 400;
     localparam int  MAX_CYCLES = 100000;
     localparam int  LOG_SIZE = 64;
+    localparam int  NAMES_KEPT = 512;
 
     // MODEL SETTINGS
     // Unequal offsets let ATEST tell the two amplifiers apart.
@@ -56,18 +57,30 @@ module sequencer_bench;
     always #(TCK_PERIOD / 2) tck = ~tck;
 
     // CASE BOOKKEEPING
-    string case_name = "start";
+    string case_name = "before the first case";
+    bit    case_open = 1'b0;
     bit    case_failed;
     int    case_messages;
     int    cases = 0;
     int    failures = 0;
-    string failed_names[0:511];
+    string failed_names[0:NAMES_KEPT-1];
 
+    task automatic count_failure(input string name);
+        if (failures < NAMES_KEPT)
+            failed_names[failures] = name;
+        failures++;
+    endtask
+
+    // A monitor can fire while no case is open, before the first case or between two. Each such
+    // failure counts on its own, since no case would report it.
     task automatic fail(input string message);
         if (case_messages < 6)
             $display("FAIL %s: %s (at %0.0f ns)", case_name, message, $realtime);
         case_messages++;
-        case_failed = 1'b1;
+        if (case_open)
+            case_failed = 1'b1;
+        else
+            count_failure(case_name);
     endtask
 
     function automatic string state_name(input logic [4:0] code);
@@ -381,6 +394,7 @@ module sequencer_bench;
     // CASES
     task automatic begin_case(input string name);
         case_name = name;
+        case_open = 1'b1;
         case_failed = 1'b0;
         case_messages = 0;
         tcs_n = 1'b1;
@@ -404,11 +418,11 @@ module sequencer_bench;
         if (change_count != 0)
             fail($sformatf("%0d unexpected steps at the end", change_count));
         cases++;
-        if (case_failed) begin
-            failed_names[failures] = case_name;
-            failures++;
-        end
-        case_name = "between cases";
+        if (case_failed)
+            count_failure(case_name);
+        case_open = 1'b0;
+        case_messages = 0;
+        case_name = $sformatf("after %s", case_name);
     endtask
 
     // valid word at the next aligned time, starting a path from rest
@@ -671,8 +685,8 @@ module sequencer_bench;
 
         // SUMMARY
         if (failures > 0) begin
-            $display("failing cases:");
-            for (int i = 0; i < failures; i++)
+            $display("failed cases, and checks that failed outside a case:");
+            for (int i = 0; i < failures && i < NAMES_KEPT; i++)
                 $display("  %s", failed_names[i]);
         end
         $display("cases = %0d", cases);

@@ -34,3 +34,7 @@ set_input_delay -clock clk -min 0 [get_ports rst_n]
 set_load 0.01 [all_outputs]
 set_output_delay -clock clk -max 40 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
+
+# FANOUT
+# The kit's Liberty gives no max_fanout, so without this limit the fanout check would judge nothing.
+set_max_fanout 10 [current_design]

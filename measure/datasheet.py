@@ -17,31 +17,14 @@ from measure.filter import reference_gain_db
 from measure.samples import MeasureError
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
-
-# What each bench simulates
-SOURCES = {
-    "filter": "extracted core in the filter",
-    "filter_fullscale": "extracted core in the filter",
-    "recovery": "extracted core in the filter",
-    "test_mode": "extracted core in the filter, sequencer RTL",
-    "amp": "extracted core",
-    "amp_loop": "extracted core with the network",
-    "noise": "extracted core with the network, .noise estimate",
-    "amp_mismatch": "amplifier schematic",
-    "switch": "schematic",
-    "clkgen": "schematic",
-    "testmux": "schematic",
-    "model": "model against extracted core",
-    "model.thd_db": "model, fitted to the extracted core",
-    "sequencer_bench": "RTL and model, Icarus",
-    "sequencer_reset": "RTL, Icarus",
-    "sequencer_flow": "routed sequencer, OpenROAD",
-}
+LISTS = ("spec", "corner", "bench", "cell")
+STATUS_WORDS = {"pass": "met", "fail": "not met", "error": "not run (error)", "open": "not met (open)"}
 
 
-# INPUTS
+# CONFIGURATION
 
-def read_rows(config, depth=0):
+def read_config(config, depth=0):
+    """The configuration with its includes: every [[spec]], [[corner]], [[bench]] and [[cell]], and [library]."""
     if depth > 4:
         raise MeasureError(f"{config}: includes nest too deep")
     try:
@@ -49,17 +32,140 @@ def read_rows(config, depth=0):
             data = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise MeasureError(f"{config}: {error}")
-    rows = read_rows(data["include"], depth + 1) if "include" in data else []
-    rows += data.get("spec", [])
-    names = [row.get("name") for row in rows]
+    merged = read_config(data["include"], depth + 1) if "include" in data else {key: [] for key in LISTS}
+    for key in LISTS:
+        merged[key] = merged[key] + data.get(key, [])
+    if "library" in data:
+        merged["library"] = data["library"]
     if depth == 0:
-        if not rows:
+        names = [row.get("name") for row in merged["spec"]]
+        if not names:
             raise MeasureError(f"{config}: no [[spec]] rows")
         repeated = {name for name in names if names.count(name) > 1}
         if repeated or None in names:
             raise MeasureError(f"{config}: rows repeated or unnamed: {sorted(map(str, repeated))}")
-    return rows
+    return merged
 
+
+def bench_of(settings, row):
+    name = row["figure"].rpartition(".")[0]
+    for bench in settings["bench"]:
+        if bench.get("name") == name:
+            return bench
+    raise MeasureError(f"row {row['name']}: no [[bench]] {name}")
+
+
+def corner_names(settings):
+    names = [corner.get("name") for corner in settings["corner"]]
+    if not names or None in names:
+        raise MeasureError("the configuration has no named [[corner]] entries")
+    return names
+
+
+def typical_corner(settings):
+    typical = [corner["name"] for corner in settings["corner"] if corner.get("process") == "tt"]
+    if len(typical) != 1:
+        raise MeasureError(f"the configuration has {len(typical)} typical (tt) corners, expected one")
+    return typical[0]
+
+
+# DECK CONTENTS
+
+def spice_lines(path, title=False):
+    """Logical lines of a SPICE file, continuations joined, comments and control blocks left out."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}")
+    lines, control = [], False
+    for raw in text.splitlines()[1 if title else 0:]:
+        line = "" if raw.lstrip().startswith("*") else re.split(r"\s\$", raw)[0].strip()
+        lower = line.lower()
+        if lower.startswith(".control"):
+            control = True
+        if control:
+            control = not lower.startswith(".endc")
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line:
+            lines.append(line)
+    return lines
+
+
+def read_subcircuits(path, definitions, top, seen, title=False):
+    """Collect what each .subckt places, and what the file places outside them, through .include."""
+    path = os.path.normpath(path)
+    if path in seen:
+        return
+    seen.add(path)
+    current = None
+    for line in spice_lines(path, title):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".include" and len(words) > 1:
+            read_subcircuits(os.path.join(os.path.dirname(path), words[1].strip("'\"")), definitions, top, seen)
+        elif keyword == ".subckt" and len(words) > 1:
+            current = definitions.setdefault(words[1].lower(), [])
+        elif keyword == ".ends":
+            current = None
+        elif keyword.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            if nodes:
+                (top if current is None else current).append(nodes[-1].lower())
+
+
+def deck_blocks(deck, library):
+    """Library cells that a deck places, and project subcircuits that hold no library cell."""
+    definitions, top = {}, []
+    read_subcircuits(deck, definitions, top, set(), title=True)
+
+    def blocks(name, path):
+        if name in library:
+            return {name}
+        if name not in definitions or name in path:
+            return set()
+        inner = set().union(*(blocks(child, path + (name,)) for child in definitions[name]))
+        return inner if inner & library else {name}
+
+    found = set().union(*(blocks(name, ()) for name in top))
+    if not found:
+        raise MeasureError(f"{deck}: places no cell of the project")
+    return found
+
+
+def source_text(settings, bench):
+    library = {cell.lower() for cell in settings.get("library", {}).get("cells", [])}
+    drawn = {cell["name"].lower() for cell in settings["cell"] if cell.get("name") and cell.get("layout")}
+    if "deck" in bench:
+        blocks = deck_blocks(bench["deck"], library)
+    else:
+        cells = bench.get("cell", [])
+        blocks = {cell.lower() for cell in ([cells] if isinstance(cells, str) else cells)}
+    parts = []
+    if extracted := sorted(blocks & drawn):
+        parts.append("extracted " + ", ".join(extracted))
+    if schematic := sorted(blocks - drawn):
+        parts.append("schematic " + ", ".join(schematic))
+    if "deck" in bench:
+        return "; ".join(parts)
+    if blocks:
+        return "model against " + "; ".join(parts)
+    return "own command" + (", no corner" if bench.get("no_corners") else "")
+
+
+def where_text(settings, row, bench):
+    if bench.get("no_corners"):
+        return "once, no corner"
+    corners = row.get("corners")
+    if not corners:
+        corners = [typical_corner(settings)] if row.get("samples") else corner_names(settings)
+    samples = row.get("samples")
+    return ", ".join(corners) + (f", {samples} samples each" if samples else "")
+
+
+# RUN RESULTS
 
 def read_values(path):
     values = {}
@@ -82,13 +188,33 @@ def read_values(path):
 
 
 def read_report(path):
+    """The run's verdict and each row's result from its spec check.
+
+    A binding row is an item of that check (pass, fail or error, and open where the pending list
+    covers it). A stretch row gates nothing, so signoff states it only in a note of the check.
+    """
     try:
         with open(path) as handle:
             report = json.load(handle)
-        items = report["checks"]["spec"]["items"]
-        return report["verdict"], {item["name"]: item["status"] for item in items}
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise MeasureError(f"{path}: {error}")
+        verdict = report["verdict"]
+        if "spec" in report.get("not_run", []):
+            raise MeasureError(f"{path}: the spec check was not run")
+        spec = report["checks"]["spec"]
+        results = {}
+        for item in spec["items"]:
+            status = "open" if item.get("pending") else item["status"]
+            if status not in STATUS_WORDS:
+                raise MeasureError(f"{path}: unknown status {status!r} of {item['name']}")
+            results.setdefault(item["name"], []).append(("binding", status))
+        for note in spec.get("notes", []):
+            match = re.match(r"stretch row (\S+), ([^:]+): ", note)
+            if match:
+                results.setdefault(match[1], []).append(("stretch", match[2]))
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise MeasureError(f"{path}: {error!r}")
+    if not isinstance(verdict, str):
+        raise MeasureError(f"{path}: the verdict is not a word")
+    return verdict, results
 
 
 def read_figures(path):
@@ -129,17 +255,17 @@ def read_response(path):
 
 # TABLE
 
-def corner_of(where):
-    for corner in CORNERS:
+def corner_of(where, corners=CORNERS):
+    for corner in corners:
         if where == corner or where.startswith(corner + " sample "):
             return corner
     raise MeasureError(f"unknown corner in {where!r}")
 
 
-def summarise(entries, row):
+def summarise(entries, row, corners=CORNERS, typical_name="typical"):
     least = min(value for _, value in entries)
     greatest = max(value for _, value in entries)
-    typical = [value for where, value in entries if corner_of(where) == "typical"]
+    typical = [value for where, value in entries if corner_of(where, corners) == typical_name]
     if not typical:
         worst = None
     elif "min" in row and "max" not in row:
@@ -165,61 +291,54 @@ def limit_text(row):
     return ", ".join(parts)
 
 
-def holds(row, value):
-    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
-
-
-def status_text(row, status, entries):
+def status_text(row, results):
+    if row["name"] not in results:
+        raise MeasureError(f"the report has no result for row {row['name']}")
+    found = results[row["name"]]
+    kinds = {kind for kind, _ in found}
+    if kinds != {"stretch" if row.get("stretch") else "binding"}:
+        raise MeasureError(f"row {row['name']} is reported as {' and '.join(sorted(kinds))}, "
+                           f"but configured as {'stretch' if row.get('stretch') else 'binding'}")
     if row.get("stretch"):
-        if not entries:
-            return "not run (stretch)"
-        return "met (stretch)" if all(holds(row, value) for _, value in entries) else "missed (stretch)"
-    if status is None:
-        return "not run"
-    if status == "pass":
-        return "met"
-    return "not met" if status == "fail" else status
+        return f"{found[-1][1]} (stretch)"
+    order = ("error", "fail", "open", "pass")
+    return STATUS_WORDS[min((status for _, status in found), key=order.index)]
 
 
-def table_lines(rows, values, statuses):
+def table_lines(settings, values, results):
     header = ["Row", "Description", "Min", "Typ", "Max", "Limit", "Unit", "Where", "Source", "Status"]
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 12 34 7 7 7 9 5 10 14 8", ""]
-    for cells in [header] + [row_cells(row, values, statuses) for row in rows]:
+    for cells in [header] + [row_cells(settings, row, values, results) for row in settings["spec"]]:
         lines.append(f"   * - {cells[0]}")
         lines.extend(f"     - {cell}" for cell in cells[1:])
     return lines
 
 
-def row_cells(row, values, statuses):
+def row_cells(settings, row, values, results):
+    bench = bench_of(settings, row)
     entries = values.get(row["name"], [])
-    bench = row["figure"].split(".")[0]
+    least = middle = greatest = None
     if entries:
-        least, middle, greatest = summarise(entries, row)
-        corners = sorted({corner_of(where) for where, _ in entries}, key=CORNERS.index)
-        samples = len({where for where, _ in entries if " sample " in where}) // len(corners)
-        where = ", ".join(corners) + (f", {samples} samples each" if samples else "")
-    else:
-        least = middle = greatest = None
-        where = "not measured"
+        least, middle, greatest = summarise(entries, row, corner_names(settings), typical_corner(settings))
     return [f"``{row['name']}``", row.get("about", ""), number(least), number(middle), number(greatest),
-            limit_text(row), row.get("unit", ""), where, SOURCES.get(row["figure"], SOURCES.get(bench, bench)),
-            status_text(row, statuses.get(row["name"]), entries)]
+            limit_text(row), row.get("unit", ""), where_text(settings, row, bench), source_text(settings, bench),
+            status_text(row, results)]
 
 
 def write_table(run, config, output):
-    rows = read_rows(config)
+    settings = read_config(config)
     values = read_values(os.path.join(run, "spec", "values.csv"))
-    verdict, statuses = read_report(os.path.join(run, "report.json"))
+    verdict, results = read_report(os.path.join(run, "report.json"))
     lines = [
         ".. Written by measure/datasheet.py from the values.csv and report.json of one signoff run;",
         "   edit the generator, not this file.",
         "",
         f"Figures from ``signoff run {config}`` (verdict {verdict}). Min and Max are taken over every",
         "corner and sample that the row runs. Typ is the value at the typical corner, the worst against the",
-        "limit where the row prints several there.",
+        "limit where the row prints several there. Each status is the one that the run gave its row.",
         "",
     ]
-    lines += table_lines(rows, values, statuses)
+    lines += table_lines(settings, values, results)
     with open(output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

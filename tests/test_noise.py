@@ -86,15 +86,27 @@ def test_gains_differ_by_state():
 
 # ESTIMATE
 
+# Unit counts of the network as built, typed here so that the known answer below stays fixed
+NETWORK_COUNTS = {"XCA": 26, "XCB": 104, "XC6": 37, "XCIN1": 35, "XC5": 29, "XC4": 61, "XC3": 7, "XC7": 17}
+
+
 def test_sampled_charge_alone_gives_kt_over_c():
-    found = counts()
-    quiet = figures(scale=1e-9)
-    unit = 34.4e-15
-    kt = BOLTZMANN * 300.15
-    gain_u, gain_y = noise_gains(found)
-    expected = math.sqrt(gain_u * kt * (found["XCIN1"] + found["XC5"] + found["XC6"]) / ((found["XCA"] + found["XC6"]) ** 2 * unit)
-                         + gain_y * kt * (found["XC4"] + found["XC3"] + found["XC7"]) / (found["XCB"] ** 2 * unit))
-    assert output_noise_uv(found, quiet, 27.0) == pytest.approx(1e6 * expected, rel=1e-6)
+    # kT at 27 C is 1.380649e-23 J/K * 300.15 K = 4.14402e-21 J, so kT/C of one 34.4 fF unit is
+    # 4.14402e-21 / 34.4e-15 = 1.20466e-7 V^2.
+    # Amplifier 1 takes the charges of CIN1, C5 and C6 (35 + 29 + 37 = 101 units) onto CA + C6
+    # (26 + 37 = 63 units): 1.20466e-7 * 101 / 63^2 = 3.06552e-9 V^2.
+    # Amplifier 2 takes those of C4, C3 and C7 (61 + 7 + 17 = 85 units) onto CB (104 units):
+    # 1.20466e-7 * 85 / 104^2 = 9.46707e-10 V^2.
+    held_u = 3.06552e-9
+    held_y = 9.46707e-10
+    quiet = {"unit_cap_ff": 34.4, "out1_p1_uv": 0.0, "out2_p1_uv": 0.0, "out2_p2_uv": 0.0}
+    gain_u, gain_y = noise_gains(NETWORK_COUNTS)
+    expected_uv = 1e6 * math.sqrt(gain_u * held_u + gain_y * held_y)
+    assert output_noise_uv(NETWORK_COUNTS, quiet, 27.0) == pytest.approx(expected_uv, rel=2e-5)
+
+
+def test_network_counts_are_those_built():
+    assert counts() == NETWORK_COUNTS
 
 
 def test_scaling_every_source_by_two_doubles_the_output():
