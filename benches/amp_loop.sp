@@ -8,8 +8,9 @@ tubscf loop gain of each amplifier, network frozen in p1, in p2 and in test mode
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}
 VBENCH bench_vdd 0 {vdd}
+* VCM through 200 Ohm, the output impedance of an on-chip reference buffer at 5 MHz
 VREF vcm_source 0 {vcm}
-RREF vcm_source vcm 20
+RREF vcm_source vcm 200
 IBIAS bench_vdd ibias 10u
 VIN_SRC vin_source 0 {vcm}
 RSRC vin_source vin 1k

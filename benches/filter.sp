@@ -7,8 +7,9 @@ tubscf whole filter, three small tones at the typical sampling instant
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}
 VBENCH bench_vdd 0 {vdd}
+* VCM through 200 Ohm, the output impedance of an on-chip reference buffer at 5 MHz
 VREF vcm_source 0 {vcm}
-RREF vcm_source vcm 20
+RREF vcm_source vcm 200
 IBIAS bench_vdd ibias 10u
 
 * CLOCK THROUGH A KIT INVERTER

@@ -7,8 +7,9 @@ tubscf whole filter, a full-scale tone
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}
 VBENCH bench_vdd 0 {vdd}
+* VCM through 200 Ohm, the output impedance of an on-chip reference buffer at 5 MHz
 VREF vcm_source 0 {vcm}
-RREF vcm_source vcm 20
+RREF vcm_source vcm 200
 IBIAS bench_vdd ibias 10u
 
 * CLOCK THROUGH A KIT INVERTER
@@ -35,7 +36,8 @@ RMETER atest 0 10meg
 
 .save v(src) v(vout) v(valid) i(vdd) v(xdut.out1)
 
-.tran 0.5n 15u
+* 5 ns maximum step, because the print step alone would cap every step at that value
+.tran 0.5n 15u 0 5n
 
 .control
 set wr_singlescale

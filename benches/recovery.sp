@@ -7,8 +7,9 @@ tubscf whole filter, recovery of both integrators from opposite rails with the i
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}
 VBENCH bench_vdd 0 {vdd}
+* VCM through 200 Ohm, the output impedance of an on-chip reference buffer at 5 MHz
 VREF vcm_source 0 {vcm}
-RREF vcm_source vcm 20
+RREF vcm_source vcm 200
 IBIAS bench_vdd ibias 10u
 
 * CLOCK THROUGH A KIT INVERTER
@@ -33,7 +34,8 @@ CPAD atest 0 10p
 RMETER atest 0 10meg
 
 .save v(vout) v(valid) v(vcm_source) v(xdut.out1)
-.tran 0.5n 8u
+* 5 ns maximum step, because the print step alone would cap every step at that value
+.tran 0.5n 8u 0 5n
 
 * OUT1 HIGH AND VOUT LOW, THEN THE OTHER WAY ROUND
 .control

@@ -7,8 +7,9 @@ tubscf test mode, each amplifier's offset read on ATEST against its own input
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}
 VBENCH bench_vdd 0 {vdd}
+* VCM through 200 Ohm, the output impedance of an on-chip reference buffer at 5 MHz
 VREF vcm_source 0 {vcm}
-RREF vcm_source vcm 20
+RREF vcm_source vcm 200
 IBIAS bench_vdd ibias 10u
 
 * CLOCK THROUGH A KIT INVERTER
@@ -57,7 +58,11 @@ CPAD atest 0 10p
 RMETER atest 0 10meg
 
 .save v(atest) v(vcm) v(xdut.inn1) v(xdut.inn2) v(xdut.out1) v(vout) v(hold) v(fb1) v(sel1) v(fb2) v(sel2)
-.tran 1n 8.2u
+* 10 ns maximum step, because the print step alone would cap every step at that value. The readings are
+* settled levels, so the default reltol serves them and halves the run time (the same figures to 0.01 uV at
+* slow_cold as with the project's 1e-4).
+.option reltol=1e-3
+.tran 1n 8.2u 0 10n
 
 * ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present, which nearly
 * doubles the time steps of the analog part. xtrtol keeps the time-step control of the other benches.
@@ -73,7 +78,7 @@ set xtrtol=7
 .meas tran sel1_on_us param='1e6 * sel1_on'
 .meas tran sel2_on_us param='1e6 * sel2_on'
 
-* READINGS, 0.45 US AFTER EACH SELECTION
+* READINGS AT THE END OF EACH SELECTION
 * no par() expressions here, because ngspice adds a B source for each and the operating point then fails in
 * some mismatch samples
 .meas tran atest_1 avg v(atest) from=3.35u to=3.4u
@@ -86,5 +91,9 @@ set xtrtol=7
 .meas tran offset_mv param='1000 * (inn_2 - vcm_2)'
 .meas tran atest_error_mv param='1000 * abs(atest_1 - inn_1)'
 .meas tran atest_error_mv param='1000 * abs(atest_2 - inn_2)'
+
+* time from each selection to the end of its reading
+.meas tran reading_delay_us param='3.4 - sel1_on_us'
+.meas tran reading_delay_us param='8.2 - sel2_on_us'
 
 .end

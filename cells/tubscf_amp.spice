@@ -16,7 +16,10 @@ XM5 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt l=2 w=44 nf=22 ad=6.38 as=6.9
 * output phase with the ADC load, and Cc = 2 pF, so 77 unit fingers against 22 (3.5).
 * No systematic offset: (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5 = 7, so XM6 runs at the current
 * density of XM4 and the two gate-source voltages match.
-XM6 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=560 nf=28 ad=81.2 as=87 pd=568.1 ps=608.7 ; 7 x XM4, gm6 2.53 mS sets p2 = gm6/CL at 2.3 GBW
+* XM6's own gate (1.74 pF at typical, 1.58 to 1.86 pF over the corners, from the amp bench's operating point
+* on the schematic) is close to Cc, so the second pole is gm6 Cc / (Cx (Cc + CL) + Cc CL), about 36 MHz at
+* typical with CL = 5 pF, not gm6/CL. The zero from Rc at 1.2 GBW holds the phase margin.
+XM6 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=560 nf=28 ad=81.2 as=87 pd=568.1 ps=608.7 ; 7 x XM4, gm6 2.53 mS at typical
 XM7 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt l=2 w=154 nf=77 ad=22.62 as=22.62 pd=178.6 ps=178.6 ; 77 unit fingers, 192 uA for slew balance
 
 * COMPENSATION

@@ -42,6 +42,55 @@ Switches, clock generator and test multiplexer
 - **Feedback switch leaking 97 pA.** The minimum-length lvt PMOS leaks at fast, 85 C and 1.62 V, onto an
   integrator's virtual ground. It was drawn at L = 0.7 um (0.51 pA). Its 11.8 kOhm at slow_cold does not
   matter, since it only closes the test-mode loop around CA.
+- **Output offset of 12 mV at fast_hot.** The recovery bench read VOUT - VCM of 2.5, -4.5 and 11.4 mV at the
+  three corners, and 22 mV at ff, 1.62 V, 85 C. These notes first blamed switch leakage, but a charge
+  q into a virtual ground moves VOUT by about q / C5, and 217 pA for 200 ns is only 0.04 fC, about 40 uV.
+  We ran a 5 us copy of the recovery bench with VIN and both integrators started at VCM, on the core's
+  schematic, changing one group of top-plate switches at a time (all at VCM, so charge injection and not
+  leakage is what differs). The figures are (typical, fast_hot, slow_cold) in mV.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 52 16 16 16
+
+     * - Top-plate switches changed
+       - typical
+       - fast_hot
+       - slow_cold
+     * - none, every switch 10/18 um
+       - 3.1
+       - 12.2
+       - -4.2
+     * - all eight with a 0.42 um NMOS (PMOS alone)
+       - 17.1
+       - 30.4
+       -
+     * - the INN1 group (XS1C, XS1D, XS6C, XS6D) at 20/36 um
+       - 7.8
+       - 27.1
+       - -8.4
+     * - the INN1 group with its PMOS halved
+       - -7.5
+       - -7.2
+       - -7.3
+     * - the INN1 group with its NMOS halved
+       - 11.4
+       - 23.9
+       - 1.3
+     * - the INN2 group (XS2C, XS2D, XS7C, XS7D) at 20/36 um
+       - 2.6
+       - 10.0
+       - -3.7
+
+  The INN1 group sets the offset. Its PMOS channel charge pushes VOUT up and its NMOS charge pulls it down,
+  but the NMOS charge grows with VDD while the PMOS charge does not, so no ratio of the two cancels at
+  every corner. The INN2 group's charge moves VOUT the opposite way to the INN1 group's at every corner.
+  The fix shrinks the damping branch's switches to 3/5 um and XS1D to 5/9 um, keeps XS1C at 10/18 um and
+  makes the INN2 group 25/45 um. That gives 0.66, 2.13 and -1.13 mV (6.3 mV at ff, 1.62 V, 85 C) on the
+  schematic core. Two smaller trials failed on the stopband at slow_cold. With XS1C and XS1D at 3/5 and
+  6/10 um the stopband error was 4.86 dB, because XS1C's resistance delays the VIN sample of the middle
+  numerator term. With XS1D at 3/5 um it was 1.37 dB, because amplifier 1 no longer settled. The project
+  row ``output_offset`` holds VOUT - VCM within 5 mV at every corner (``recovery``, extracted core).
 - **A parameter named ln.** ngspice reads ``ln`` as its logarithm, so the gate lengths of tubscf_tgate are
   ``lnmos`` and ``lpmos``.
 
@@ -99,6 +148,52 @@ Benches
 - **The full-scale transient ran twice.** With ``.meas`` cards in the netlist and ``run`` in the control
   block, ngspice ran the analysis once for each, and the ratio measure failed on the second. The measures
   were moved into the control block.
+
+- **CI at 157 CPU-minutes.** ``.ci/run`` cost 157 CPU-minutes, about 80 minutes on two cores, and test_mode's
+  60 runs took over half of it. Every whole-macro deck ran ``.tran`` with no maximum step, so ngspice capped
+  each step at the 0.5 or 1 ns print step. We compared each lever with the deck as it was, in one
+  ``signoff sim`` at typical on the extracted core with the same circuit (CPU seconds of ngspice).
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 30 30 14 26
+
+     * - Bench
+       - Change
+       - CPU (s)
+       - Figures
+     * - test_mode
+       - 10 ns maximum step
+       - 70 to 53
+       - identical
+     * - test_mode
+       - 20 ns maximum step
+       - 70 to 52
+       - identical
+     * - test_mode
+       - 40 ns maximum step
+       - 70 to 52
+       - the 50 ns reading windows held no point
+     * - test_mode (slow_cold)
+       - 10 ns and reltol 1e-3
+       - 64 to 32
+       - identical to 0.01 uV
+     * - filter_fullscale
+       - 5 ns maximum step
+       - 254 to 199
+       - gain_db moved 0.0001 dB
+     * - recovery
+       - 5 ns maximum step
+       - 280 to 220
+       - offset moved 0.004 mV
+     * - filter
+       - 5 ns maximum step
+       - 271 to 217
+       - gain_2m_db moved 0.015 dB
+
+  The filter bench keeps its 0.5 ns step, since its stopband figure moved by more than 0.01 dB. The
+  others take the levers above, with test_mode at 10 ns and reltol 1e-3, since its readings are settled
+  levels. The new 500 kHz full-scale run uses a 4 us record after 4 us of settling.
 
 Filter
 ------
@@ -161,11 +256,42 @@ Filter
   with slow passives (see Crossings). 3.5 um devices give 11.6 ns at typical, 16.9 ns at slow_cold and
   9.6 ns at fast_hot (``clkgen``).
 - **Noise estimate over the stretch row.** ``noise`` estimates 409 uVrms at typical, 375 at slow_cold and
-  460 at fast_hot against 300 uVrms, with the extracted core (``.ci/run``; 437, 418 and 490 on the
-  schematic core with its wire loads). Amplifier 1's frozen output noise in p1 (244 uV integrated from
-  1 kHz to 1 GHz on the schematic) is the largest part. The stopband was closed by the strobe timing, not
-  by resizing the amplifiers, so no larger Cc or current was taken for the noise either. It stands in
-  ``signoff/pending`` as ``noise_estimate``.
+  460 at fast_hot against 300 uVrms, with the extracted core (``.ci/run`` before the switch resizing).
+  With the resized top-plate switches the core's schematic gives 444, 436 and 493 uVrms. At typical the
+  sampled kT/C charges make up 73 uV of the 444, and the three frozen-phase terms (amplifier 1's output in
+  p1, amplifier 2's in p1 and in p2) 279, 239 and 239 uV, each carried to the output through the network.
+  We made one attempt on the schematic core, with every figure from ``signoff sim`` of the noise, filter
+  and amp_loop benches at the three corners.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 40 12 12 12 24
+
+     * - Attempt
+       - typical
+       - slow_cold
+       - fast_hot
+       - Power (typical, slow_cold, fast_hot)
+     * - 0. As built
+       - 444 uV
+       - 436 uV
+       - 493 uV
+       - 0.93, 0.83, 1.04 mW
+     * - 1. Cc doubled (two 31 by 31 um halves), tail doubled to 44 fingers, sink 100 fingers for slew
+         balance at the new Cc, pair and loads doubled, XM6 720 um for zero offset, Rc 1.27 kOhm for the
+         zero at 1.2 GBW
+       - 381 uV
+       - 389 uV
+       - 410 uV
+       - 1.34, 1.20, 1.48 mW
+
+  Doubling Cc and the currents cut amplifier 1's frozen output noise in p1 by only 13 % (255 to 223 uV at
+  typical), not by the 29 % that an amplifier limited by its own thermal noise over Cc would give, so the
+  frozen-phase noise is not set by the input pair alone. Attempt 1 still misses 300 uVrms at every corner
+  and uses nearly all of the 1.5 mW that we allowed for it, so it was not taken and the core was not
+  redrawn. Its filter gains met their rows and its least phase margin in ``amp_loop`` was 78 degrees
+  (fast_hot). The next lever is a breakdown of each frozen-phase term by device, which was not run. The row
+  stands in ``signoff/pending`` as ``noise_estimate``.
 
 Sequencer
 ---------
