@@ -1,4 +1,4 @@
-tubscf clock generator into the switch network, phases, gaps, order and hold
+tubscf clock generator into the switch network, phases, gaps, order, strobe and HOLD at the clock edges
 .param vdd=1.8 vcm=0.9
 .include ../cells/tubscf_sc.spice
 .include ../cells/tubscf_clkgen.spice
@@ -6,11 +6,37 @@ tubscf clock generator into the switch network, phases, gaps, order and hold
 VDD vdd 0 {vdd}
 VCM vcm 0 {vcm}
 
-* CLOCK AND HOLD DRIVE
+* CLOCK DRIVE
+* CLK rises at 50.5 ns and every 200 ns after, and falls 100 ns after each rise.
 VCLKSRC clksrc 0 pulse({vdd} 0 50n 1n 1n 99n 200n)
 VDDCLK vddclk 0 {vdd}
 XCLKDRV clksrc 0 0 vddclk vddclk clk sky130_fd_sc_hd__inv_2
-VHOLDSRC holdsrc 0 pulse({vdd} 0 1110n 1n 1n 260n 10u)
+
+* HOLD DRIVE
+* Each time below is the midpoint of a 1 ns edge of the source, which a kit inverter turns into HOLD, so
+* an offset from a clock edge is exact at the sources and within a few tens of ps at the macro's pins.
+* Three clean periods come first, then a HOLD in the middle of p1 released 21 ns into CLK low. Then HOLD
+* is asserted and released in turn at 1 ns and 0.2 ns before and after the rising edges, and then at the
+* same offsets from the falling edges, one period apart.
+*   assert  710.5 mid-p1       release  971.5 mid-low
+*   assert 1249.5 rise -1      release 1449.5 rise -1
+*   assert 1650.3 rise -0.2    release 1850.3 rise -0.2
+*   assert 2050.7 rise +0.2    release 2250.7 rise +0.2
+*   assert 2451.5 rise +1      release 2651.5 rise +1
+*   assert 2949.5 fall -1      release 3149.5 fall -1
+*   assert 3350.3 fall -0.2    release 3550.3 fall -0.2
+*   assert 3750.7 fall +0.2    release 3950.7 fall +0.2
+*   assert 4151.5 fall +1      release 4351.5 fall +1
+VHOLDSRC holdsrc 0 pwl(0 {vdd}
++ 710n {vdd} 711n 0 971n 0 972n {vdd}
++ 1249n {vdd} 1250n 0 1449n 0 1450n {vdd}
++ 1649.8n {vdd} 1650.8n 0 1849.8n 0 1850.8n {vdd}
++ 2050.2n {vdd} 2051.2n 0 2250.2n 0 2251.2n {vdd}
++ 2451n {vdd} 2452n 0 2651n 0 2652n {vdd}
++ 2949n {vdd} 2950n 0 3149n 0 3150n {vdd}
++ 3349.8n {vdd} 3350.8n 0 3549.8n 0 3550.8n {vdd}
++ 3750.2n {vdd} 3751.2n 0 3950.2n 0 3951.2n {vdd}
++ 4151n {vdd} 4152n 0 4351n 0 4352n {vdd})
 XHOLDDRV holdsrc 0 0 vdd vdd hold sky130_fd_sc_hd__inv_1
 
 XDUT clk hold p1 p1b p1d p1db p2 p2b p2d p2db valid vdd 0 tubscf_clkgen
@@ -36,61 +62,70 @@ CVALID valid 0 50f
 .control
 set num_threads=1
 save vdd clk hold p1 p1b p1d p1db p2 p2b p2d p2db valid
-tran 20p 1.8u 0 50p
+* A maximum step of 0.2 ns leaves the edges to the truncation-error control. Against a 50 ps maximum
+* the figures moved by under 5 ps, and the run took under half the time.
+tran 20p 4.74u 0 0.2n
 
 let low = 0.1*v(vdd)[0]
 let high = 0.9*v(vdd)[0]
 let mid = 0.5*v(vdd)[0]
+define larger(a, b) (a + b + abs(a - b))/2
+define smaller(a, b) (a + b - abs(a - b))/2
+
+* GROUP STATES
+* Each is positive while its condition holds, so its crossings of zero are the events below. A line
+* counts as off with its NMOS gate below 10 % and its PMOS gate above 90 %.
+* active: any line of the phase is away from its off level
+* early: the early group is not yet off
+* full: the delayed group is fully on, so its fall is where that group starts to turn off
+let early1 = larger(v(p1) - low, high - v(p1b))
+let early2 = larger(v(p2) - low, high - v(p2b))
+let active1 = larger(early1, larger(v(p1d) - low, high - v(p1db)))
+let active2 = larger(early2, larger(v(p2d) - low, high - v(p2db)))
+let full1 = smaller(v(p1d) - high, low - v(p1db))
+let full2 = smaller(v(p2d) - high, low - v(p2db))
+let strobe = v(valid) - mid
+let points = length(time)
+define rises(x) mean((x[1,points-1] - x[0,points-2] + abs(x[1,points-1] - x[0,points-2]))/2)*(points - 1)
 
 * NON-OVERLAP GAPS
-* A phase group counts as off once its NMOS gate is below 10 % and its PMOS gate above 90 %.
-* Clock edges inside the HOLD window are skipped because no phase moves there, and the two edges after
-* it show that the phases resume.
+* Every start of one phase, over the whole run, against the last moment the other phase was active.
+* A start while the other phase is still active gives the length of the overlap as a negative gap.
 let gap_least = 1
-foreach edge 150n 350n 550n 750n 950n 1550n 1750n
-  let off_n = 1
-  let off_p = 1
-  let on_n = -1
-  let on_p = -1
-  meas tran off_n when v(p1d)=$&low fall=1 td=$edge > /dev/null
-  meas tran off_p when v(p1db)=$&high rise=1 td=$edge > /dev/null
-  meas tran on_n when v(p2)=$&low rise=1 td=$edge > /dev/null
-  meas tran on_p when v(p2b)=$&high fall=1 td=$edge > /dev/null
-  let gap = on_n - off_n
-  if on_p - off_n < gap
-    let gap = on_p - off_n
+foreach pair 12 21
+  if $pair = 12
+    set before = active1
+    set after = active2
+  else
+    set before = active2
+    set after = active1
   end
-  if on_n - off_p < gap
-    let gap = on_n - off_p
-  end
-  if on_p - off_p < gap
-    let gap = on_p - off_p
-  end
-  if gap < gap_least
-    let gap_least = gap
-  end
-end
-foreach edge 250n 450n 650n 850n 1050n 1450n 1650n
-  let off_n = 1
-  let off_p = 1
-  let on_n = -1
-  let on_p = -1
-  meas tran off_n when v(p2d)=$&low fall=1 td=$edge > /dev/null
-  meas tran off_p when v(p2db)=$&high rise=1 td=$edge > /dev/null
-  meas tran on_n when v(p1)=$&low rise=1 td=$edge > /dev/null
-  meas tran on_p when v(p1b)=$&high fall=1 td=$edge > /dev/null
-  let gap = on_n - off_n
-  if on_p - off_n < gap
-    let gap = on_p - off_n
-  end
-  if on_n - off_p < gap
-    let gap = on_n - off_p
-  end
-  if on_p - off_p < gap
-    let gap = on_p - off_p
-  end
-  if gap < gap_least
-    let gap_least = gap
+  let state = $after gt 0
+  let events = rises(state)
+  let count = 1
+  while count <= events
+    let start = 1
+    meas tran start when $after=0 rise=$&count > /dev/null
+    let level = 0
+    meas tran level find $before at=$&start > /dev/null
+    let last_off = 0
+    if level > 0
+      let last_off = 1
+      let both_off = 1
+      meas tran last_off when $before=0 fall=1 td=$&start > /dev/null
+      meas tran both_off when $after=0 fall=1 td=$&start > /dev/null
+      if both_off < last_off
+        let last_off = both_off
+      end
+    else
+      meas tran last_off when $before=0 fall=last from=0 to=$&start > /dev/null
+    end
+    if last_off > 0
+      if start - last_off < gap_least
+        let gap_least = start - last_off
+      end
+    end
+    let count = count + 1
   end
 end
 let gap_ns = 1e9*gap_least
@@ -122,6 +157,14 @@ let delay_1_ns = 1e9*delay_1
 let delay_2_ns = 1e9*delay_2
 echo "delay_ns = $&delay_1_ns"
 echo "delay_ns = $&delay_2_ns"
+let delay_1 = 1
+let delay_2 = 1
+meas tran delay_1 trig v(p1) val=$&mid rise=3 targ v(p1d) val=$&mid rise=3 > /dev/null
+meas tran delay_2 trig v(p2) val=$&mid rise=3 targ v(p2d) val=$&mid rise=3 > /dev/null
+let delay_1_ns = 1e9*delay_1
+let delay_2_ns = 1e9*delay_2
+echo "rise_delay_ns = $&delay_1_ns"
+echo "rise_delay_ns = $&delay_2_ns"
 let skew_largest = 0
 foreach line p1 p1d p2 p2d
   let skew_off = 1
@@ -138,100 +181,174 @@ end
 let skew_ns = 1e9*skew_largest
 echo "skew_ns = $&skew_ns"
 
-* BOTTOM-PLATE ORDER
-* The early group counts as off with its NMOS gate below 10 % and its PMOS gate above 90 %, and the
-* delayed group starts to turn off once its NMOS gate is below 90 % or its PMOS gate above 10 %. The
-* turn-off that HOLD forces at 1110 ns is judged with the clock's own.
+* PHASE WINDOWS
+* rising to falling edge at 50 %, least over the three clean periods before the first HOLD
 foreach phase 1 2
-  if $phase = 1
-    set edges = ( 150n 350n 550n 750n 950n 1100n 1550n 1750n )
-  else
-    set edges = ( 250n 450n 650n 850n 1050n 1450n 1650n )
+  let window_least = 1
+  foreach cycle 1 2 3
+    let rise_at = 0
+    let fall_at = 1
+    meas tran rise_at when v(p$phase)=$&mid rise=$cycle > /dev/null
+    meas tran fall_at when v(p$phase)=$&mid fall=1 td=$&rise_at > /dev/null
+    if fall_at - rise_at < window_least
+      let window_least = fall_at - rise_at
+    end
   end
+  let window_ns = 1e9*window_least
+  echo "p{$phase}_window_ns = $&window_ns"
+end
+
+* BOTTOM-PLATE ORDER
+* Every turn-off of each delayed group over the whole run, the clock's and those that HOLD forces,
+* against the last moment its early group was not off. An early group still on gives a negative margin.
+foreach phase 1 2
   let margin_least = 1
-  foreach edge $edges
-    let early_n = 1
-    let early_p = 1
-    let late_n = -1
-    let late_p = -1
-    meas tran early_n when v(p{$phase})=$&low fall=1 td=$edge > /dev/null
-    meas tran early_p when v(p{$phase}b)=$&high rise=1 td=$edge > /dev/null
-    meas tran late_n when v(p{$phase}d)=$&high fall=1 td=$edge > /dev/null
-    meas tran late_p when v(p{$phase}db)=$&low rise=1 td=$edge > /dev/null
-    let early_off = early_n
-    if early_p > early_off
-      let early_off = early_p
+  let state = full$phase le 0
+  let events = rises(state)
+  let count = 1
+  while count <= events
+    let start = 1
+    meas tran start when full$phase=0 fall=$&count > /dev/null
+    let level = 0
+    meas tran level find early$phase at=$&start > /dev/null
+    let last_off = 0
+    if level > 0
+      let last_off = 1
+      meas tran last_off when early$phase=0 fall=1 td=$&start > /dev/null
+    else
+      meas tran last_off when early$phase=0 fall=last from=0 to=$&start > /dev/null
     end
-    let late_start = late_n
-    if late_p < late_start
-      let late_start = late_p
+    if last_off > 0
+      if start - last_off < margin_least
+        let margin_least = start - last_off
+      end
     end
-    if late_start - early_off < margin_least
-      let margin_least = late_start - early_off
-    end
+    let count = count + 1
   end
   let margin_ns = 1e9*margin_least
   echo "order_margin_ns = $&margin_ns"
 end
 
 * STROBE
-* VALID must fall after the p2 top plates are off, so that amplifier 2 has settled on the held charge,
-* and before the p2d switch on VOUT starts to turn off.
+* At every fall of VALID over the whole run, the p2 top plates must be off, so that amplifier 2 has
+* settled on the held charge, and the p2d group must still be fully on, so that the switch on VOUT is
+* still closed. The hold runs from the p2 group being off, the margin to the p2d group starting to turn
+* off. A p2d group already turning off gives a negative margin.
 let hold_least = 1
 let strobe_least = 1
-foreach edge 250n 450n 650n 850n 1050n 1450n 1650n
-  let early_n = 1
-  let early_p = 1
-  let strobe = 0
-  let late_n = -1
-  let late_p = -1
-  meas tran early_n when v(p2)=$&low fall=1 td=$edge > /dev/null
-  meas tran early_p when v(p2b)=$&high rise=1 td=$edge > /dev/null
-  meas tran strobe when v(valid)=$&mid fall=1 td=$edge > /dev/null
-  meas tran late_n when v(p2d)=$&high fall=1 td=$edge > /dev/null
-  meas tran late_p when v(p2db)=$&low rise=1 td=$edge > /dev/null
-  let early_off = early_n
-  if early_p > early_off
-    let early_off = early_p
+let state = strobe le 0
+let events = rises(state)
+let count = 1
+while count <= events
+  let sample = 1
+  meas tran sample when strobe=0 fall=$&count > /dev/null
+  let level = 0
+  meas tran level find early2 at=$&sample > /dev/null
+  let p2_off = 1
+  if level > 0
+    meas tran p2_off when early2=0 fall=1 td=$&sample > /dev/null
+  else
+    meas tran p2_off when early2=0 fall=last from=0 to=$&sample > /dev/null
   end
-  let late_start = late_n
-  if late_p < late_start
-    let late_start = late_p
+  if sample - p2_off < hold_least
+    let hold_least = sample - p2_off
   end
-  if strobe - early_off < hold_least
-    let hold_least = strobe - early_off
+  let level = 0
+  meas tran level find full2 at=$&sample > /dev/null
+  let p2d_off = 0
+  if level > 0
+    meas tran p2d_off when full2=0 fall=1 td=$&sample > /dev/null
+  else
+    meas tran p2d_off when full2=0 fall=last from=0 to=$&sample > /dev/null
   end
-  if late_start - strobe < strobe_least
-    let strobe_least = late_start - strobe
+  if p2d_off - sample < strobe_least
+    let strobe_least = p2d_off - sample
   end
+  let count = count + 1
 end
 let hold_ns = 1e9*hold_least
 let strobe_ns = 1e9*strobe_least
 echo "strobe_hold_ns = $&hold_ns"
 echo "strobe_margin_ns = $&strobe_ns"
 
+* RUNTS AND MISSING PULSES
+* A pulse that leaves its off level but never reaches the on level is a runt, and every p1 pulse must
+* have its p1d pulse, and every p2 pulse its p2d pulse and its VALID pulse, each with its complement.
+let runts = 0
+let pulses = vector(9)
+let index = 0
+foreach line p1 p1d p2 p2d valid p1b p1db p2b p2db
+  if index < 5
+    let start_level = v($line) gt low
+    let on_level = v($line) gt high
+  else
+    let start_level = v($line) lt high
+    let on_level = v($line) lt low
+  end
+  let starts = rises(start_level)
+  let ons = rises(on_level)
+  let runts = runts + starts - ons
+  let pulses[index] = ons
+  let index = index + 1
+end
+let unpaired = abs(pulses[0] - pulses[1]) + abs(pulses[2] - pulses[3]) + abs(pulses[2] - pulses[4])
+let unpaired = unpaired + abs(pulses[0] - pulses[5]) + abs(pulses[1] - pulses[6])
+let unpaired = unpaired + abs(pulses[2] - pulses[7]) + abs(pulses[3] - pulses[8])
+let p1_pulses = pulses[0]
+let p2_pulses = pulses[2]
+echo "p1_pulses = $&p1_pulses"
+echo "p2_pulses = $&p2_pulses"
+echo "runt_pulses = $&runts"
+echo "unpaired_pulses = $&unpaired"
+
 * HOLD
-let hold_on = 1
-let hold_off = 0
-meas tran hold_on when v(hold)=$&mid rise=1 > /dev/null
-meas tran hold_off when v(hold)=$&mid fall=1 > /dev/null
-* the phases get 3 ns to fall once HOLD is asserted
-let hold_from = hold_on + 3n
+* In every HOLD interval each line must reach its off level and stay there until the release. The
+* settling time runs from HOLD rising to the last line reaching its off level, and is longest when HOLD
+* cuts p2, whose strobe and p2d then fall only after the hold.
+let settle_largest = 0
 let hold_ok = 1
-foreach line p1 p1d p2 p2d valid
-  let level = 1
-  meas tran level max v($line) from=$&hold_from to=$&hold_off > /dev/null
-  if level > low
-    let hold_ok = 0
+let state = v(hold) gt mid
+let events = rises(state)
+let count = 1
+while count <= events
+  let hold_on = 1
+  meas tran hold_on when v(hold)=$&mid rise=$&count > /dev/null
+  let hold_off = 1
+  meas tran hold_off when v(hold)=$&mid fall=1 td=$&hold_on > /dev/null
+  let settled = hold_on
+  foreach line p1 p1d p2 p2d valid
+    let reached = hold_off
+    meas tran reached when v($line)=$&low fall=last from=0 to=$&hold_off > /dev/null
+    let level = 1
+    let after_edge = reached + 50e-12
+    meas tran level max v($line) from=$&after_edge to=$&hold_off > /dev/null
+    if level > low
+      let hold_ok = 0
+    end
+    if reached > settled
+      let settled = reached
+    end
   end
-end
-foreach line p1b p1db p2b p2db
-  let level = 0
-  meas tran level min v($line) from=$&hold_from to=$&hold_off > /dev/null
-  if level < high
-    let hold_ok = 0
+  foreach line p1b p1db p2b p2db
+    let reached = hold_off
+    meas tran reached when v($line)=$&high rise=last from=0 to=$&hold_off > /dev/null
+    let level = 0
+    let after_edge = reached + 50e-12
+    meas tran level min v($line) from=$&after_edge to=$&hold_off > /dev/null
+    if level < high
+      let hold_ok = 0
+    end
+    if reached > settled
+      let settled = reached
+    end
   end
+  if settled - hold_on > settle_largest
+    let settle_largest = settled - hold_on
+  end
+  let count = count + 1
 end
+let settle_ns = 1e9*settle_largest
+echo "hold_settle_ns = $&settle_ns"
 echo "hold_ok = $&hold_ok"
 .endc
 .end

@@ -3,26 +3,47 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 l={lnmos} w={wn} nf=1 ad={0.29*wn} as={0
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 l={lpmos} w={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ set per instance, about 2.3 times wn
 .ends
 
-.subckt tubscf_clkgen_nor3 A B C Y VDD VSS wn=0.65 wp=4.5
-XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ minimum practical, one of three in parallel
-XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ as XMNA
-XMNC Y C VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ as XMNA
-XMPA VDD A pa VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ three in series, three times an inverter PMOS
-XMPB pa B pb VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ as XMPA
-XMPC pb C Y VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ as XMPA
+.subckt tubscf_clkgen_start C H F S B X Y VDD VSS wn=0.65 wp=4.5
+* Y = not (B or X or ((C or H) and (F or S)))
+* The clock or HOLD ends a phase only once its own feedback F is up, and S, the inverse of Y, lets them
+* block a phase that has not started. B and X block it while the other phase or its feedback is on.
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ minimum practical, alone to ground
+XMNX Y X VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ as XMNB
+XMNC Y C nc VSS sky130_fd_pr__nfet_01v8 l=0.15 w={2*wn} nf=1 ad={0.58*wn} as={0.58*wn} pd={4*wn+0.58} ps={4*wn+0.58} $ two in series, so twice XMNB
+XMNH Y H nc VSS sky130_fd_pr__nfet_01v8 l=0.15 w={2*wn} nf=1 ad={0.58*wn} as={0.58*wn} pd={4*wn+0.58} ps={4*wn+0.58} $ as XMNC
+XMNF nc F VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={2*wn} nf=1 ad={0.58*wn} as={0.58*wn} pd={4*wn+0.58} ps={4*wn+0.58} $ as XMNC
+XMNS nc S VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={2*wn} nf=1 ad={0.58*wn} as={0.58*wn} pd={4*wn+0.58} ps={4*wn+0.58} $ as XMNC
+XMPC VDD C pc VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ four in series on the start path, as wide as a three-input NOR's
+XMPH pc H pm VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ as XMPC
+XMPF VDD F pf VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp/2} nf=1 ad={0.145*wp} as={0.145*wp} pd={wp+0.58} ps={wp+0.58} $ only holds a started phase up, so half of XMPC
+XMPS pf S pm VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp/2} nf=1 ad={0.145*wp} as={0.145*wp} pd={wp+0.58} ps={wp+0.58} $ as XMPF
+XMPX pm X pb VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ as XMPC
+XMPB pb B Y VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ as XMPC, next to the output because B arrives last
 .ends
 
 .subckt tubscf_clkgen CLK HOLD P1 P1B P1D P1DB P2 P2B P2D P2DB VALID VDD VSS
 
 * CLOCK INPUT
 XICLKB CLK clkb VDD VSS tubscf_clkgen_inv $ minimum, one gate load on CLK
-XICLKT clkb clkt VDD VSS tubscf_clkgen_inv $ minimum, drives one NOR input
+XICLKT clkb clkt VDD VSS tubscf_clkgen_inv $ minimum, drives one start-gate input
 
 * NON-OVERLAP LATCH
 * The feedback, which arrives last before a phase rises, takes the stack device next to the output, so
 * the inner nodes of the PMOS stack are already charged when it switches.
-XN1 HOLD clkb fb2 x1 VDD VSS tubscf_clkgen_nor3 $ drives only XA1
-XN2 HOLD clkt fb1 x2 VDD VSS tubscf_clkgen_nor3 $ drives only XA2
+* RST_N releases HOLD asynchronously, so HOLD can move at any instant. A phase that has started runs
+* until its own feedback is up, so it always passes both its delay chains and the gap is timed as usual.
+* A release just before a clock edge gives one short complete phase (about 7 ns at typical) instead of a
+* runt. HOLD gets no flop because it must act with the clock stopped, and a static CLK and HOLD must give
+* exactly one state (the loop and noise benches freeze the network that way).
+* In HOLD every switch of the network is open and its ten plate nodes float. Both integrators keep
+* their charge, and only the branch capacitors drift by their switch leakage. Every branch has both
+* plates driven in one phase of each period (C4 and C3 reset in p1, the others sample or reset in p2),
+* so the first full period after the release recharges them all, and at most one transfer carries a
+* drifted charge. Closing the VCM switches in HOLD would need its own phase lines and buys nothing.
+XN1 clkb HOLD fb1 k1 fb2 x2 x1 VDD VSS tubscf_clkgen_start $ drives XA1, XK1 and XN2
+XN2 clkt HOLD fb2 k2 fb1 x1 x2 VDD VSS tubscf_clkgen_start $ drives XA2, XK2 and XN1
+XK1 x1 k1 VDD VSS tubscf_clkgen_inv $ minimum and lightly loaded, so the keeper loop through it resolves fast
+XK2 x2 k2 VDD VSS tubscf_clkgen_inv $ as XK1
 
 * PHASE 1
 XA1 x1 s1 VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ fanout of about 4 into XB1 and XP1
@@ -66,10 +87,15 @@ XH2C h2b h2c VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.42 lpmos=3.5 $ as XH2A
 XH2D h2c strobe VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=3.5 $ as XH2B
 
 * PHASE 2 DELAYED
-* timed from the strobe, so the switch on VOUT opens 1.7 to 2.6 ns after the ADC has sampled
-XD2A strobe d2a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.1 lpmos=1.1 $ as XD1A
-XD2B d2a d2 VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.1 lpmos=1.1 $ as XD1A
-XA2D d2 s2d VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ as XA1
+* Timed from the strobe, so the switch on VOUT opens after the ADC has sampled. XE2A and XE2B are slow
+* on p2d's falling edge only and keep VOUT quiet for at least 5 ns after VALID falls (5.5 ns at ff,
+* 1.98 V, -40 C). The short PMOS of XD2B and the wide NMOS of XE2A win back their delay on the rising
+* edge, so p2d rises where it did and only the p1 window gives up the time.
+XD2A strobe d2a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.1 lpmos=1.1 $ as XD1A, so the strobe's load is unchanged
+XD2B d2a d2 VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.1 lpmos=0.5 $ short PMOS for a fast rise into XE2A
+XE2A d2 e2a VDD VSS tubscf_clkgen_inv wn=1 wp=0.42 lpmos=3.9 $ long PMOS, slow rise only; length sets the aperture
+XE2B e2a e2 VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=3.9 $ long NMOS, slow fall only; as XE2A
+XA2D e2 s2d VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ as XA1
 XB2D s2d t2d VDD VSS tubscf_clkgen_inv wn=1.5 wp=3.5 $ as XB1
 XP2D s2d P2D VDD VSS tubscf_clkgen_inv wn=2 wp=5 $ as XP1
 XP2DB t2d P2DB VDD VSS tubscf_clkgen_inv wn=6 wp=14 $ as XP1B
@@ -90,12 +116,16 @@ CWCLKB clkb VSS 3f
 CWCLKT clkt VSS 3f
 CWX1 x1 VSS 2f
 CWX2 x2 VSS 2f
+CWK1 k1 VSS 1f
+CWK2 k2 VSS 1f
 CWS1 s1 VSS 3f
 CWS2 s2 VSS 3f
 CWT1 t1 VSS 3f
 CWT2 t2 VSS 3f
 CWD1 d1 VSS 2f
 CWD2 d2 VSS 2f
+CWE2A e2a VSS 2f
+CWE2 e2 VSS 2f
 CWS1D s1d VSS 3f
 CWS2D s2d VSS 3f
 CWT1D t1d VSS 3f
