@@ -94,6 +94,27 @@ Switches, clock generator and test multiplexer
 - **A parameter named ln.** ngspice reads ``ln`` as its logarithm, so the gate lengths of tubscf_tgate are
   ``lnmos`` and ``lpmos``.
 
+- **Overlapping phases after HOLD released near a clock edge.** HOLD went straight into the NOR latch, and in
+  HOLD both feedbacks are low. A release just before a clock edge therefore started the outgoing phase,
+  the edge ended it within 1 ns, and its delayed line and feedback were left half done, so the next phase
+  started at once. With HOLD asserted and released 1 and 0.2 ns either side of each CLK edge, ``clkgen``
+  found p2d pulsing inside p1 for 6.5 ns at typical, and overlaps of 4.5 to 9.6 ns with runts and
+  unpaired pulses over the corners and crossings. The NOR gates became a start gate in which the clock or
+  HOLD ends a started phase only once its own feedback is up, and the other phase is blocked by both its
+  output and its feedback. A release just before an edge now gives one short but complete phase (about
+  7 ns at typical). The least gap over every case is 2.73 ns (ff, 1.98 V, -40 C), with no runt.
+- **Runt at the tie point of the first start gate.** The first cut closed its loop through the heavily loaded
+  s1, so a tie between a release and a clock edge took 0.25 ns to resolve, and a release 0.6 ps from the
+  tie point at fast_hot gave a 0.22 V runt on p1 and a 0.15 ns gap. A minimum inverter (XK1, XK2) now
+  closes the loop, and within 10 fs of the tie point p1 or p2 rise by at most 0.10 V (bisection at
+  fast_hot and slow_cold).
+- **Strobe aperture under 5 ns.** p2d was timed from the strobe through two symmetric stages, so the switch
+  on VOUT opened only 1.28 ns after VALID fell at ff, 1.98 V, -40 C. Two stages that are slow on p2d's
+  falling edge only (XE2A, XE2B) give at least 5.47 ns there and 8.89 ns at typical. p2d still rises
+  where it did, and the p1 window gives up 4.4 to 11.1 ns (60.7 ns at ss, 1.62 V, 85 C, ``clkgen``).
+- **Unpaired pulses at the end of the clock bench.** The first 4.76 us transient ended 9 ns after a p2
+  started, before p2d and VALID rose at the slow corners. The run now ends at 4.74 us.
+
 Core layout
 -----------
 
@@ -218,7 +239,7 @@ Filter
        - 2.33 dB
        - 1.62 dB
        - 2.18 dB
-       - ``.ci/run`` of the first landing, schematic core
+       - ``.ci/run`` of the filter as first built, schematic core
      * - 2. Every current three times larger (IBIAS 30 uA in a trial copy of the deck)
        - 1.06 dB
        - 0.90 dB
@@ -248,8 +269,9 @@ Filter
   edges and took VALID from p2d. The passband gain rose by 0.1 dB (+0.083 dB at 100 kHz, typical),
   because the bottom-plate switch of the loop branch sits on VOUT and its charge injection reached VOUT
   just as VALID fell. VALID now comes from a chain that is slow on its falling edge only, and p2d is
-  timed from it, so that switch opens 1.7 to 2.6 ns after the strobe (project row ``strobe_order``).
-  The rising edge of p2d stays 1.8 ns behind p2, so only the p1 window gives up the hold.
+  timed from it, so that switch opened 1.7 to 2.6 ns after the strobe, later raised to at least 5 ns
+  (project row ``strobe_order``, see the clock generator entries). The rising edge of p2d stays 1.8 ns
+  behind p2, so only the p1 window gives up the hold.
 - **Hold too short on the fast process.** With 2.5 um devices in the strobe chain the hold was 6.4 ns at
   typical, and the stopband error 0.73, 0.68 and 1.07 dB at the three corners (schematic core). 3 um
   devices gave 8.9 ns and 0.56, 0.49 and 0.65 dB on the extracted core, but 1.16 dB at the fast process
@@ -310,9 +332,11 @@ Crossings
 ---------
 
 Each block's shortest bench was run once, outside CI, at the five crossings that the locked corners leave
-out, by ``make crossings`` (one run a bench and crossing, logs in ``build/crossings``). The core is the
-extracted one and the other blocks are schematics. The passive crossings are corners of
-``crossings/tubscf_crossings.toml``, which includes ``signoff/tubscf.toml``.
+out, by ``make crossings`` (one run a bench and crossing, logs in ``build/crossings``), after the top-plate
+switches were resized and the clock generator gained its start gate and its 5 ns strobe aperture. The core
+is the extracted one, the other blocks are schematics, and every whole-macro bench feeds VCM through
+200 Ohm. The passive crossings are corners of ``crossings/tubscf_crossings.toml``, which includes
+``signoff/tubscf.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -331,23 +355,23 @@ extracted one and the other blocks are schematics. The passive crossings are cor
      - 65.33, 39.0
      - 64.36, 28.6
    * - ``amp_loop``: least phase margin (deg)
-     - 85.1
-     - 74.6
-     - 69.0
-     - 80.4
-     - 81.2
+     - 84.4
+     - 74.0
+     - 68.6
+     - 79.2
+     - 79.6
    * - ``switch``: worst Ron (Ohm), leakage (pA)
      - 712, 3.6
      - 247, 0.18
      - 435, 217 (unmet)
      - 1326, 0.18
      - 273, 3.3
-   * - ``clkgen``: gap, order margin, hold (ns)
-     - 6.09, 1.69, 18.2
-     - 2.59, 0.76, 7.12
-     - 4.72, 1.34, 14.2
-     - 5.55, 1.66, 16.9
-     - 3.29, 0.92, 9.58
+   * - ``clkgen``: gap, order margin, hold, strobe aperture, p1 window (ns)
+     - 6.44, 1.65, 18.2, 13.9, 60.7
+     - 2.73, 0.75, 7.10, 5.47, 84.2
+     - 4.98, 1.30, 14.2, 11.1, 69.1
+     - 5.86, 1.63, 16.8, 13.0, 63.5
+     - 3.46, 0.90, 9.54, 7.24, 79.2
    * - ``testmux``: ATEST path (Ohm), drop (uV)
      - 2335, 210
      - 1584, 143
@@ -355,19 +379,33 @@ extracted one and the other blocks are schematics. The passive crossings are cor
      - 1850, 166
      - 2224, 200
    * - ``recovery``: cycles, output offset (mV)
-     - 17, 6.0
-     - 17, -2.4
-     - 17, 22.2
-     - 17, -6.2
-     - 17, 7.9
+     - 17, 2.06
+     - 14, -0.87
+     - 17, 4.90
+     - 16, -1.33
+     - 17, 1.10
    * - ``filter``: stopband error, gain at 500 kHz (dB)
-     - 0.03, -3.027
-     - 0.37, -3.031
-     - 0.25, -3.043
-     - 0.43, -3.044
-     - 0.63, -3.031
+     - 0.94, -3.015
+     - 0.41, -3.037
+     - 0.04, -3.042
+     - 0.25, -3.034
+     - 0.69, -3.031
 
-Three cases failed on the first pass and are handled as follows.
+``make crossings`` exits non-zero on two runs, which stand in ``signoff/pending``.
+
+- **Switch leakage at the fast process, 85 C and 1.62 V.** The off signal switch leaks 217 pA with 0.4 V
+  across it at 1.3 V, against the 100 pA of the project row ``switch_leakage``. The lvt PMOS carries it
+  (221 pA in a copy of the switch bench that prints device currents), since at 1.62 V its gate is only
+  0.32 V above the 1.3 V side. A longer PMOS would cost on-resistance at slow_cold, where the switch is
+  already at 1.33 kOhm against 1.5 kOhm. The leakage does not set the output offset there: 217 pA for
+  200 ns is 0.04 fC, about 40 uV at VOUT, and the 4.9 mV that ``recovery`` reads there comes from charge
+  injection (see the output offset entry).
+- **Strobe hold at ff, 1.98 V, -40 C.** The hold is 7.10 ns there, against the 9 ns that ``strobe_hold``
+  holds at fast_hot, where the fast process with slow passives sets its length. The stopband at that
+  crossing is 0.41 dB, within its 1 dB.
+
+Three cases failed on the first pass, before the switch resizing and the start gate, and were handled as
+follows.
 
 - **Stopband at the fast process with slow passives.** With the first 8.9 ns hold, the strobe chain gave
   only 7.3 ns at ff, 1.98 V and 85 C, where amplifier 2 is slowest with Cc high, and ``stopband_2m`` read
@@ -377,10 +415,9 @@ Three cases failed on the first pass and are handled as follows.
   injections of one loop converged on different operating points, and the loop gain had no 0 dB crossing.
   The bench now sets nodesets at VCM on both amplifiers' inputs and outputs. It then converges at all
   three corners and all five crossings.
-- **Switch leakage at the fast process, 85 C and 1.62 V.** The off signal switch leaks 217 pA with 0.4 V
-  across it at 1.3 V, against the 100 pA of the project row ``switch_leakage``. The lvt PMOS carries it
-  (221 pA in a copy of the switch bench that prints device currents), since at 1.62 V its gate is only
-  0.32 V above the 1.3 V side. The filter's gain rows are not affected, but the
-  leakage into the virtual grounds raises the output offset to 22 mV there. It is listed in
-  ``signoff/pending`` as ``crossing_switch_leakage``, since a longer PMOS would cost on-resistance at
-  slow_cold, where the switch is already at 1.33 kOhm against 1.5 kOhm.
+- **Output offset of 22 mV at ff, 1.62 V, 85 C**, first put down to the switch leakage above. It is the
+  charge injection of the top-plate switches, and reads 4.9 mV there after their resizing.
+
+The stopband at ss, 1.62 V, 85 C moved from 0.03 to 0.94 dB with the resized switches and the shorter p1
+window (60.7 ns there, the shortest of any run). It stays within the row's 1 dB with little to spare.
+Which of the two changes moved it was not run apart.

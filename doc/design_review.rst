@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand arithmetic only. Findings 1 to 11
 come from that review and findings 12 to 16 from a second reading of the plan against the specification.
 Findings 17 to 21 come from a fresh review of the change to the output strobe, read against the
-specification and the plan before it was built, and findings 22 to 25 from a review of the first landing.
+specification and the plan before it was built, and findings 22 to 25 from a review of the filter as first
+built on transistors. Findings 26 to 45 come from a review of the filter with its drawn core, model and
+sequencer, which read every cell, bench, script and document.
 Each line names the case that failed, the fix taken and the test or run that now covers it. Where the part
 is not built yet, the line says so, and the part stands in ``signoff/pending``.
 
@@ -182,3 +184,137 @@ is not built yet, the line says so, and the part stands in ``signoff/pending``.
      - moderate
      - Each block's shortest bench is run once at five crossings by ``make crossings``, outside CI.
      - The crossing table in the design notes.
+   * - 26
+     - The output offset (2.5, -4.5 and 11.4 mV at the corners, 22 mV at ff, 1.62 V, 85 C) was held by no row,
+       and was blamed on switch leakage, which can move VOUT by only about 40 uV.
+     - serious
+     - Copies of the recovery bench that change one group of top-plate switches at a time found charge
+       injection at VCM. The INN1 group was shrunk and the INN2 group enlarged so that their charges cancel at
+       VOUT (design notes).
+     - Project row ``output_offset`` (within 5 mV) on ``recovery`` at every corner; the offset at each
+       crossing in the crossing table.
+   * - 27
+     - The THD row came from the model alone, which read -93 dB at slow_cold where the transistors' own
+       samples gave -65.7 dB.
+     - serious
+     - ``measure/filter.py`` computes THD from the output samples, and ``filter_fullscale`` prints it.
+     - Project row ``thd_transistors`` (at most -60 dB) at every corner; ``tests/test_filter.py``.
+   * - 28
+     - The model misses the mechanism that makes the transistors distort.
+     - moderate
+     - See the THD entry of the design notes for the suspects run one at a time and what the model now
+       carries.
+     - ``model`` prints its THD beside ``thd_transistors``; the comparison is in the design notes.
+   * - 29
+     - No run took amplifier 1 to its full swing: the full-scale tone at 100 kHz drives it to only 0.32 of the
+       input, against 0.91 near 520 kHz.
+     - moderate
+     - A 0.8 Vpp tone at 500 kHz at slow_cold.
+     - Project row ``function_500k`` on ``filter_fullscale_500k``, which prints V1's swing ratio.
+   * - 30
+     - The noise estimate misses the stretch row (409 to 460 uVrms), which leaves an ADC about 57 dB of SNR
+       for a full-scale sine.
+     - moderate
+     - One attempt (Cc and currents doubled) is recorded in the design notes. It did not reach 300 uVrms
+       within 1.5 mW and was not taken. The datasheet gives the SNR that the estimate means.
+     - ``noise`` at every corner; ``noise_estimate`` in ``signoff/pending``.
+   * - 31
+     - The noise test retyped the implementation's kT/C expression, so a factor of 2 in it would pass.
+     - moderate
+     - The test compares with a number worked out by hand for a known capacitor.
+     - ``tests/test_noise.py`` (2kT/C and kT/2C both fail).
+   * - 32
+     - VALID's delay after p2 was quoted from the three corners only, 9.6 to 16.9 ns, while the crossings give
+       7.1 to 18.2 ns.
+     - minor
+     - The datasheet gives the range over the operating conditions and names the runs.
+     - ``clkgen`` at the corners and crossings (``strobe_hold_ns``).
+   * - 33
+     - The switch on VOUT opened 1.3 to 3.1 ns after VALID fell, which leaves an ADC no sampling aperture.
+     - moderate
+     - Two stages that are slow on p2d's falling edge only. p2d still rises where it did and only the p1
+       window gives up the time.
+     - Project row ``strobe_order`` raised to 5 ns at every corner; ``clkgen`` at the five crossings.
+   * - 34
+     - Every bench fed VCM through 20 Ohm, while each phase edge moves about 1 pC through it, so a reference
+       buffer's impedance was never tried.
+     - moderate
+     - The whole-macro benches feed VCM through 200 Ohm, which every row meets without decoupling on the
+       macro. The datasheet gives 200 Ohm on VCM and 1 kOhm on VIN as the largest source impedances run.
+     - ``filter``, ``filter_fullscale``, ``filter_fullscale_500k``, ``recovery``, ``test_mode`` and
+       ``amp_loop`` at 200 Ohm.
+   * - 35
+     - The largest VOUT load was not stated, and the sizing note on XM6 gave the second pole as gm6/CL,
+       ignoring XM6's own gate.
+     - minor
+     - The datasheet states 2 pF, the load of every bench, and the note on XM6 gives its gate capacitance from
+       the amp bench (1.74 pF at typical) and the pole that follows.
+     - ``amp_loop`` with 2 pF on VOUT (``phase_margin``).
+   * - 36
+     - HOLD released or asserted within 1 ns of a CLK edge gave a runt phase and an overlap of up to 9.6 ns,
+       so a clock edge could meet HOLD from the sequencer or RST_N.
+     - serious
+     - A start gate in the clock generator lets a phase that has started run through both its delay chains.
+       There is no flop on HOLD, because HOLD must act with the clock stopped.
+     - ``clkgen``: HOLD asserted and released 1 and 0.2 ns either side of every CLK edge at every corner, rows
+       ``clock_gap``, ``bottom_plate_order``, ``clock_runts``, ``clock_pairs`` and ``hold_forces_off``.
+   * - 37
+     - In HOLD every switch is off and ten plate nodes float, and no document said how many output samples to
+       discard after HOLD falls.
+     - minor
+     - Every switch stays open in HOLD, so both integrators keep their charge and each branch is recharged in
+       the first full period after the release (comment in the clock generator). The datasheet gives the
+       samples to discard from the recovery bench.
+     - ``recovery_cycles`` at every corner.
+   * - 38
+     - CI cost 157 CPU-minutes, about 80 minutes on two cores, before more of the macro is drawn.
+     - moderate
+     - A maximum time step in the whole-macro decks except ``filter``, the default reltol in ``test_mode``
+       whose readings are settled levels, and a shorter transistor run in the ``model`` bench, each compared
+       with the deck before at typical (design notes).
+     - The CPU table in the README, from ``.ci/run`` on a clean clone.
+   * - 39
+     - The model took its phase timing from the same transistor run that supplies the gain it is compared
+       with.
+     - minor
+     - See the model entry of the design notes; the README and datasheet say where the timing comes from.
+     - ``model_agreement`` at every corner.
+   * - 40
+     - The model's default offsets (exactly zero) and amplifier 2's curve (a copy of amplifier 1's) were
+       typed, and ``sequencer_bench`` runs the model on them.
+     - minor
+     - The documents say that ``sequencer_bench`` runs the model on illustrative values.
+     - ``sequencer_bench``.
+   * - 41
+     - A monitor of ``sequencer_bench`` that fired before the first case or between cases printed FAIL but
+       added nothing to ``failures``.
+     - moderate
+     - Every such failure is counted.
+     - ``sequencer_bench``; a trial with VALID held low before the first case gave 2 failures where it gave 0.
+   * - 42
+     - ``sequencer_flow`` printed no max slew, max capacitance or max fanout violations, and the PDK's Liberty
+       has no fanout limit.
+     - moderate
+     - The flow prints each count from its own reports at both corners and fails on a report it cannot read.
+       The SDC sets a fanout limit of 10.
+     - Project rows ``sequencer_slew``, ``sequencer_capacitance`` and ``sequencer_fanout``.
+   * - 43
+     - ``test_mode`` was said to read ATEST 0.45 us after SEL, while the amplifier 2 reading came later.
+     - minor
+     - The bench prints the delay from each selection to the end of its reading, and the datasheet quotes it.
+     - ``test_mode`` (``reading_delay_us``).
+   * - 44
+     - The datasheet generator recomputed met and missed for the stretch rows and typed each row's source by
+       hand, and the datasheet listed the sequencer's timing at 1.98 V as unmet while ``signoff/pending`` had
+       no such line.
+     - minor
+     - Status comes from the report that ``signoff run`` writes, and source from the configuration. The
+       missing Liberty corner has its line in ``signoff/pending``.
+     - ``tests/test_datasheet.py``; ``sequencer_timing_1v98`` in ``signoff/pending``.
+   * - 45
+     - Hygiene: the flow exported TMPDIR=/tmp, a test of a failing deck passed without ngspice, the plot test
+       read only a PNG header, and ``make crossings`` exited 0 when a run printed nothing.
+     - minor
+     - The flow uses its own temporary folder, the deck test matches its message, the plot test reads the
+       plotted data, and ``make crossings`` fails on a silent or failing run.
+     - ``tests/test_characterise.py``, ``tests/test_plot.py``; ``make crossings``.
