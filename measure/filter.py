@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure.samples import (MeasureError, column, read_table, report, sample, sample_instants,
+from measure.samples import (MeasureError, column, read_table, report, sample, sample_instants, thd_db,
                              tone_gain_db, window_mean)
 
 # REFERENCE RESPONSE
@@ -38,13 +38,16 @@ def parse_arguments(argv):
                         help="print the gain in dB at this tone")
     parser.add_argument("--error", nargs=2, action="append", default=[], metavar=("HZ", "NAME"),
                         help="print |gain - reference gain| in dB at this tone")
+    parser.add_argument("--thd", nargs=2, action="append", default=[], metavar=("HZ", "NAME"),
+                        help="print the output's total harmonic distortion in dB with this tone applied: "
+                             "the bins of harmonics 2 up to fs/2, with every higher harmonic folded into them")
     parser.add_argument("--power", type=figure_name, metavar="NAME", help="print the supply power in mW")
     parser.add_argument("--settle", type=float, default=5e-6, help="seconds dropped at the start")
     parser.add_argument("--window", type=float, default=10e-6, help="record length in seconds")
     parser.add_argument("--fs", type=float, default=5e6, help="sampling rate in Hz")
     arguments = parser.parse_args(argv)
 
-    for option in ("tone", "error"):
+    for option in ("tone", "error", "thd"):
         pairs = []
         for frequency, name in getattr(arguments, option):
             try:
@@ -52,7 +55,7 @@ def parse_arguments(argv):
             except (ValueError, argparse.ArgumentTypeError) as error:
                 parser.error(f"--{option} {frequency} {name}: {error}")
         setattr(arguments, option, pairs)
-    if not (arguments.tone or arguments.error or arguments.power):
+    if not (arguments.tone or arguments.error or arguments.thd or arguments.power):
         parser.error("nothing to measure")
     return arguments
 
@@ -90,6 +93,10 @@ def measure(arguments):
     for frequency, name in arguments.error:
         gain = tone_gain_db(inputs, outputs, frequency, arguments.fs)
         figures.append((name, abs(gain - float(reference_gain_db(frequency, arguments.fs)))))
+    for frequency, name in arguments.thd:
+        # the gain is read only to prove that the input carried this tone
+        tone_gain_db(inputs, outputs, frequency, arguments.fs)
+        figures.append((name, thd_db(outputs, frequency, arguments.fs)))
 
     # ngspice reports a source that delivers current as negative.
     if arguments.power:

@@ -108,6 +108,39 @@ def tone_gain_db(inputs, outputs, frequency, fs):
     return 20 * math.log10(abs(y / x))
 
 
+def harmonic_bins(cycles, count):
+    """Bins that harmonics 2 and up fold into, in a coherent record of count samples holding cycles periods.
+
+    Harmonics beyond fs/2 alias onto the same bins as those below it. The DC bin and the fundamental's own
+    bin are left out, so a harmonic that folds onto either is not counted.
+    """
+    bins = set()
+    for harmonic in range(2, count + 1):
+        position = harmonic * cycles % count
+        bins.add(min(position, count - position))
+    return sorted(bins - {0, cycles})
+
+
+def thd_db(samples, frequency, fs):
+    """Power in the harmonic bins over the fundamental's, in dB, from a coherent record."""
+    count = samples.size
+    cycles = whole_number(frequency * count / fs, f"cycles of {frequency:g} Hz in the record")
+    if not 0 < cycles < count / 2:
+        raise MeasureError(f"tone {frequency:g} Hz is not between 0 and fs/2")
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / count
+    if count % 2 == 0:
+        spectrum[count // 2] /= 2
+
+    # An amplitude under 1 uV means the record holds no tone at this frequency.
+    fundamental = spectrum[cycles]
+    if fundamental < 1e-6:
+        raise MeasureError(f"no tone at {frequency:g} Hz in the record")
+    distortion = np.sum(spectrum[harmonic_bins(cycles, count)] ** 2)
+    if distortion == 0:
+        raise MeasureError("no harmonic in the record")
+    return 10 * math.log10(distortion / fundamental ** 2)
+
+
 def window_mean(time, values, start, stop):
     """Time average over [start, stop] on the simulator's uneven time grid."""
     inside = (time > start) & (time < stop)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.samples import (MeasureError, column, falling_edges, read_table, sample, sample_instants,
-                             report, tone_gain_db, whole_number)
+                             report, thd_db, tone_gain_db)
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "tubscf_model.sv"
@@ -20,11 +20,19 @@ ADC_LOAD = 2e-12                 # VOUT load of every filter bench
 TONE = 0.1                       # amplitude of the 500 kHz tone, model and transistors
 FILTER_SETTLE = 3e-6
 FILTER_WINDOW = 4e-6             # two periods of 500 kHz
+FILTER_PRINT_STEP = 0.5e-9
+FILTER_MAX_STEP = 2e-9
 SWEEP_STEP = 2e-6                # fine DC sweep step at INN
 SWEEP_SPAN = 4e-3                # either side of the output's crossing of VCM
 CURVE_DEGREE = 9
 CURVE_GAIN_SHARE = 0.25          # the curve is fitted, and clipped, where the gain is above this share of its peak
 SLEW_STEP = 0.4                  # follower input step about VCM, V
+SLEW_MAX_STEP = 0.5e-9           # 1 ns moves a slew rate by 0.5 %
+SWITCH_SPAN = 0.5                # either side of VCM, beyond the 0.4 V peak of a full-scale tone
+SWITCH_STEP = 5e-3
+SWITCH_DROP = 1e-3
+SWITCH_DEGREE = 12
+SWITCH_FIT_LIMIT = 0.05
 
 # instance in tubscf_sc, model parameter
 CAPACITORS = {
@@ -327,6 +335,59 @@ def fit_curve(inn, out, vcm):
     }
 
 
+# SWITCH ON-RESISTANCE
+
+def switch_curve(settings):
+    """On-resistance of the network's signal switch against the level it passes, swept at 1 mV across it."""
+    vcm = settings["vcm"]
+    deck = deck_head("tubscf signal switch on-resistance against level", settings) + f"""
+VDD vdd 0 {{vdd}}
+VEN en 0 {{vdd}}
+VENB enb 0 0
+VLEVEL a 0 {{vcm}}
+VDROP a b {SWITCH_DROP}
+XSWITCH a b en enb vdd 0 tubscf_tgate
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vlevel {vcm - SWITCH_SPAN} {vcm + SWITCH_SPAN} {SWITCH_STEP}
+let ron = {SWITCH_DROP} / abs(i(vdrop))
+wrdata switch.dat ron
+.endc
+.end
+"""
+    run_ngspice(settings["directory"], "switch.sp", deck)
+    table = read_table(settings["directory"] / "switch.dat")
+    return fit_switch(column(table, "v-sweep") - vcm, column(table, "ron"))
+
+
+def fit_switch(level, ohm):
+    """Polynomial of the on-conductance in the level about VCM, with its range and worst error in ohms.
+
+    The conductance is fitted rather than the resistance, because the resistance peaks sharply where the NMOS
+    turns off at slow_cold while the conductance only bends there.
+    """
+    if level.size < 4 * SWITCH_DEGREE:
+        raise MeasureError("too few sweep points to fit the switch")
+    if not np.all((ohm > 1) & (ohm < 1e6)):
+        raise MeasureError(f"switch on-resistance runs from {ohm.min():.3g} to {ohm.max():.3g} ohm")
+    coefficients = np.polynomial.polynomial.polyfit(level, 1 / ohm, SWITCH_DEGREE)
+    error = ohm * np.polynomial.polynomial.polyval(level, coefficients) - 1
+    worst = float(np.max(np.abs(error)))
+    if worst > SWITCH_FIT_LIMIT:
+        raise MeasureError(f"the switch fit misses by {100 * worst:.2g} %")
+    return {
+        "g": [float(value) for value in coefficients],
+        "low": float(level.min()),
+        "high": float(level.max()),
+        "fit_error": worst,
+        "vcm_ohm": float(1 / np.polynomial.polynomial.polyval(0.0, coefficients)),
+        "peak_ohm": float(ohm.max()),
+    }
+
+
 # AMPLIFIER SPEED
 
 def phase_loads(counts, unit, wire):
@@ -406,7 +467,7 @@ echo gbw{tag} = $&product{tag}
 echo input{tag} = $&cin{tag}
 """
             names += [f"unity{tag}", f"gbw{tag}", f"input{tag}"]
-        deck += "tran 0.1n 420n\n"
+        deck += f"tran 0.1n 420n 0 {SLEW_MAX_STEP}\n"
         for amp in (1, 2):
             tag = f"{amp}_{run[amp]}"
             deck += f"""meas tran rise10_{tag} when v(follow{amp})={low + 0.1 * SLEW_STEP} rise=1
@@ -447,8 +508,9 @@ def transistor_filter(settings):
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {{vdd}}
 VBENCH bench_vdd 0 {{vdd}}
+* VCM through 200 Ohm, as in the filter benches
 VREF vcm_source 0 {{vcm}}
-RREF vcm_source vcm 20
+RREF vcm_source vcm 200
 IBIAS bench_vdd ibias 10u
 
 * CLOCK THROUGH A KIT INVERTER
@@ -473,7 +535,8 @@ CPAD atest 0 10p
 RMETER atest 0 10meg
 
 .save {saved}
-.tran 0.5n {stop}
+* Without its own maximum step the print step would cap every step.
+.tran {FILTER_PRINT_STEP} {stop} 0 {FILTER_MAX_STEP}
 
 .control
 set num_threads=1
@@ -532,7 +595,7 @@ def phase_timing(table, threshold):
 
 # MODEL
 
-def model_parameters(counts, unit, wire, curves, speed, timing):
+def model_parameters(counts, unit, wire, curves, speed, switch, timing):
     parameters = {"unit_f": unit}
     parameters.update({CAPACITORS[name]: float(count) for name, count in counts.items()})
     for amp, curve in enumerate(curves, start=1):
@@ -547,6 +610,10 @@ def model_parameters(counts, unit, wire, curves, speed, timing):
             parameters[f"gbw{amp}_{phase}_hz"] = speed[(amp, phase)]["gbw"]
             parameters[f"rise{amp}_{phase}_v_per_us"] = speed[(amp, phase)]["rise"]
             parameters[f"fall{amp}_{phase}_v_per_us"] = speed[(amp, phase)]["fall"]
+    for order, value in enumerate(switch["g"]):
+        parameters[f"switch_g{order}"] = value
+    parameters["switch_low_v"] = switch["low"]
+    parameters["switch_high_v"] = switch["high"]
     parameters.update(timing)
     return parameters
 
@@ -625,29 +692,6 @@ def run_model(directory, parameters, vcm, records):
 
 # FIGURES
 
-def thd_db(samples, frequency, fs):
-    """Harmonic power over the fundamental's, from a coherent record, every alias of a harmonic included."""
-    count = samples.size
-    cycles = whole_number(frequency * count / fs, f"cycles of {frequency:g} Hz in the record")
-    if not 0 < cycles < count / 2:
-        raise MeasureError(f"tone {frequency:g} Hz is not between 0 and fs/2")
-    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
-    spectrum[count // 2] /= 1 if count % 2 else 2
-
-    bins = set()
-    for harmonic in range(2, count):
-        position = harmonic * cycles % count
-        bins.add(min(position, count - position))
-    bins -= {0, cycles}
-    fundamental = spectrum[cycles] ** 2
-    if fundamental == 0:
-        raise MeasureError(f"no output at {frequency:g} Hz")
-    distortion = sum(spectrum[position] ** 2 for position in bins)
-    if distortion == 0:
-        raise MeasureError("no harmonic in the record")
-    return 10 * math.log10(distortion / fundamental)
-
-
 def agreement_db(model_gain_db, transistor_gain_db):
     return abs(model_gain_db - transistor_gain_db)
 
@@ -678,12 +722,13 @@ def characterise():
     curves = output_curves(settings)
     loads = phase_loads(counts, unit, wire)
     speed = amplifier_speed(settings, loads)
+    switch = switch_curve(settings)
 
     # TRANSISTORS
     transistor_gain, timing = transistor_filter(settings)
 
     # MODEL
-    parameters = model_parameters(counts, unit, wire, curves, speed, timing)
+    parameters = model_parameters(counts, unit, wire, curves, speed, switch, timing)
     (directory / "parameters.txt").write_text(
         "".join(f"{name} = {value!r}\n" for name, value in parameters.items()))
     records = [(step * 10e3, TONE, RESPONSE_SETTLE, RESPONSE_COUNT) for step in RESPONSE_STEPS]
@@ -716,6 +761,8 @@ def characterise():
             figures.append((f"amp{amp}_{phase}_gbw_mhz", speed[(amp, phase)]["gbw"] / 1e6))
             figures.append((f"amp{amp}_{phase}_slew_v_per_us", min(speed[(amp, phase)]["rise"],
                                                                     speed[(amp, phase)]["fall"])))
+    figures += [("switch_vcm_ohm", switch["vcm_ohm"]), ("switch_peak_ohm", switch["peak_ohm"]),
+                ("switch_fit_error_pct", 100 * switch["fit_error"])]
     figures += [(name, value) for name, value in timing.items()]
     for name, value in figures:
         if not math.isfinite(value):

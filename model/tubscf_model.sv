@@ -57,6 +57,23 @@ module tubscf_model #(
     parameter real rise2_p2_v_per_us = 27.4,
     parameter real fall2_p2_v_per_us = 17.5,
 
+    // SIGNAL SWITCH
+    parameter real switch_g0 = 0.00450079,       // on-conductance of one signal switch, S/V^k in its level about VCM
+    parameter real switch_g1 = -0.0146642,
+    parameter real switch_g2 = -0.00520051,
+    parameter real switch_g3 = 0.0951742,
+    parameter real switch_g4 = 0.419636,
+    parameter real switch_g5 = -0.466823,
+    parameter real switch_g6 = -4.67275,
+    parameter real switch_g7 = 0.557929,
+    parameter real switch_g8 = 26.4071,
+    parameter real switch_g9 = 2.96397,
+    parameter real switch_g10 = -75.4274,
+    parameter real switch_g11 = -7.53651,
+    parameter real switch_g12 = 85.8251,
+    parameter real switch_low_v = -0.5,         // range of the sweep the curve was fitted on
+    parameter real switch_high_v = 0.5,
+
     // PHASE TIMING
     parameter real clock_delay_ns = 0.40,       // CLK edge to the early phase turning off
     parameter real p1d_delay_ns = 1.31,
@@ -100,6 +117,7 @@ module tubscf_model #(
     // PHASES
     logic p1 = 1'b0, p2 = 1'b0;
     real vin_lagged;
+    real vin_last, vin_time, vin_slope;          // slope in V/ns
     real lag_ns;
     bit started = 1'b0;
 
@@ -135,6 +153,24 @@ module tubscf_model #(
         if (span_ns <= slewing)
             return start + ((error > 0.0) ? rate : -rate) * span_ns;
         return goal - ((error > 0.0) ? rate : -rate) * tau_ns * $exp(-(span_ns - slewing) / tau_ns);
+    endfunction
+
+    // SWITCH TRACKING
+    function automatic real switch_ohm(input real level);
+        real u;
+        u = level;
+        if (u < switch_low_v) u = switch_low_v;
+        if (u > switch_high_v) u = switch_high_v;
+        return 1.0 / (switch_g0 + u * (switch_g1 + u * (switch_g2 + u * (switch_g3 + u * (switch_g4
+               + u * (switch_g5 + u * (switch_g6 + u * (switch_g7 + u * (switch_g8 + u * (switch_g9
+               + u * (switch_g10 + u * (switch_g11 + u * switch_g12))))))))))));
+    endfunction
+
+    // A branch that tracks a moving level in p2 holds it less the drop that its current makes across the
+    // bottom-plate switch at that level and the top-plate switch at VCM. The drop grows with the slope, and
+    // its level dependence is the dominant distortion at slow_cold.
+    function automatic real tracked(input real level, input real slope_v_per_ns, input real branch_f);
+        return level - (switch_ohm(level) + switch_ohm(0.0)) * branch_f * slope_v_per_ns * 1e9;
     endfunction
 
     function automatic real island_voltage(input int amp);
@@ -219,9 +255,17 @@ module tubscf_model #(
 
         vout = 0.0;
         valid = 1'b0;
+        vin_time = -1.0;
+        vin_slope = 0.0;
     end
 
     always @(vin) vin_lagged <= #(lag_ns) vin;
+
+    always @(vin) begin
+        if (vin_time >= 0.0 && $realtime > vin_time) vin_slope = (vin - vin_last) / ($realtime - vin_time);
+        vin_last = vin;
+        vin_time = $realtime;
+    end
 
     // END OF P2, START OF P1
     always @(posedge clk) begin
@@ -236,13 +280,15 @@ module tubscf_model #(
             drive[2] = c4 * out[1] + c3 * (vin_lagged - vcm);
             advance(2);
 
-            // the p2 top plates open, so every input branch holds VIN of this instant
+            // the p2 top plates open, so every input branch holds VIN of this instant as its switches pass it;
+            // VOUT follows VIN through C3 alone, at K3 of its slope
             input_sample = vin - vcm;
             out2_sample = out[2];
-            drive[2] = c4 * out[1] + c3 * input_sample;
+            drive[2] = c4 * out[1] + c3 * tracked(input_sample, vin_slope, c3);
             held2 = held_charge(2, cb, inn2_f);
-            loop_charge = -cin1 * input_sample - c5 * out2_sample;
-            delayed_charge = -c7 * input_sample;
+            loop_charge = -cin1 * tracked(input_sample, vin_slope, cin1)
+                          - c5 * tracked(out2_sample, -c3 / cb * vin_slope, c5);
+            delayed_charge = -c7 * tracked(input_sample, vin_slope, c7);
             p2 = 1'b0;
             hold_amp2;
 

@@ -7,10 +7,10 @@ import numpy as np
 import pytest
 
 from measure.filter import reference_gain_db
-from measure.samples import MeasureError, tone_gain_db
+from measure.samples import MeasureError, thd_db, tone_gain_db
 from model import characterise
-from model.characterise import (CAPACITORS, agreement_db, capacitor_counts, fit_curve, phase_loads, phase_timing,
-                                run_model, run_ngspice, spice_number, thd_db)
+from model.characterise import (CAPACITORS, SWITCH_DEGREE, agreement_db, capacitor_counts, fit_curve, fit_switch,
+                                phase_loads, phase_timing, run_model, run_ngspice, spice_number)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -24,9 +24,12 @@ DESIGN = {"XCA": 26, "XCB": 104, "XC3": 7, "XC4": 61, "XC5": 29, "XC6": 37, "XC7
 
 def ideal(counts, gain=1e12):
     parameters = {"unit_f": 34.4e-15, "inn1_f": 0.0, "inn2_f": 0.0}
+    parameters.update(switch_parameters([1e6]))
     parameters.update({CAPACITORS[name]: float(count) for name, count in counts.items()})
     for amp in (1, 2):
         parameters[f"curve{amp}_k1"] = -1 / gain
+        for order in range(2, 10):
+            parameters[f"curve{amp}_k{order}"] = 0.0
         parameters[f"low{amp}_v"] = -10.0
         parameters[f"high{amp}_v"] = 10.0
         for phase in ("p1", "p2"):
@@ -34,6 +37,12 @@ def ideal(counts, gain=1e12):
             parameters[f"rise{amp}_{phase}_v_per_us"] = 1e9
             parameters[f"fall{amp}_{phase}_v_per_us"] = 1e9
     return parameters
+
+
+def switch_parameters(conductance):
+    """Switch conductance polynomial in S/V^k, the orders not given set to zero."""
+    padded = list(conductance) + [0.0] * (SWITCH_DEGREE + 1 - len(conductance))
+    return {f"switch_g{order}": value for order, value in enumerate(padded)}
 
 
 def reference_counts():
@@ -103,6 +112,71 @@ def test_slow_amplifier_loses_gain(tmp_path):
     fast_gain, = model_gains(tmp_path / "fast", ideal(DESIGN), [500e3])
     slow_gain, = model_gains(tmp_path / "slow", slow, [500e3])
     assert slow_gain < fast_gain - 0.1
+
+
+# SWITCH TRACKING
+# The bottom-plate switches of the input branches pass VIN in p2 less the drop of the branch current across them.
+# A level-dependent on-resistance turns that drop into distortion, which grows with the slope of VIN.
+
+def model_thd(folder, parameters, frequency=100e3):
+    folder.mkdir(parents=True, exist_ok=True)
+    results = run_model(folder, parameters, VCM, [(frequency, 0.4, 250, 1000)])
+    return thd_db(results[0][1], frequency, FS)
+
+
+def test_linear_switch_adds_no_distortion(tmp_path):
+    parameters = ideal(DESIGN)
+    parameters.update(switch_parameters([1 / 1000]))
+    assert model_thd(tmp_path, parameters) < -120
+
+
+@pytest.mark.parametrize("first, second", [("single", "double"), ("double", "single")])
+def test_switch_distortion_scales(tmp_path, first, second):
+    # 10 kOhm whose conductance moves 10 % or 20 % a volt: HD2 from the drop's level dependence
+    slopes = {"single": 1e-5, "double": 2e-5}
+    thd = {}
+    for name in (first, second):
+        parameters = ideal(DESIGN)
+        parameters.update(switch_parameters([1e-4, slopes[name]]))
+        thd[name] = model_thd(tmp_path / name, parameters)
+    # R0 a A^2 w CIN1 / 2 over A alone gives -76.5 dB; C3 and C7 add to it
+    assert thd["single"] == pytest.approx(-76.0, abs=1.0)
+    assert thd["double"] - thd["single"] == pytest.approx(6.02, abs=0.1)
+
+
+def test_switch_distortion_grows_with_frequency(tmp_path):
+    parameters = ideal(DESIGN)
+    parameters.update(switch_parameters([1e-4, 1e-5]))
+    low = model_thd(tmp_path / "low", parameters, 50e3)
+    high = model_thd(tmp_path / "high", parameters, 100e3)
+    assert high - low == pytest.approx(6.0, abs=0.1)
+
+
+def test_switch_fit():
+    level = np.linspace(-0.5, 0.5, 201)
+    conductance = 2e-3 + 1e-3 * level + 4e-3 * level ** 2
+    switch = fit_switch(level, 1 / conductance)
+    assert switch["g"][:3] == pytest.approx([2e-3, 1e-3, 4e-3], abs=1e-9)
+    assert switch["vcm_ohm"] == pytest.approx(500.0, rel=1e-6)
+    assert switch["peak_ohm"] == pytest.approx(1 / conductance.min(), rel=1e-9)
+    assert (switch["low"], switch["high"]) == (-0.5, 0.5)
+    assert switch["fit_error"] < 1e-6
+
+
+@pytest.mark.parametrize("ohm, message", [
+    (np.full(201, -100.0), "runs from"),
+    (np.full(20, 500.0), "too few"),
+])
+def test_switch_fit_fails(ohm, message):
+    with pytest.raises(MeasureError, match=message):
+        fit_switch(np.linspace(-0.5, 0.5, ohm.size), ohm)
+
+
+def test_switch_fit_that_misses_fails():
+    # a step in the conductance cannot be followed by the polynomial
+    level = np.linspace(-0.5, 0.5, 201)
+    with pytest.raises(MeasureError, match="misses"):
+        fit_switch(level, np.where(level < 0, 100.0, 5000.0))
 
 
 # CONTROLS
@@ -233,26 +307,6 @@ def test_flat_curve_fails():
 
 # FIGURES
 
-@pytest.mark.parametrize("third, expected", [(0.01, -40.0), (0.02, -33.979)])
-def test_thd(third, expected):
-    n = np.arange(1000)
-    tone = 0.4 * np.sin(2 * np.pi * 20 * n / 1000)
-    harmonic = 0.4 * third * np.sin(3 * 2 * np.pi * 20 * n / 1000 + 0.3)
-    assert thd_db(VCM + tone + harmonic, 100e3, FS) == pytest.approx(expected, abs=0.001)
-
-
-def test_thd_counts_aliased_harmonics():
-    # 100 kHz in a record of 1000 at 5 MHz: the 27th harmonic, 2.7 MHz, folds to 2.3 MHz
-    n = np.arange(1000)
-    tone = np.sin(2 * np.pi * 20 * n / 1000) + 0.001 * np.sin(2 * np.pi * 27 * 20 * n / 1000)
-    assert thd_db(tone, 100e3, FS) == pytest.approx(-60.0, abs=0.001)
-
-
-def test_thd_needs_a_coherent_record():
-    with pytest.raises(MeasureError, match="not a whole number"):
-        thd_db(np.sin(np.arange(999) * 0.1), 100e3, FS)
-
-
 @pytest.mark.parametrize("model, transistors", [(-3.02, -3.25), (-3.25, -3.02)])
 def test_agreement_either_sign(model, transistors):
     assert agreement_db(model, transistors) == pytest.approx(0.23)
@@ -289,8 +343,10 @@ def test_phase_timing():
 # FAILURES
 
 def test_failing_deck(tmp_path):
-    with pytest.raises(MeasureError):
+    # ngspice itself must run and reject the deck, so a missing ngspice fails here
+    with pytest.raises(MeasureError, match=r"broken\.sp: ngspice exited with 1"):
         run_ngspice(tmp_path, "broken.sp", "broken deck\nX1 a b no_such_cell\n.control\nop\n.endc\n.end\n")
+    assert "unknown subckt" in (tmp_path / "broken.sp.log").read_text()
 
 
 def command(environment):

@@ -36,6 +36,18 @@ def synthetic_table(tones=TONES, supply_current=-2e-3):
     return np.column_stack([time, src, vout, valid, current])
 
 
+def distorted_table(harmonics, fundamental=0.392):
+    """A 0.4 V tone at 100 kHz whose output carries the given harmonic amplitudes."""
+    rows = synthetic_table(tones={})
+    time = rows[:, 0]
+    rows[:, 1] = VCM + 0.4 * np.sin(2 * np.pi * 100e3 * time)
+    phase = 2 * np.pi * 100e3 * time - 0.8
+    rows[:, 2] = VCM + fundamental * np.sin(phase)
+    for harmonic, amplitude in harmonics.items():
+        rows[:, 2] += amplitude * np.sin(harmonic * phase + 0.4)
+    return rows
+
+
 def write_table(folder, rows, header=HEADER, name="filter.dat"):
     path = folder / name
     np.savetxt(path, rows, fmt="%.8e", header=header, comments=" ")
@@ -83,6 +95,27 @@ def test_error_is_a_magnitude(run, capsys, offset):
     assert figures(capsys.readouterr().out) == {"gain_2m_error_db": pytest.approx(0.2, abs=0.01)}
 
 
+@pytest.mark.parametrize("second, third", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_thd_known_harmonics(run, capsys, second, third):
+    write_table(run, distorted_table({2: second, 3: third}))
+    assert main(["filter.dat", "--tone", "100e3", "gain_db", "--thd", "100e3", "thd_db"]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert list(printed) == ["gain_db", "thd_db"]
+    assert printed["gain_db"] == pytest.approx(20 * np.log10(0.98), abs=0.001)
+    assert printed["thd_db"] == pytest.approx(10 * np.log10((2e-3 ** 2 + 1e-3 ** 2) / 0.392 ** 2), abs=0.01)
+
+
+def test_thd_factor_of_two(run, capsys):
+    write_table(run, distorted_table({3: 1e-3}))
+    assert main(["filter.dat", "--thd", "100e3", "thd_db"]) == 0
+    single = figures(capsys.readouterr().out)["thd_db"]
+    write_table(run, distorted_table({3: 2e-3}))
+    assert main(["filter.dat", "--thd", "100e3", "thd_db"]) == 0
+    double = figures(capsys.readouterr().out)["thd_db"]
+    assert single == pytest.approx(20 * np.log10(1e-3 / 0.392), abs=0.01)
+    assert double - single == pytest.approx(6.0206, abs=0.01)
+
+
 # FAILURES
 
 def expect_failure(arguments, capsys, message):
@@ -110,6 +143,38 @@ def test_garbled_line(run, capsys, line):
     lines[500] = line
     path.write_text("\n".join(lines) + "\n")
     expect_failure(["filter.dat", "--tone", "100e3", "gain_100k_db"], capsys, "garbled")
+
+
+def test_thd_missing_file(run, capsys):
+    expect_failure(["filter.dat", "--thd", "100e3", "thd_db"], capsys, "No such file")
+
+
+def test_thd_garbled_line(run, capsys):
+    path = write_table(run, distorted_table({2: 1e-3}))
+    lines = path.read_text().splitlines()
+    lines[700] = "1.0e-6 9.0e-01 x 1.8 -2e-3"
+    path.write_text("\n".join(lines) + "\n")
+    expect_failure(["filter.dat", "--thd", "100e3", "thd_db"], capsys, "garbled")
+
+
+def test_thd_tone_not_coherent(run, capsys):
+    write_table(run, distorted_table({2: 1e-3}))
+    expect_failure(["filter.dat", "--thd", "150e3", "thd_db"], capsys, "not a whole number")
+
+
+def test_thd_without_input_tone(run, capsys):
+    write_table(run, distorted_table({2: 1e-3}))
+    expect_failure(["filter.dat", "--thd", "500e3", "thd_db"], capsys, "no input tone at 500000 Hz")
+
+
+def test_thd_without_output_tone(run, capsys):
+    write_table(run, distorted_table({2: 1e-3}, fundamental=0.0))
+    expect_failure(["filter.dat", "--thd", "100e3", "thd_db"], capsys, "no tone at 100000 Hz in the record")
+
+
+def test_thd_bad_name(run, capsys):
+    with pytest.raises(SystemExit):
+        main(["filter.dat", "--thd", "100e3", "thd-db"])
 
 
 def test_no_figure_when_one_fails(run, capsys):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.samples import (MeasureError, falling_edges, sample, sample_instants, tone_gain_db,
-                             window_mean)
+from measure.samples import (MeasureError, falling_edges, harmonic_bins, sample, sample_instants, thd_db,
+                             tone_gain_db, window_mean)
 
 FS = 5e6
 PERIOD = 1 / FS
@@ -120,6 +120,77 @@ def test_falling_edge_not_rising_edge():
     assert on_fall == pytest.approx(20 * np.log10(held_gain), abs=0.01)
     assert on_rise == pytest.approx(20 * np.log10(low_gain), abs=0.01)
     assert abs(on_rise - on_fall) > 3
+
+
+# HARMONIC DISTORTION
+
+def harmonic_record(count, cycles, amplitudes, fundamental=0.4):
+    n = np.arange(count)
+    record = VCM + fundamental * np.sin(2 * np.pi * cycles * n / count + 0.2)
+    for harmonic, amplitude in amplitudes.items():
+        record += amplitude * np.sin(2 * np.pi * harmonic * cycles * n / count + 0.3 * harmonic)
+    return record
+
+
+def test_thd_second_and_third():
+    # 100 kHz in 50 samples at 5 MHz is one period, as the full-scale bench records it
+    record = harmonic_record(50, 1, {2: 4e-3, 3: 2e-3})
+    expected = 10 * np.log10((4e-3 ** 2 + 2e-3 ** 2) / 0.4 ** 2)
+    assert expected == pytest.approx(-39.031, abs=0.001)
+    assert thd_db(record, 100e3, FS) == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("third, expected", [(0.01, -40.0), (0.02, -33.979)])
+def test_thd_factor_of_two(third, expected):
+    assert thd_db(harmonic_record(1000, 20, {3: 0.4 * third}), 100e3, FS) == pytest.approx(expected, abs=0.001)
+
+
+def test_thd_reads_the_fundamental_not_the_harmonic():
+    # a harmonic as large as the fundamental reads 0 dB, and twice as large 6 dB
+    assert thd_db(harmonic_record(50, 1, {2: 0.4}), 100e3, FS) == pytest.approx(0.0, abs=1e-9)
+    assert thd_db(harmonic_record(50, 1, {2: 0.8}), 100e3, FS) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_thd_counts_aliased_harmonics():
+    # 100 kHz in a record of 1000 at 5 MHz: the 27th harmonic, 2.7 MHz, folds to 2.3 MHz
+    record = harmonic_record(1000, 20, {27: 0.4e-3})
+    assert thd_db(record, 100e3, FS) == pytest.approx(-60.0, abs=0.001)
+
+
+def test_thd_nyquist_bin():
+    # the 25th harmonic of one period in 50 samples lies on fs/2, where only its cosine part is seen
+    n = np.arange(50)
+    record = 0.4 * np.sin(2 * np.pi * n / 50) + 4e-3 * np.cos(np.pi * n)
+    assert thd_db(record, 100e3, FS) == pytest.approx(-40.0, abs=1e-6)
+
+
+def test_harmonic_bins():
+    assert harmonic_bins(1, 50) == list(range(2, 26))
+    assert harmonic_bins(20, 1000) == list(range(40, 501, 20))
+    # three periods in ten samples: every bin but DC and the fundamental's
+    assert harmonic_bins(3, 10) == [1, 2, 4, 5]
+
+
+def test_thd_ignores_offset():
+    record = harmonic_record(50, 1, {3: 4e-3})
+    assert thd_db(record + 0.3, 100e3, FS) == pytest.approx(thd_db(record, 100e3, FS), abs=1e-9)
+
+
+def test_thd_tone_not_coherent():
+    with pytest.raises(MeasureError, match="not a whole number"):
+        thd_db(harmonic_record(999, 20, {2: 1e-3}), 100e3, FS)
+
+
+def test_thd_no_tone():
+    with pytest.raises(MeasureError, match="no tone at 100000 Hz"):
+        thd_db(np.full(50, VCM), 100e3, FS)
+    with pytest.raises(MeasureError, match="no tone at 100000 Hz"):
+        thd_db(harmonic_record(50, 1, {2: 1e-3}, fundamental=0.0), 100e3, FS)
+
+
+def test_thd_tone_at_nyquist():
+    with pytest.raises(MeasureError, match="fs/2"):
+        thd_db(harmonic_record(50, 25, {}), 2.5e6, FS)
 
 
 # AVERAGE
