@@ -48,7 +48,7 @@ Ports
      - 10 uA sourced into the bias diode
    * - VCM
      - input
-     - 0.9 V reference
+     - 0.9 V reference, from a source of up to 200 Ohm
    * - CLK
      - input
      - 5 MHz, 50 % duty, p1 while CLK is high
@@ -60,7 +60,8 @@ Ports
      - amplifier 2 output, held from the end of p2 until p1 begins
    * - VALID
      - output
-     - strobe, 1.8 V logic, falls 9.6 to 16.9 ns after p2 while VOUT is held; the ADC samples there
+     - strobe, 1.8 V logic, falls 7.1 to 18.2 ns after p2 while VOUT is held, and VOUT stays still for at
+       least 5.4 ns after it; the ADC samples there
    * - ATEST
      - inout
      - test bus to a pad, 1.5 to 2.5 kOhm from the selected amplifier
@@ -116,8 +117,18 @@ Operating conditions
    * - Load on VOUT (ADC)
      -
      - 2
-     -
+     - 2
      - pF
+   * - Source impedance of VIN
+     -
+     - 1
+     - 1
+     - kOhm
+   * - Source impedance of VCM
+     -
+     - 200
+     - 200
+     - Ohm
    * - Load on ATEST (pad and meter)
      -
      - 10 pF, 10 MOhm
@@ -132,22 +143,58 @@ Operating conditions
 The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and
 fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 
+The largest loads and source impedances are the ones that every whole-macro bench runs with, so every row
+holds at them: 2 pF on VOUT (``amp_loop`` holds ``phase_margin`` there), 1 kOhm ahead of VIN and 200 Ohm
+ahead of VCM, the output impedance of an on-chip reference buffer at 5 MHz. The macro needs no decoupling
+of its own on VCM at 200 Ohm. Larger values were not run.
+
+VALID falls after p2 by 11.5 ns at typical, and by 7.1 ns (ff, 1.98 V, -40 C) to 18.2 ns (ss, 1.62 V, 85 C)
+over the operating conditions. The switch on VOUT starts to open 8.9 ns after VALID falls at typical and at
+least 5.47 ns after it at every corner and crossing. These figures are from ``clkgen`` at the three corners
+in ``.ci/run`` and at the five crossings of ``make crossings``, with the clock generator and network as
+schematics.
+
+Start-up and HOLD
+-----------------
+
+In HOLD every switch of the network is open. Both integrators keep their charge, and each branch capacitor
+is recharged in the first full period after HOLD falls. In test mode the selected amplifier's integrating
+capacitor is shorted by its feedback switch, so the filter's state after a test is not the one it had
+before. The ADC must discard the first 25 output samples after power-up and after HOLD falls. The
+``recovery`` bench starts both integrators at opposite rails, the farthest state that power-up or a test
+can leave, and every later sample lies within 2 mV of the final value after at most 17 cycles at the
+corners and crossings (project row ``recovery_cycles``, at most 25).
+
 Electrical characteristics
 --------------------------
 
 Every row of the specification and of the project is in the table below, with the least and greatest
 value over the corners and mismatch samples that the row runs. The table, the fault table and the
 frequency response were written by ``make datasheet`` from the ``signoff run`` of ``.ci/run`` on a clean
-clone of commit 53d841c, whose verdict was SIGNOFF PASS for both configurations. The Source column says what was simulated:
+clone of commit 7273658, whose verdict was SIGNOFF PASS for both configurations. The Source column says what was simulated:
 the extracted core (capacitance only) with the network, clock generator and test multiplexer as
 schematics, a schematic alone, the real-number model, or the sequencer's RTL and routed netlist. Gains are
-read on the output samples at VALID's falling edge, against the source ahead of a 1 kOhm input resistance.
+read on the output samples at VALID's falling edge, against the source ahead of a 1 kOhm input resistance,
+with VCM fed through 200 Ohm and 2 pF on VOUT.
 
 .. include:: electrical.rst
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the integrated ``.noise`` of
 the network frozen in each phase is combined with the sampled kT/C charges through the network's
-difference equations. The THD figure comes from a long coherent record of the model, not from transistors.
+difference equations. The estimate of 413 uVrms at typical (385 to 462 uVrms over the corners) gives a
+full-scale sine (0.8 Vpp, 283 mVrms) an SNR of 56.7 dB at typical and 55.7 dB at fast_hot, about 9 bits
+for the ADC behind the filter.
+
+``thd_transistors`` is the THD of the transistor output samples of the 0.8 Vpp, 100 kHz tone, -72.4 dB at
+typical and -67.9 dB at slow_cold. The switches set it: with every switch of the network replaced by a
+linear resistor it falls below -92 dB (slow_cold, core schematic). The specification's THD row comes from a long coherent record of
+the model, which carries the switches' on-resistance against signal level. The model is within 3 dB of
+the transistors at slow_cold and fast_hot, and 8.6 dB optimistic at typical, so at typical it is not a
+design figure. The model's phase and strobe timing come from the same transistor run that supplies the
+gain it is compared with in ``model_agreement``.
+
+The output offset (``output_offset``) is VOUT - VCM with VIN at VCM, 0.73 mV at typical and -0.81 to 1.78 mV
+over the corners. At the crossings outside CI it reaches 4.9 mV (ff, 1.62 V, 85 C).
 
 Frequency response
 ------------------
@@ -205,8 +252,8 @@ wrong parity or other than eight bits changes nothing. Words must be at least fo
      - 4 CLK periods apart
    * - Exit: SELk, then FBk, then HOLD low
      - 4 CLK periods apart
-   * - SELk to the ATEST reading
-     - 0.45 us in the test_mode bench
+   * - SELk to the end of the ATEST reading
+     - 0.50 us in the test_mode bench (``reading_delay_us``)
    * - RST_N low to every output low
      - immediate (asynchronous)
 
@@ -242,17 +289,19 @@ Not met
 -------
 
 - **Integrated output noise.** The stretch row asks for less than 300 uVrms, and the estimate misses it at
-  every corner (``noise`` in the table). Amplifier 1's output noise in p1 is the largest part, and no
-  amplifier or capacitor was resized for it.
-- **THD is from the model only.** The model carries the amplifier's DC curve, finite gain, settling and
-  slew, but no charge injection and no signal-dependent switch resistance, so its figure is optimistic.
-  The full-scale rows on transistors (``function_typical``, ``function_corners``) read the gain of the
-  same 0.8 Vpp tone, not its distortion.
+  every corner (``noise`` in the table). One attempt with Cc and the amplifier currents doubled reached
+  381 to 410 uVrms on the schematic at up to 1.48 mW and was not taken (design notes).
+- **The model's THD at typical** reads 8.6 dB lower than the transistors' (``thd`` against
+  ``thd_transistors``), because part of the distortion comes from charge injection through the
+  level-dependent switches, which the model does not carry.
 - **Switch leakage at a crossing outside CI.** At the fast process, 85 C and 1.62 V the signal switch leaks
-  217 pA with 0.4 V across it, against the project's own limit of 100 pA, and the filter's output offset
-  is 22 mV there (``make crossings``, switch and recovery benches, schematic switch with the extracted
-  core). The three locked corners meet the limit.
-- **Sequencer timing at 1.98 V.** The PDK has no standard-cell Liberty above 1.95 V, so the flow's fast
-  corner is ff at 1.95 V and -40 C, 30 mV below the macro's highest supply.
+  217 pA with 0.4 V across it, against the project's own limit of 100 pA (``make crossings``, switch
+  bench). It moves VOUT by about 40 uV. The three locked corners meet the limit.
+- **Strobe hold at a crossing outside CI.** At ff, 1.98 V, -40 C VALID falls 7.10 ns after p2, against the
+  9 ns that ``strobe_hold`` holds at fast_hot. The stopband there is 0.41 dB, within its 1 dB.
+- **Sequencer timing at 1.98 V is not run.** The PDK has no standard-cell Liberty above 1.95 V, so the
+  flow's fast corner is ff at 1.95 V and -40 C, 30 mV below the macro's highest supply.
+- **The model in sequencer_bench** runs on illustrative values (zero offsets, amplifier 2's curve taken as
+  amplifier 1's), not on fitted ones.
 - Only the core is drawn. The network, the clock generator and the test multiplexer are simulated as
   schematics with estimated wire loads.

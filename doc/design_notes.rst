@@ -277,6 +277,65 @@ Filter
   devices gave 8.9 ns and 0.56, 0.49 and 0.65 dB on the extracted core, but 1.16 dB at the fast process
   with slow passives (see Crossings). 3.5 um devices give 11.6 ns at typical, 16.9 ns at slow_cold and
   9.6 ns at fast_hot (``clkgen``).
+- **THD on transistors 27 dB worse than the model's.** The model printed -103.7, -93.0 and -101.2 dB, and a
+  DFT of the transistor samples of ``filter_fullscale`` gave -77.7, -65.7 and -92.7 dB. We ran copies of
+  that bench at slow_cold on the core's schematic (-66.0 dB there), changing one suspect at a time.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 60 20 20
+
+     * - Change
+       - THD (dB)
+       - Effect (dB)
+     * - 1 Ohm source in place of 1 kOhm
+       - -66.7
+       - 0.7
+     * - amplifiers on a supply 0.18 V higher, switches on 1.62 V
+       - -65.9
+       - none
+     * - half amplitude (0.4 Vpp)
+       - -68.7
+       - 2.7
+     * - tone at 50 kHz
+       - -71.5
+       - 5.5
+     * - every switch a linear 1 kOhm
+       - -92.6
+       - 26.6
+     * - bottom-plate switches linear
+       - -93.4
+       - 27.4
+     * - top-plate switches linear
+       - -70.0
+       - 4.0
+     * - twice as wide switches
+       - -64.7
+       - -1.3
+
+  The bottom-plate switches set the distortion. Their on-resistance changes with signal level (1262 Ohm at
+  0.9 V against 128 Ohm at 0.5 V at slow_cold), and the distortion grows with the signal's slope, not with
+  the amplifiers' swing or supply. The model bench now sweeps the switch at each corner and fits its
+  conductance, and the model holds each input branch's sample short by the voltage that its switches'
+  level-dependent resistance drops at the end of p2. That puts the model within 3 dB of ``thd_transistors``
+  at slow_cold (-70.8 against -67.9 dB) and fast_hot (-89.4 against -86.8 dB), but 8.6 dB optimistic at
+  typical (-81.0 against -72.4 dB, ``.ci/run``). At typical the second harmonic grows with the slope but
+  needs the top-plate switches to be MOS, and the third does not grow with frequency, which points at
+  charge injection split through the level-dependent bottom-plate switch. A transient block deck of one
+  branch with the real phase edges would be needed to carry it, and was not built. The resized top-plate
+  switches and the shorter p1 window moved ``thd_transistors`` from -77.7 to -72.4 dB at typical and from
+  -92.7 to -86.8 dB at fast_hot, and from -65.7 to -67.9 dB at slow_cold. The project row
+  ``thd_transistors`` (at most -60 dB) holds at every corner.
+- **The model took its timing from the transistor run it is compared with.** The ``model`` bench reads the
+  phase and strobe edges from the phase lines of the same 500 kHz transistor run that gives the gain in
+  ``model_agreement``. A block deck of the clock generator would remove that dependence. It was not built,
+  and the README and datasheet say where the timing comes from.
+- **Model bench time.** The transistor run had no maximum step, so its 0.5 ns print step capped every
+  step, and the slew runs were capped at their 0.1 ns print step. With a 2 ns maximum step on the filter
+  run and 0.5 ns on the slew runs the bench took 158 s at typical against 184 s, with the transistor gain
+  moved by 0.0001 dB and the slew rates by at most 0.2 %. A 1 ns step on the slew runs moved a slew rate
+  by 0.52 %, and cutting the 3 us of settling moved the gain by 0.003 dB or more, so neither was taken.
+
 - **Noise estimate over the stretch row.** ``noise`` estimates 409 uVrms at typical, 375 at slow_cold and
   460 at fast_hot against 300 uVrms, with the extracted core (``.ci/run`` before the switch resizing).
   With the resized top-plate switches the core's schematic gives 444, 436 and 493 uVrms. At typical the

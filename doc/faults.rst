@@ -12,11 +12,11 @@
    * - ``half_compensation``
      - The compensation capacitor of the amplifier keeps only one of its two halves, in the schematic and in the drawn core alike, so LVS still matches. Phase margin must then fall below the specification in some loop of amp_loop.
      - ``spec:phase_margin``
-     - caught by spec:phase_margin: 36.9245 deg (at least 55) at fast_hot; 18 values from 36.925 to 94.427, 5 outside
+     - caught by spec:phase_margin: 36.841 deg (at least 55) at fast_hot; 18 values from 36.841 to 100.93, 7 outside
    * - ``wrong_phase_branch``
      - The right-hand switches of the delayed input branch (C7) are clocked on each other's phase, so C7 joins INN2 in p2 as a second direct branch instead of dumping its sample of VIN in p1. The capacitor counts are unchanged, so the model keeps the designed response while the transistors do not, and model_agreement must fail at every corner.
      - ``spec:model_agreement``
-     - caught by spec:model_agreement: 5.1398 dB (at most 0.3) at typical; 3 values from 5.122 to 5.1398, 3 outside
+     - caught by spec:model_agreement: 5.14631 dB (at most 0.3) at slow_cold; 3 values from 5.1306 to 5.1463, 3 outside
    * - ``parity_unchecked``
      - The sequencer checks the key and the bit count of a word but not its parity, so a word with the parity bit inverted is acted on. sequencer_bench must count failures.
      - ``spec:sequencer_bench``

@@ -24,55 +24,72 @@ counts of one 4 um by 4 um cap_mim_m3_1 unit (34.4 fF at typical), 10.9 pF in al
 
 p2 is the output phase. At p2's falling edge the top plates open, so every input branch holds VIN of that
 instant and VOUT stops following VIN through the direct branch. Amplifier 2 then settles on the held
-charge for 11.6 ns at typical (9.6 to 16.9 ns over the corners) before VALID falls, and p2d opens the
-switch on VOUT 1.7 to 2.6 ns after that. VOUT moves again during p1, so the ADC samples VOUT at VALID's
-falling edge.
+charge for 11.5 ns at typical (7.1 to 18.2 ns over the operating conditions) before VALID falls, and p2d
+opens the switch on VOUT 8.9 ns after that at typical and at least 5.4 ns after it anywhere. VOUT moves
+again during p1, so the ADC samples VOUT at VALID's falling edge. The top-plate switches, which sit at VCM,
+are sized so that the channel charge they leave on the two virtual grounds cancels at VOUT.
 
 ## Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the electrical table with every row over the
 corners, the frequency response, the test-mode word and timing, and the planted faults. Every figure below
-comes from `signoff run signoff/tubscf.toml` in `.ci/run` on a clean clone. The core (both amplifiers and
+comes from `signoff run signoff/tubscf.toml` in `.ci/run` on a clean clone of commit 7273658. The core (both amplifiers and
 the bias mirror) is drawn, and these runs simulate its extraction (capacitance only); the network, the
 clock generator and the test multiplexer are schematics. The yield rows are held on the schematic, as the
 specification asks, so that bench places the core's schematic itself. The model rows come from the
-real-number model, with its parameters fitted to block simulations of the extracted core at each corner.
+real-number model, with its parameters fitted to block simulations of the extracted core, the switch and the
+filter at each corner. Every whole-macro bench feeds VIN through 1 kOhm and VCM through 200 Ohm, and loads
+VOUT with 2 pF.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain_500k (dB) | -3.5 to -2.5 | -3.023 | -3.042 | -3.037 |
-| gain_100k (dB) | -0.2 to 0.2 | -0.027 | -0.037 | -0.034 |
-| function_typical, function_corners, 0.8 Vpp at 100 kHz (dB) | -0.2 to 0.2 | -0.030 | -0.034 | -0.034 |
+| gain_500k (dB) | -3.5 to -2.5 | -3.033 | -3.015 | -3.040 |
+| gain_100k (dB) | -0.2 to 0.2 | -0.025 | -0.028 | -0.034 |
+| function_typical, function_corners, 0.8 Vpp at 100 kHz (dB) | -0.2 to 0.2 | -0.030 | -0.023 | -0.033 |
+| function_500k, 0.8 Vpp at 500 kHz (dB, project row) | -3.5 to -2.5, at slow_cold | | -3.038 | |
 | power (mW) | at most 3, at typical | 0.93 | | |
 | amp_dc_gain (dB) | at least 60, at slow_cold | | 65.3 | |
-| phase_margin, least of six loops (deg) | at least 55 | 79.1 | 86.8 | 68.8 |
+| phase_margin, least of six loops (deg) | at least 55 | 78.2 | 87.7 | 68.6 |
 | yield_gain, 100 samples at slow_cold, schematic (dB) | at least 55 | | 65.23 to 65.41 | |
 | yield_saturation, 100 samples at slow_cold, schematic (mV) | at least 0 | | 134 to 146 | |
-| test_mode, 20 samples a corner, both amplifiers (mV) | at most 0.5 | 0.18 | 0.21 | 0.15 |
-| noise, estimated from .noise (uVrms, stretch) | at most 300 | 409 | 375 | 460 |
-| stopband_2m, against the reference's -39.06 dB (dB, project row) | at most 1 | 0.53 | 0.31 | 0.36 |
-| recovery_cycles, from opposite rails (project row) | at most 25 | 17 | 17 | 17 |
-| strobe_hold (ns, project row) | at least 9, at fast_hot | | | 9.58 |
-| model_agreement, model against transistors at 500 kHz (dB) | at most 0.3 | 0.015 | 0.0005 | 0.004 |
-| thd, 0.8 Vpp at 100 kHz, from the model (dB, stretch) | at most -60 | -103.7 | -93.0 | -101.2 |
+| test_mode, 20 samples a corner, both amplifiers (mV) | at most 0.5 | 0.18 | 0.22 | 0.15 |
+| noise, estimated from .noise (uVrms, stretch) | at most 300 | 413 | 385 | 462 |
+| thd_transistors, 0.8 Vpp at 100 kHz, output samples (dB, project row) | at most -60 | -72.4 | -67.9 | -86.8 |
+| thd, the same tone in the model (dB, stretch) | at most -60 | -81.0 | -70.8 | -89.4 |
+| output_offset, VOUT - VCM with VIN at VCM (mV, project row) | -5 to 5 | 0.73 | -0.81 | 1.78 |
+| stopband_2m, against the reference's -39.06 dB (dB, project row) | at most 1 | 0.48 | 0.15 | 0.40 |
+| recovery_cycles, from opposite rails (project row) | at most 25 | 17 | 16 | 17 |
+| strobe_hold (ns, project row) | at least 9, at fast_hot | | | 9.54 |
+| strobe_order, VALID falling to p2d opening (ns, project row) | at least 5 | 8.89 | 12.98 | 7.24 |
+| clock_runts, clock_pairs, HOLD at 0.2 and 1 ns from each CLK edge (project rows) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| model_agreement, model against transistors at 500 kHz (dB) | at most 0.3 | 0.006 | 0.028 | 0.002 |
 | sequencer_bench, failed checks of 227 cases | 0 | 0 | | |
 | sequencer_reset, outputs unknown after reset | 0 | 0 | | |
-| sequencer_setup, sequencer_hold, routed, slow and fast Liberty (ns) | at least 0 | 37.08, 0.138 | | |
+| sequencer_setup, sequencer_hold, routed, slow and fast Liberty (ns) | at least 0 | 35.22, 0.115 | | |
 | sequencer_routing, sequencer_antenna (violations) | 0 | 0, 0 | | |
+| sequencer_slew, sequencer_capacitance, sequencer_fanout (violations, project rows) | 0 | 0, 0, 0 | | |
 
 Gains are read on the output samples at VALID's falling edge, against the source ahead of the 1 kOhm input
 resistance. Rows held at one corner by the specification are run there only. The noise of a clocked circuit
 cannot be simulated in ngspice, so the noise figure is an estimate: the integrated `.noise` of the network
 frozen in each phase and the sampled kT/C charges, carried to the output through the network's difference
-equations (`measure/noise.py`). It misses the stretch row. The THD figure comes from a long coherent
-record of the model, which has the amplifier's curve and slewing but no switch nonlinearity, so it is
-optimistic. The sequencer rows run once, without an ngspice corner: its flow times its own slow
+equations (`measure/noise.py`). It misses the stretch row, and for a full-scale sine (0.8 Vpp) it means an
+SNR of 56.7 dB at typical and 55.7 dB at fast_hot. `thd_transistors` is read from the transistor
+samples of `filter_fullscale` (50 samples, one period, harmonics 2 to 25 with their aliases). The
+specification's THD row comes from a long coherent record of the model. The model carries the amplifier's
+DC curve, settling and slew, and the switches' on-resistance against signal level from a block sweep at
+each corner. It lies within 3 dB of the transistors at slow_cold and fast_hot but reads 8.6 dB low at
+typical, where part of the second and third harmonics comes from charge injection through the
+level-dependent switch, which the model does not carry (design notes). The model's THD is therefore not a
+design figure at typical. The model takes its phase and strobe timing from the same transistor run that
+supplies the gain it is compared with. `sequencer_bench` runs the model on illustrative values: zero
+offsets and amplifier 2's curve taken as amplifier 1's. The sequencer rows run once, without an ngspice corner: its flow times its own slow
 (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate. The PDK has no
 standard-cell Liberty above 1.95 V, 30 mV short of the macro's 1.98 V.
 
 In `test_mode` the sequencer's RTL runs inside ngspice through d_cosim with Icarus, and its outputs reach
 the macro through kit buffer cells. Each run starts from reset, shifts the word for amplifier 1 at TCK
-20 MHz, reads ATEST 0.45 us after SEL1, then shifts the word for amplifier 2, so that the sequencer leaves
+20 MHz, reads ATEST until 0.50 us after SEL1, then shifts the word for amplifier 2, so that the sequencer leaves
 through filter mode and enters again.
 
 `signoff run signoff/tubscf_core.toml` judges the drawn core alone: zero DRC errors in KLayout's deck and
@@ -116,11 +133,11 @@ table and frequency response from the last `make signoff`. CI (`.ci/run`) runs `
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V, one ground |
 | IBIAS | input | 10 uA sourced into the bias diode |
-| VCM | input | 0.9 V reference |
+| VCM | input | 0.9 V reference, from a source of up to 200 Ohm |
 | CLK | input | 5 MHz, 50 % duty; p1 while CLK is high |
-| VIN | input | signal around VCM, up to 0.8 Vpp |
-| VOUT | output | amplifier 2 output, held from the end of p2 until p1 begins |
-| VALID | output | strobe, 1.8 V logic; falls at least 9.6 ns after p2, while VOUT is held, and the ADC samples VOUT there |
+| VIN | input | signal around VCM, up to 0.8 Vpp, from a source of up to 1 kOhm |
+| VOUT | output | amplifier 2 output, held from the end of p2 until p1 begins; at most 2 pF of load |
+| VALID | output | strobe, 1.8 V logic; falls 7.1 to 18.2 ns after p2, while VOUT is held and at least 5.4 ns before it moves, and the ADC samples VOUT there |
 | ATEST | inout | test bus to a pad; 1.5 to 2.5 kOhm from the selected amplifier |
 | HOLD, FB1, FB2, SEL1, SEL2 | input | test-mode controls, 1.8 V logic, active high |
 
@@ -142,41 +159,54 @@ table and frequency response from the last `make signoff`. CI (`.ci/run`) runs `
 
 ## Benches and CPU
 
-Measured in `.ci/run` on a clean clone with 8 cores: 27 min 46 s of wall time and 157 CPU-minutes in all, so a
-2-core machine needs about 80 minutes. The extracted core holds 317 transistors (one for each finger,
-dummies included) against 15 in its schematic, so every transient of the whole macro takes about 3.5 times
-as long as it did on the schematic core. The filter and recovery runs exceed the 5 minutes that the plan
-allows one run. The times a run below are wall times of single-threaded runs on the loaded machine. The
-planted faults took 393 s of the wall time.
+Measured in `.ci/run` on a clean clone of commit 7273658 with 8 cores: 16 min 47 s of wall time and
+84.5 CPU-minutes in all (user and system time of every process), so a 2-core machine needs about 45
+minutes. The extracted core holds 317 transistors (one for each finger, dummies included) against 15 in its
+schematic, so every transient of the whole macro takes about 3.5 times as long as it does on the schematic
+core. Every whole-macro deck except `filter` gives `.tran` a maximum step, because the print step alone caps
+every step at 0.5 or 1 ns, and `test_mode` runs at reltol 1e-3. Each of these was compared with the deck
+before it at typical, and no figure moved by more than 0.004 mV or 0.0001 dB; the filter bench keeps its
+step because its stopband figure moved by 0.015 dB (design notes). The times a run below are wall times of
+single-threaded runs on the loaded machine, from the run folders. The planted faults took 314 s of the wall
+time.
 
 | Bench | Runs | Time a run (s) | What it prints |
 |---|---|---|---|
-| filter | 3 | 318 to 338 | gain_100k_db, gain_500k_db, gain_2m_db, gain_2m_error_db, power_mw |
-| filter_fullscale | 3 | 318 to 329 | gain_db, v1_swing_ratio |
-| recovery | 3 | 294 to 326 | recovery_cycles and output_offset_mv, each way round |
-| model | 3 | 228 to 235 | gain_500k_error_db, thd_db, the model's and the transistors' gain, the fitted parameters |
-| test_mode | 60 | 68 to 106 | atest_error_mv and offset_mv for each amplifier, the sequencer's HOLD and SEL times |
-| sequencer_flow | 1 | 81 | setup_slack_ns, hold_slack_ns, route_violations, antenna_violations |
-| amp_loop | 3 | 15 to 95 | phase_margin_deg and out_offset_mv for six loops |
-| clkgen | 3 | 27 to 31 | nonoverlap_ns, order_margin_ns, strobe_hold_ns, strobe_margin_ns, hold_ok |
-| noise | 3 | 5 to 6 | output_uvrms |
+| filter | 3 | 276 to 288 | gain_100k_db, gain_500k_db, gain_2m_db, gain_2m_error_db, power_mw |
+| filter_fullscale | 3 | 217 to 230 | gain_db, thd_db, v1_swing_ratio |
+| filter_fullscale_500k | 1 | 129 | gain_db, v1_swing_ratio |
+| recovery | 3 | 214 to 250 | recovery_cycles and output_offset_mv, each way round |
+| model | 3 | 157 to 164 | gain_500k_error_db, thd_db, the model's and the transistors' gain, the fitted parameters |
+| test_mode | 60 | 20 to 32 | atest_error_mv, offset_mv and reading_delay_us for each amplifier, the sequencer's HOLD and SEL times |
+| sequencer_flow | 1 | 73 | setup_slack_ns, hold_slack_ns, route, antenna, slew, capacitance and fanout violations |
+| amp_loop | 3 | 13 to 40 | phase_margin_deg and out_offset_mv for six loops |
+| clkgen | 3 | 28 to 30 | gaps, order and strobe margins, hold, windows, runt and unpaired pulses, hold_ok |
+| noise | 3 | 4 to 11 | output_uvrms |
 | sequencer_bench, sequencer_reset | 1, 1 | under 2 | failures; unknown_outputs |
 | amp_mismatch | 100 | 0.2 to 0.3 | dc_gain_db, saturation_margin_mv |
 | amp, switch, testmux | 1, 3, 3 | under 2 | dc_gain_db; ron_ohm, leak_pa; atest_path_ohm, drop_uv |
 
 The planted faults rerun their rows: `half_compensation` runs amp_loop at three corners,
 `wrong_phase_branch` the model bench at three corners, and `parity_unchecked` the sequencer bench once.
-One of the sixty test_mode runs (slow_cold, sample 8) reached its operating point only through ngspice's
-transient fallback, which signoff notes. Its ATEST errors (0.213 and 0.214 mV) are in line with the other
-samples at that corner.
+In five of the sixty test_mode runs (slow_cold, samples 3, 10, 11, 16 and 18) and in both recovery runs at
+slow_cold, the operating point converged only through ngspice's transient fallback, which signoff notes.
+Their figures lie with the other samples at that corner (ATEST errors 0.208 to 0.215 mV at slow_cold, and
+the recovery runs settle to the same offset from either rail). `make crossings` runs each block's shortest
+bench at five crossings outside CI (35 runs, about 15 minutes on 4 workers); it exits non-zero on the two
+misses listed below.
 
 ## Open items
 
 `signoff/pending` lists every row and part that is not met, and CI prints it. Every row of the
 specification is built and every binding row is met, and the run above ends in SIGNOFF PASS for both
-`signoff/tubscf.toml` and `signoff/tubscf_core.toml`, with all four planted faults caught. The noise estimate misses its stretch row (409 uVrms
-at typical against 300). Outside CI, the crossing runs found the signal switch leaking 217 pA at the fast
-process, 85 C and 1.62 V, against the project's 100 pA.
+`signoff/tubscf.toml` and `signoff/tubscf_core.toml`, with all four planted faults caught.
+
+- The noise estimate misses its stretch row (413 uVrms at typical against 300). One attempt with Cc and
+  the currents doubled reached 381 to 410 uVrms on the schematic at up to 1.48 mW and was not taken.
+- Outside CI, the crossing runs find the signal switch leaking 217 pA at the fast process, 85 C and 1.62 V,
+  against the project's 100 pA, and the strobe hold at 7.10 ns at ff, 1.98 V, -40 C, against the 9 ns
+  that `strobe_hold` holds at fast_hot.
+- The sequencer's flow has no Liberty above 1.95 V, so its timing at 1.98 V is not run.
 
 ## References
 
