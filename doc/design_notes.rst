@@ -338,7 +338,8 @@ Filter
 
 - **Noise estimate over the stretch row.** ``noise`` estimates 409 uVrms at typical, 375 at slow_cold and
   460 at fast_hot against 300 uVrms, with the extracted core (``.ci/run`` before the switch resizing).
-  With the resized top-plate switches the core's schematic gives 444, 436 and 493 uVrms. At typical the
+  With the resized top-plate switches the core's schematic gives 444, 436 and 493 uVrms, and the extracted
+  core 413, 385 and 462 uVrms (``.ci/run``). At typical the
   sampled kT/C charges make up 73 uV of the 444, and the three frozen-phase terms (amplifier 1's output in
   p1, amplifier 2's in p1 and in p2) 279, 239 and 239 uV, each carried to the output through the network.
   We made one attempt on the schematic core, with every figure from ``signoff sim`` of the noise, filter
@@ -386,6 +387,14 @@ Sequencer
   and TDI to ``shift[0]`` was left at -0.04 ns of hold slack while the flow reported no violation. The
   clock is now defined on the capture flops' clock pins (``flow/tubscf_seq.sdc``), and the routed slacks
   are 37.1 ns for setup and 0.14 ns for hold (``sequencer_flow``).
+
+- **No fanout limit on the sequencer.** The PDK's sky130_fd_sc_hd Liberty gives no max_fanout, so the flow's
+  fanout check had nothing to judge. ``set_max_fanout 10`` in ``flow/tubscf_seq.sdc`` gives it a limit.
+  The flow meets it with the largest fanout at exactly 10, and the routed slacks move to 35.22 ns for setup
+  and 0.115 ns for hold, from 37.08 and 0.138 ns (``sequencer_flow``).
+- **Checks outside a case went uncounted.** A monitor of ``sequencer_bench`` that fired before the first case
+  or between cases printed FAIL but added nothing to ``failures``. Every such failure is now counted. A
+  trial copy with VALID held low until 900 ns gave 2 failures, where the bench before gave 0.
 
 Crossings
 ---------

@@ -270,8 +270,9 @@ is not built yet, the line says so, and the part stands in ``signoff/pending``.
      - CI cost 157 CPU-minutes, about 80 minutes on two cores, before more of the macro is drawn.
      - moderate
      - A maximum time step in the whole-macro decks except ``filter``, the default reltol in ``test_mode``
-       whose readings are settled levels, and a shorter transistor run in the ``model`` bench, each compared
-       with the deck before at typical (design notes).
+       whose readings are settled levels, and maximum steps in the ``model`` bench's transistor and slew
+       runs, each compared with the deck before at typical (design notes). ``.ci/run`` now takes 84.5
+       CPU-minutes.
      - The CPU table in the README, from ``.ci/run`` on a clean clone.
    * - 39
      - The model took its phase timing from the same transistor run that supplies the gain it is compared
