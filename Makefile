@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tubscf.toml
 OUT := build/signoff
 
-.PHONY: filter test signoff bench crossings layout rtl datasheet clean
+.PHONY: filter test network signoff bench crossings layout rtl datasheet clean
 
 # Whole filter at the typical corner, with a plot of its output samples
 filter: layout
@@ -12,6 +12,10 @@ filter: layout
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# Both modes' coefficients, DC gain and amplifier 1 peak from the network's unit counts
+network:
+	$(PYTHON) -m measure.network cells/tubscf_sc.spice
 
 signoff: layout rtl
 	for config in signoff/*.toml; do \
@@ -29,7 +33,7 @@ bench: layout rtl
 # finishes and prints its figures, and then the target fails if any run failed, missed a row or
 # printed no figures.
 CROSSING_CONFIG := crossings/tubscf_crossings.toml
-CROSSING_BENCHES := amp amp_loop switch clkgen testmux recovery filter
+CROSSING_BENCHES := amp amp_loop switch clkgen testmux recovery filter filter_fsel offset_fsel
 CROSSING_OUT ?= build/crossings
 JOBS ?= 4
 crossings: layout rtl

@@ -24,7 +24,7 @@ VDC vcm_dc 0 {vcm}
 RSRC src vin 1k
 
 * MACRO, FILTER MODE
-XDUT vin vout valid atest clk ibias vcm 0 0 0 0 0 vdd 0 tubscf
+XDUT vin vout valid atest clk ibias vcm 0 0 0 0 0 0 vdd 0 tubscf
 
 * START WITH THE VIRTUAL GROUNDS AT VCM
 * the integrators have no DC path, so the operating point is otherwise undefined; outputs start there too

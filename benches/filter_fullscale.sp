@@ -22,7 +22,7 @@ VDC vcm_dc 0 {vcm}
 RSRC src vin 1k
 
 * MACRO, FILTER MODE
-XDUT vin vout valid atest clk ibias vcm 0 0 0 0 0 vdd 0 tubscf
+XDUT vin vout valid atest clk ibias vcm 0 0 0 0 0 0 vdd 0 tubscf
 
 * START WITH THE VIRTUAL GROUNDS AT VCM
 * the integrators have no DC path, so the operating point is otherwise undefined; outputs start there too
@@ -37,7 +37,7 @@ RMETER atest 0 10meg
 .save v(src) v(vout) v(valid) i(vdd) v(xdut.out1)
 
 * 5 ns maximum step, because the print step alone would cap every step at that value
-.tran 0.5n 15u 0 5n
+.tran 0.5n 25u 0 5n
 
 .control
 set wr_singlescale
@@ -46,8 +46,8 @@ run
 wrdata fullscale.dat v(src) v(vout) v(valid) i(vdd)
 
 * AMPLIFIER 1 SWING AGAINST THE INPUT
-meas tran v1_high max v(xdut.out1) from=5u to=15u
-meas tran v1_low min v(xdut.out1) from=5u to=15u
+meas tran v1_high max v(xdut.out1) from=5u to=25u
+meas tran v1_low min v(xdut.out1) from=5u to=25u
 let v1_swing_ratio = (v1_high - v1_low) / 0.8
 echo v1_swing_ratio = $&v1_swing_ratio
 .endc

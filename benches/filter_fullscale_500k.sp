@@ -23,7 +23,7 @@ VDC vcm_dc 0 {vcm}
 RSRC src vin 1k
 
 * MACRO, FILTER MODE
-XDUT vin vout valid atest clk ibias vcm 0 0 0 0 0 vdd 0 tubscf
+XDUT vin vout valid atest clk ibias vcm 0 0 0 0 0 0 vdd 0 tubscf
 
 * START WITH THE VIRTUAL GROUNDS AT VCM
 .ic v(xdut.inn1)={vcm} v(xdut.inn2)={vcm} v(xdut.out1)={vcm} v(vout)={vcm}

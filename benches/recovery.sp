@@ -21,7 +21,7 @@ VDC vcm_dc 0 {vcm}
 RSRC vcm_dc vin 1k
 
 * MACRO, FILTER MODE
-XDUT vin vout valid atest clk ibias vcm 0 0 0 0 0 vdd 0 tubscf
+XDUT vin vout valid atest clk ibias vcm 0 0 0 0 0 0 vdd 0 tubscf
 
 * START FROM OPPOSITE RAILS
 * The virtual grounds start at VCM, so both integrating capacitors start charged to about 0.9 V.

@@ -22,7 +22,7 @@ VIN_SRC vin_source 0 {vcm + input_offset}
 RSRC vin_source vin 1k
 
 * TEST SEQUENCER IN ICARUS
-* words for amplifier 1 and then amplifier 2, MSB first on TCK's rising edge: key 1010, mode, reserved bit,
+* words for amplifier 1 and then amplifier 2, MSB first on TCK's rising edge: key 1010, mode, FSEL (low),
 * odd parity. The second word arrives while amplifier 1 is selected, so the sequencer leaves through filter
 * mode and enters again for amplifier 2. TCK runs only during a word, to avoid a time step at each of its
 * edges. RST_N starts high, because Icarus sees no falling edge on an input that is low from time zero.
@@ -31,8 +31,8 @@ VTCK tck_source 0 pwl(0 0 174.75n 0 175.25n {vdd} 199.75n {vdd} 200.25n 0 224.75
 VTCS tcs_source 0 pwl(0 {vdd} 140n {vdd} 141n 0 540n 0 541n {vdd} 2440n {vdd} 2441n 0 2840n 0 2841n {vdd})
 VTDI tdi_source 0 pwl(0n 0 155n 0 156n {vdd} 205n {vdd} 206n 0 255n 0 256n {vdd} 305n {vdd} 306n 0 405n 0 406n {vdd} 455n {vdd} 456n 0 2455n 0 2456n {vdd} 2505n {vdd} 2506n 0 2555n 0 2556n {vdd} 2605n {vdd} 2606n 0 2655n 0 2656n {vdd} 2705n {vdd} 2706n 0)
 ASEQIN [clk rst_source tck_source tdi_source tcs_source] [seq_clk seq_rst_n seq_tck seq_tdi seq_tcs_n] to_logic
-ASEQ [seq_clk seq_rst_n seq_tck seq_tdi seq_tcs_n] [seq_hold seq_fb1 seq_fb2 seq_sel1 seq_sel2] sequencer
-ASEQOUT [seq_hold seq_fb1 seq_fb2 seq_sel1 seq_sel2] [hold_source fb1_source fb2_source sel1_source sel2_source] to_volts
+ASEQ [seq_clk seq_rst_n seq_tck seq_tdi seq_tcs_n] [seq_hold seq_fb1 seq_fb2 seq_sel1 seq_sel2 seq_fsel] sequencer
+ASEQOUT [seq_hold seq_fb1 seq_fb2 seq_sel1 seq_sel2 seq_fsel] [hold_source fb1_source fb2_source sel1_source sel2_source fsel_source] to_volts
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tubscf_seq.vvp"]
 .model to_volts dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n)
@@ -43,9 +43,10 @@ XFB1 fb1_source 0 0 bench_vdd bench_vdd fb1 sky130_fd_sc_hd__buf_2
 XSEL1 sel1_source 0 0 bench_vdd bench_vdd sel1 sky130_fd_sc_hd__buf_2
 XFB2 fb2_source 0 0 bench_vdd bench_vdd fb2 sky130_fd_sc_hd__buf_2
 XSEL2 sel2_source 0 0 bench_vdd bench_vdd sel2 sky130_fd_sc_hd__buf_2
+XFSEL fsel_source 0 0 bench_vdd bench_vdd fsel sky130_fd_sc_hd__buf_2
 
 * MACRO
-XDUT vin vout valid atest clk ibias vcm hold fb1 fb2 sel1 sel2 vdd 0 tubscf
+XDUT vin vout valid atest clk ibias vcm hold fb1 fb2 sel1 sel2 fsel vdd 0 tubscf
 
 * START WITH THE VIRTUAL GROUNDS AT VCM
 * the integrators have no DC path, so the operating point is otherwise undefined; outputs start there too

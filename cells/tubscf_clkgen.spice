@@ -21,7 +21,9 @@ XMPX pm X pb VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={0.29*wp} as={0.2
 XMPB pb B Y VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ as XMPC, next to the output because B arrives last
 .ends
 
-.subckt tubscf_clkgen CLK HOLD P1 P1B P1D P1DB P2 P2B P2D P2DB VALID VDD VSS
+.include tubscf_tgate.spice
+
+.subckt tubscf_clkgen CLK HOLD FSEL P1 P1B P1D P1DB P2 P2B P2D P2DB VALID M250 M500 VDD VSS
 
 * CLOCK INPUT
 XICLKB CLK clkb VDD VSS tubscf_clkgen_inv $ minimum, one gate load on CLK
@@ -111,6 +113,31 @@ XF2E f2d fb2 VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.3 lpmos=1.3 $ as 
 XV1 strobe valid_b VDD VSS tubscf_clkgen_inv $ minimum, light load on the hold chain
 XV2 valid_b VALID VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ 50 fF strobe input in about 0.3 ns
 
+* FSEL RETIMING
+* A static master-slave register takes FSEL at p2d's falling edge, after VALID's sample, so the mode
+* switches move in the gap before p1 while every phase switch is open. P2DB turns off last and starts the
+* gap, so the slave opens with it. Under a static clock one latch is always opaque and holds whatever the
+* operating point gives it, so the frozen benches set retime_master and retime_slave by .nodeset.
+XRIN FSEL fsel_b VDD VSS tubscf_clkgen_inv $ minimum, one gate load on FSEL
+XRMI fsel_b retime_master P2D P2DB VDD VSS tubscf_tgate wn=0.42 wp=0.84 $ master open while p2d is on
+XRMA retime_master retime_master_b VDD VSS tubscf_clkgen_inv
+XRMB retime_master_b retime_master_k VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.42 lnmos=1 lpmos=1 $ weak keeper, the input gate wins
+XRMK retime_master_k retime_master P2DB P2D VDD VSS tubscf_tgate wn=0.42 wp=0.84 $ closes the master loop while p2d is off
+XRSI retime_master_b retime_slave P2DB P2D VDD VSS tubscf_tgate wn=0.42 wp=0.84 $ slave open while p2d is off
+XRSA retime_slave retime_slave_b VDD VSS tubscf_clkgen_inv
+XRSB retime_slave_b retime_slave_k VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.42 lnmos=1 lpmos=1 $ as XRMB
+XRSK retime_slave_k retime_slave P2D P2DB VDD VSS tubscf_tgate wn=0.42 wp=0.84 $ closes the slave loop while p2d is on
+
+* MODE LINES
+* Each line drives about 1.5 pF of mode-switch gates. Three stages from each side of the slave keep the
+* two lines within 0.1 ns of each other, so an array is never joined and tied to VCM for long.
+XM250A retime_slave_b m250a VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ fanout of about 4
+XM250B m250a m250b VDD VSS tubscf_clkgen_inv wn=4 wp=10 $ as XM250A
+XM250C m250b M250 VDD VSS tubscf_clkgen_inv wn=16 wp=40 $ the 1.5 pF line in about 0.5 ns
+XM500A retime_slave m500a VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ as XM250A
+XM500B m500a m500b VDD VSS tubscf_clkgen_inv wn=4 wp=10 $ as XM250B
+XM500C m500b M500 VDD VSS tubscf_clkgen_inv wn=16 wp=40 $ as XM250C
+
 * WIRE LOADS
 CWCLKB clkb VSS 3f
 CWCLKT clkt VSS 3f
@@ -134,4 +161,9 @@ CWFB1 fb1 VSS 5f
 CWFB2 fb2 VSS 5f
 CWVALID valid_b VSS 2f
 CWSTROBE strobe VSS 3f
+CWFSEL fsel_b VSS 2f
+CWMASTER retime_master VSS 1f
+CWSLAVE retime_slave VSS 1f
+CWM250 m250b VSS 3f
+CWM500 m500b VSS 3f
 .ends

@@ -1,0 +1,52 @@
+tubscf whole filter at 250 kHz, three small tones in a window of eight microseconds
+
+.include ../cells/tubscf.spice
+.param vdd=1.8 vcm=0.9
+.param tone=0.05
+
+* SUPPLIES AND REFERENCES
+VDD vdd 0 {vdd}
+VBENCH bench_vdd 0 {vdd}
+* VCM through 200 Ohm, the output impedance of an on-chip reference buffer at 5 MHz
+VREF vcm_source 0 {vcm}
+RREF vcm_source vcm 200
+IBIAS bench_vdd ibias 10u
+
+* CLOCK THROUGH A KIT INVERTER
+VCLK clock_source 0 pulse(0 {vdd} 0 0.5n 0.5n 99.5n 200n)
+XCLKDRV clock_source 0 0 bench_vdd bench_vdd clk sky130_fd_sc_hd__inv_2
+
+* INPUT TONES THROUGH 1 KOHM
+* one, two and eight periods in the 8 us window after a 5 us settle, where the poles at radius 0.80 have
+* died down to under 0.02 dB of the ideal network's gains
+V125K src tone_a sin(0 {tone} 125k)
+V250K tone_a tone_b sin(0 {tone} 250k)
+V1M tone_b vcm_dc sin(0 {tone} 1meg)
+VDC vcm_dc 0 {vcm}
+RSRC src vin 1k
+
+* MACRO, FILTER MODE AT 250 KHZ
+XDUT vin vout valid atest clk ibias vcm 0 0 0 0 0 vdd vdd 0 tubscf
+
+* START WITH THE VIRTUAL GROUNDS AT VCM
+.ic v(xdut.inn1)={vcm} v(xdut.inn2)={vcm} v(xdut.out1)={vcm} v(vout)={vcm}
+
+* LOADS
+CADC vout 0 2p
+CSTROBE valid 0 50f
+CPAD atest 0 10p
+RMETER atest 0 10meg
+
+.save v(src) v(vout) v(valid) i(vdd)
+
+* 2 ns maximum step, because the print step alone would cap every step at 0.5 ns
+.tran 0.5n 13u 0 2n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata filter_fsel.dat v(src) v(vout) v(valid) i(vdd)
+.endc
+
+.end

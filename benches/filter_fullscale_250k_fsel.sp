@@ -1,0 +1,54 @@
+tubscf whole filter at 250 kHz, a full-scale tone at the corner frequency
+
+.include ../cells/tubscf.spice
+.param vdd=1.8 vcm=0.9
+.param tone=0.4
+
+* SUPPLIES AND REFERENCES
+VDD vdd 0 {vdd}
+VBENCH bench_vdd 0 {vdd}
+* VCM through 200 Ohm, the output impedance of an on-chip reference buffer at 5 MHz
+VREF vcm_source 0 {vcm}
+RREF vcm_source vcm 200
+IBIAS bench_vdd ibias 10u
+
+* CLOCK THROUGH A KIT INVERTER
+VCLK clock_source 0 pulse(0 {vdd} 0 0.5n 0.5n 99.5n 200n)
+XCLKDRV clock_source 0 0 bench_vdd bench_vdd clk sky130_fd_sc_hd__inv_2
+
+* INPUT TONE THROUGH 1 KOHM
+* amplifier 1 peaks near 250 kHz at 0.90 of the input, so this tone takes it close to its full swing
+V250K src vcm_dc sin(0 {tone} 250k)
+VDC vcm_dc 0 {vcm}
+RSRC src vin 1k
+
+* MACRO, FILTER MODE AT 250 KHZ
+XDUT vin vout valid atest clk ibias vcm 0 0 0 0 0 vdd vdd 0 tubscf
+
+* START WITH THE VIRTUAL GROUNDS AT VCM
+.ic v(xdut.inn1)={vcm} v(xdut.inn2)={vcm} v(xdut.out1)={vcm} v(vout)={vcm}
+
+* LOADS
+CADC vout 0 2p
+CSTROBE valid 0 50f
+CPAD atest 0 10p
+RMETER atest 0 10meg
+
+.save v(src) v(vout) v(valid) i(vdd) v(xdut.out1)
+* 5 ns maximum step, because the print step alone would cap every step at that value
+.tran 0.5n 9u 0 5n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata fullscale_250k_fsel.dat v(src) v(vout) v(valid) i(vdd)
+
+* AMPLIFIER 1 SWING AGAINST THE INPUT
+meas tran v1_high max v(xdut.out1) from=5u to=9u
+meas tran v1_low min v(xdut.out1) from=5u to=9u
+let v1_swing_ratio = (v1_high - v1_low) / 0.8
+echo v1_swing_ratio = $&v1_swing_ratio
+.endc
+
+.end
