@@ -8,6 +8,7 @@ module sequencer_bench;
     localparam real STEP = 4 * CLK_PERIOD;
     localparam real LATENCY_MIN = 3 * CLK_PERIOD;
     localparam real LATENCY_MAX = 6 * CLK_PERIOD;
+    localparam real FSEL_LEAD = CLK_PERIOD;     // FSEL moves an edge ahead of the first step from rest
     localparam int  QUIET_CYCLES = 24;
     localparam int  MOVE_CYCLES = 400;
     localparam int  MAX_CYCLES = 100000;
@@ -27,17 +28,17 @@ module sequencer_bench;
 
     // SEQUENCER AND MODEL
     logic clk = 1'b0, tck = 1'b0, rst_n = 1'b0, tdi = 1'b0, tcs_n = 1'b1;
-    wire  hold, fb1, fb2, sel1, sel2, valid;
+    wire  hold, fb1, fb2, sel1, sel2, fsel, valid;
     real  vin = VCM, vcm = VCM;
     wire real vout, atest;
 
     tubscf_seq sequencer (
         .clk(clk), .rst_n(rst_n), .tck(tck), .tdi(tdi), .tcs_n(tcs_n),
-        .hold(hold), .fb1(fb1), .fb2(fb2), .sel1(sel1), .sel2(sel2)
+        .hold(hold), .fb1(fb1), .fb2(fb2), .sel1(sel1), .sel2(sel2), .fsel(fsel)
     );
 
     tubscf_model #(.offset1_v(OFFSET1), .offset2_v(OFFSET2)) filter_model (
-        .clk(clk), .hold(hold), .fb1(fb1), .fb2(fb2), .sel1(sel1), .sel2(sel2),
+        .clk(clk), .hold(hold), .fb1(fb1), .fb2(fb2), .sel1(sel1), .sel2(sel2), .fsel(fsel),
         .vin(vin), .vcm(vcm), .vout(vout), .atest(atest), .valid(valid)
     );
 
@@ -148,6 +149,46 @@ module sequencer_bench;
         if (rst_n === 1'b1 && $realtime != last_clk_rise && $realtime > 0.0)
             fail($sformatf("outputs moved to %b away from a clk edge", outputs));
 
+    always @(fsel)
+        if (rst_n === 1'b1 && $realtime != last_clk_rise && $realtime > 0.0)
+            fail($sformatf("FSEL moved to %b away from a clk edge", fsel));
+
+    // FSEL REFERENCE
+    // A valid word sets FSEL at the clk edge that takes its target, whatever the outputs are doing.
+    // RST_N clears FSEL and drops a word that has not acted yet. FSEL is compared at every edge.
+    logic fsel_expected = 1'b0;
+    logic fsel_next = 1'b0;
+    real  fsel_due = -1.0;                      // edge of the waiting word, negative for none
+    real  latency = 760.0;                      // TCS_N to the first step, measured by the first word
+    real  frame_start = 0.0;
+    real  last_reset_edge = -1.0;
+
+    always @(rst_n)
+        last_reset_edge = $realtime;
+
+    always @(negedge rst_n) begin
+        fsel_expected = 1'b0;
+        fsel_due = -1.0;
+        #1;
+        if ($realtime > 1.0 && fsel !== 1'b0)
+            fail($sformatf("FSEL %b 1 ns after RST_N fell", fsel));
+    end
+
+    always @(posedge clk) begin
+        #1;
+        if (fsel_due >= 0.0 && fsel_due < $realtime) begin
+            fsel_expected = fsel_next;
+            fsel_due = -1.0;
+        end
+        if (fsel !== fsel_expected)
+            fail($sformatf("FSEL %b, expected %b", fsel, fsel_expected));
+    end
+
+    task automatic check_fsel(input string label, input logic value);
+        if (fsel !== value)
+            fail($sformatf("%s: FSEL %b, expected %b", label, fsel, value));
+    endtask
+
     // MODEL CHECKS
     // Each clk-low half is judged at the next rising edge: VALID must pulse when HOLD was low for the
     // whole half and stay low when HOLD was high. A half in which HOLD moved (by reset) is skipped.
@@ -198,9 +239,9 @@ module sequencer_bench;
     endfunction
 
     // odd parity over all eight bits
-    function automatic logic [7:0] word_of(input logic [3:0] key, input logic [1:0] mode, input logic spare);
+    function automatic logic [7:0] word_of(input logic [3:0] key, input logic [1:0] mode, input logic fsel_bit);
         logic [6:0] body;
-        body = {key, mode, spare};
+        body = {key, mode, fsel_bit};
         return {body, ~^body};
     endfunction
 
@@ -222,6 +263,7 @@ module sequencer_bench;
             $fatal(1);
         end
         #(start - $realtime);
+        frame_start = $realtime;
         tcs_n = 1'b0;
         for (int i = count - 1; i >= 0; i--) begin
             tdi = bits[i];
@@ -236,13 +278,14 @@ module sequencer_bench;
 
     // One frame of a kind. Every invalid kind carries a word that would be valid but for its fault,
     // and SEVEN_BITS relies on the previous frame ending in 1 to complete it in the shift register.
-    task automatic send_frame(input int kind, input logic [1:0] mode, input logic spare, input real rise_time);
+    // A valid frame that no reset edge touched sets the FSEL reference.
+    task automatic send_frame(input int kind, input logic [1:0] mode, input logic fsel_bit, input real rise_time);
         logic [7:0] word;
-        word = word_of(4'b1010, mode, spare);
+        word = word_of(4'b1010, mode, fsel_bit);
         case (kind)
             VALID:        shift_frame({8'h00, word}, 8, rise_time);
             WRONG_KEY: begin
-                word = word_of(4'b1010 ^ (4'b0001 << key_flip), mode, spare);
+                word = word_of(4'b1010 ^ (4'b0001 << key_flip), mode, fsel_bit);
                 key_flip = (key_flip + 1) % 4;
                 shift_frame({8'h00, word}, 8, rise_time);
             end
@@ -251,6 +294,15 @@ module sequencer_bench;
             NINE_BITS:    shift_frame({7'h01, word}, 9, rise_time);
             default:      shift_frame(16'h0000, 0, rise_time);
         endcase
+
+        if (kind == VALID && rst_n === 1'b1 && last_reset_edge < frame_start) begin
+            if (fsel_due >= 0.0) begin
+                $display("bench error in %s: a word came before the last one set FSEL", case_name);
+                $fatal(1);
+            end
+            fsel_next = fsel_bit;
+            fsel_due = last_rise + latency - FSEL_LEAD;
+        end
     endtask
 
     function automatic string kind_name(input int kind);
@@ -270,6 +322,12 @@ module sequencer_bench;
         return "";
     endfunction
 
+    function automatic string fsel_action(input logic value);
+        if (value)
+            return "set";
+        return "cleared";
+    endfunction
+
     function automatic string target_name(input int target);
         case (target)
             AMP1:    return "amp1";
@@ -286,7 +344,6 @@ module sequencer_bench;
     logic [4:0] expected_state [0:LOG_SIZE-1];
     int   expected_count;
     real  trigger_time;
-    real  latency = 760.0;
 
     function automatic logic [4:0] code_of(input int state);
         int level, amp;
@@ -426,18 +483,18 @@ module sequencer_bench;
     endtask
 
     // valid word at the next aligned time, starting a path from rest
-    task automatic command(input int target, input bit reserved, input logic spare);
+    task automatic command(input int target, input bit reserved, input logic fsel_bit);
         real rise_time;
         rise_time = next_rise(8);
-        send_frame(VALID, mode_of(target, reserved), spare, rise_time);
+        send_frame(VALID, mode_of(target, reserved), fsel_bit, rise_time);
         trigger_time = rise_time;
         expect_path(target, -1);
     endtask
 
     // rest that a sequence starts from
-    task automatic setup_rest(input int setup);
+    task automatic setup_rest(input int setup, input logic fsel_bit);
         if (setup != FILTER) begin
-            command(setup, 1'b0, 1'b0);
+            command(setup, 1'b0, fsel_bit);
             check_segment("setup");
         end
     endtask
@@ -448,16 +505,16 @@ module sequencer_bench;
     task automatic arrival_case(input string sequence_name, input int setup, input int trigger,
                                 input int index, input int kind, input int target, input bit reserved);
         real  rise_time;
-        logic spare;
+        logic fsel_bit;
 
         begin_case($sformatf("%s_step%0d_%s_%s_%s%s", sequence_name, index + 1,
                              state_name(step_code(rest_state(setup), trigger, index)),
                              kind_name(kind), target_name(target), suffix(reserved, "_reserved")));
-        setup_rest(setup);
+        setup_rest(setup, 1'b0);
 
-        spare = (kind == SEVEN_BITS) && trigger != FILTER;
+        fsel_bit = (kind == SEVEN_BITS) && trigger != FILTER;
         rise_time = next_rise(8);
-        send_frame(VALID, mode_of(trigger, 1'b0), spare, rise_time);
+        send_frame(VALID, mode_of(trigger, 1'b0), fsel_bit, rise_time);
         trigger_time = rise_time;
         expect_path(trigger, index + 1);
 
@@ -481,7 +538,7 @@ module sequencer_bench;
                                       input int index);
         begin_case($sformatf("reset_in_%s_step%0d_%s", sequence_name, index + 1,
                              state_name(step_code(rest_state(setup), trigger, index))));
-        setup_rest(setup);
+        setup_rest(setup, 1'b0);
 
         command(trigger, 1'b0, 1'b0);
         wait_changes(index + 1);
@@ -510,6 +567,37 @@ module sequencer_bench;
 
         command(AMP2, 1'b0, 1'b0);
         check_segment("next word");
+        end_case();
+    endtask
+
+    // A word for the target under way arrives 40 ns into step index and flips FSEL, which must not
+    // move the path. The setup and trigger words carry the opposite FSEL.
+    task automatic fsel_in_step_case(input string sequence_name, input int setup, input int trigger,
+                                     input int index, input logic fsel_bit);
+        real rise_time;
+
+        begin_case($sformatf("fsel_%s_step%0d_%s_%s", sequence_name, index + 1,
+                             state_name(step_code(rest_state(setup), trigger, index)),
+                             fsel_action(fsel_bit)));
+        setup_rest(setup, !fsel_bit);
+
+        rise_time = next_rise(8);
+        send_frame(VALID, mode_of(trigger, 1'b0), !fsel_bit, rise_time);
+        trigger_time = rise_time;
+        expect_path(trigger, -1);
+
+        if (index == 0) begin
+            send_frame(VALID, mode_of(trigger, 1'b0), fsel_bit, trigger_time + latency + 40.0);
+        end else begin
+            wait_changes(index);
+            if (change_count == index)
+                send_frame(VALID, mode_of(trigger, 1'b0), fsel_bit, change_time[index - 1] + STEP + 40.0);
+            else
+                fail($sformatf("step %0d never came", index));
+        end
+
+        check_segment("path");
+        check_fsel("after the path", fsel_bit);
         end_case();
     endtask
 
@@ -552,14 +640,14 @@ module sequencer_bench;
 
         // EVERY MODE FROM RESET
         for (int target = FILTER; target <= AMP2; target++)
-            for (int spare = 0; spare < 2; spare++)
+            for (int fsel_bit = 0; fsel_bit < 2; fsel_bit++)
                 for (int reserved = 0; reserved < 2; reserved++)
                     if (target == FILTER || !reserved) begin
                         begin_case($sformatf("mode_%s%s%s", target_name(target),
-                                             suffix(reserved, "_reserved"), suffix(spare, "_spare")));
-                        command(target, reserved, spare);
+                                             suffix(reserved, "_reserved"), suffix(fsel_bit, "_fsel")));
+                        command(target, reserved, fsel_bit);
                         check_segment("entry");
-                        command(FILTER, spare, 1'b0);
+                        command(FILTER, fsel_bit, 1'b0);
                         check_segment("exit");
                         end_case();
                     end
@@ -681,6 +769,117 @@ module sequencer_bench;
                     arrival_case(sequence_names[route], sequence_setup[route], sequence_trigger[route],
                                  index, kind, others[(kind + index) % 2], 1'b0);
             end
+        end
+
+        // FSEL IN EACH MODE
+        // Words for the present target flip FSEL and must start no step. Mode 11 is filter mode too.
+        begin_case("fsel_filter");
+        send_frame(VALID, mode_of(FILTER, 1'b0), 1'b1, next_rise(8));
+        check_segment("set");
+        check_fsel("set", 1'b1);
+        send_frame(VALID, mode_of(FILTER, 1'b1), 1'b0, next_rise(8));
+        check_segment("cleared in mode 11");
+        check_fsel("cleared in mode 11", 1'b0);
+        send_frame(VALID, mode_of(FILTER, 1'b1), 1'b1, next_rise(8));
+        check_segment("set in mode 11");
+        check_fsel("set in mode 11", 1'b1);
+        send_frame(VALID, mode_of(FILTER, 1'b0), 1'b0, next_rise(8));
+        check_segment("cleared");
+        check_fsel("cleared", 1'b0);
+        end_case();
+
+        for (int target = AMP1; target <= AMP2; target++) begin
+            begin_case($sformatf("fsel_%s", target_name(target)));
+            command(target, 1'b0, 1'b0);
+            check_segment("entry");
+            send_frame(VALID, mode_of(target, 1'b0), 1'b1, next_rise(8));
+            check_segment("set");
+            check_fsel("set", 1'b1);
+            send_frame(VALID, mode_of(target, 1'b0), 1'b0, next_rise(8));
+            check_segment("cleared");
+            check_fsel("cleared", 1'b0);
+            send_frame(VALID, mode_of(target, 1'b0), 1'b1, next_rise(8));
+            check_segment("set again");
+            check_fsel("set again", 1'b1);
+            command(FILTER, 1'b0, 1'b0);
+            check_segment("exit");
+            check_fsel("cleared by the exit word", 1'b0);
+            end_case();
+        end
+
+        // FSEL IN EVERY STEP
+        for (int route = 0; route < 6; route++)
+            for (int index = 0;
+                 index < path_length(rest_state(sequence_setup[route]), sequence_trigger[route]);
+                 index++)
+                for (int fsel_bit = 1; fsel_bit >= 0; fsel_bit--)
+                    fsel_in_step_case(sequence_names[route], sequence_setup[route], sequence_trigger[route],
+                                      index, fsel_bit);
+
+        // FSEL AND INVALID WORDS
+        // Each invalid word would flip FSEL and nothing else if it were valid. The valid word after it
+        // shows that the port still works. A SEVEN_BITS frame needs a frame ending in 1 before it,
+        // which a one-bit frame supplies where the setup word ends in 0.
+        for (int rest = FILTER; rest <= AMP2; rest++)
+            for (int fsel_before = 0; fsel_before < 2; fsel_before++)
+                for (int kind = WRONG_KEY; kind <= NINE_BITS; kind++) begin
+                    logic [7:0] setup_word;
+                    setup_word = word_of(4'b1010, mode_of(rest, 1'b0), fsel_before);
+                    begin_case($sformatf("fsel_rest_%s_%s_%s", target_name(rest), kind_name(kind),
+                                         fsel_action(!fsel_before)));
+                    command(rest, 1'b0, fsel_before);
+                    check_segment("setup");
+                    if (kind == SEVEN_BITS && !setup_word[0]) begin
+                        shift_frame(16'h0001, 1, next_rise(1));
+                        check_segment("one-bit frame");
+                    end
+                    send_frame(kind, mode_of(rest, 1'b0), !fsel_before, next_rise(9));
+                    check_segment("invalid word");
+                    check_fsel("invalid word", fsel_before);
+                    send_frame(VALID, mode_of(rest, 1'b0), !fsel_before, next_rise(8));
+                    check_segment("valid word");
+                    check_fsel("valid word", !fsel_before);
+                    end_case();
+                end
+
+        // FSEL AND RST_N
+        // FSEL is high and a word that keeps it high is on its way when RST_N pulses. FSEL must fall
+        // with RST_N and stay low, whether or not the word had acted.
+        for (int delay = 40; delay < 760; delay += 200) begin
+            begin_case($sformatf("fsel_reset_%0dns_after_word", delay));
+            send_frame(VALID, mode_of(FILTER, 1'b0), 1'b1, next_rise(8));
+            check_segment("set");
+            send_frame(VALID, mode_of(AMP1, 1'b0), 1'b1, next_rise(8));
+            #(delay);
+            rst_n = 1'b0;
+            #100;
+            rst_n = 1'b1;
+            check_segment("after reset");
+            check_fsel("after reset", 1'b0);
+            command(AMP2, 1'b0, 1'b1);
+            check_segment("next word");
+            check_fsel("next word", 1'b1);
+            end_case();
+        end
+
+        for (int target = AMP1; target <= AMP2; target++) begin
+            begin_case($sformatf("fsel_reset_in_%s", target_name(target)));
+            command(target, 1'b0, 1'b1);
+            check_segment("entry");
+            check_fsel("entry", 1'b1);
+            @(posedge clk);
+            #50;
+            rst_n = 1'b0;
+            #1;
+            if (outputs !== 5'b00000 || fsel !== 1'b0)
+                fail($sformatf("outputs %b and FSEL %b 1 ns after RST_N fell", outputs, fsel));
+            #299;
+            rst_n = 1'b1;
+            clear_log();
+            ref_state = rest_state(FILTER);
+            check_segment("after reset");
+            check_fsel("after reset", 1'b0);
+            end_case();
         end
 
         // SUMMARY

@@ -3,13 +3,13 @@
 module sequencer_reset;
 
     logic clk, rst_n, tck, tdi, tcs_n;          // unknown until driven
-    wire  hold, fb1, fb2, sel1, sel2;
-    wire  [4:0] outputs = {hold, fb1, fb2, sel1, sel2};
-    logic [4:0] unknown = 5'b00000;             // outputs seen X or Z after reset
+    wire  hold, fb1, fb2, sel1, sel2, fsel;
+    wire  [5:0] outputs = {hold, fb1, fb2, sel1, sel2, fsel};
+    logic [5:0] unknown = 6'b000000;            // outputs seen X or Z after reset
 
     tubscf_seq sequencer (
         .clk(clk), .rst_n(rst_n), .tck(tck), .tdi(tdi), .tcs_n(tcs_n),
-        .hold(hold), .fb1(fb1), .fb2(fb2), .sel1(sel1), .sel2(sel2)
+        .hold(hold), .fb1(fb1), .fb2(fb2), .sel1(sel1), .sel2(sel2), .fsel(fsel)
     );
 
     // Bits go out MSB first on TCK's falling edges while clk runs at 5 MHz.
@@ -34,15 +34,15 @@ module sequencer_reset;
     endtask
 
     task automatic check(input string when);
-        for (int i = 0; i < 5; i++)
+        for (int i = 0; i < 6; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 unknown[i] = 1'b1;
-        $display("%s: hold fb1 fb2 sel1 sel2 %b", when, outputs);
+        $display("%s: hold fb1 fb2 sel1 sel2 fsel %b", when, outputs);
     endtask
 
     initial begin
         #100;
-        $display("before reset: hold fb1 fb2 sel1 sel2 %b", outputs);
+        $display("before reset: hold fb1 fb2 sel1 sel2 fsel %b", outputs);
 
         // RESET WITH EVERY OTHER INPUT UNKNOWN
         rst_n = 1'b0;
@@ -87,8 +87,10 @@ module sequencer_reset;
         check("amplifier 1 word, 20 clk cycles");
         word_and_wait(8'b1010_00_0_1);
         check("filter word, 20 clk cycles");
+        word_and_wait(8'b1010_00_1_0);
+        check("filter word with FSEL, 20 clk cycles");
 
-        $display("unknown_outputs = %0d", unknown[0] + unknown[1] + unknown[2] + unknown[3] + unknown[4]);
+        $display("unknown_outputs = %0d", $countones(unknown));
         $finish(0);
     end
 

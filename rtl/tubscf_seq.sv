@@ -11,7 +11,8 @@ module tubscf_seq (
     output logic fb1,
     output logic fb2,
     output logic sel1,
-    output logic sel2
+    output logic sel2,
+    output logic fsel
 );
 
     localparam logic [3:0] KEY = 4'b1010;
@@ -93,13 +94,17 @@ module tubscf_seq (
 
     assign word_valid = eight_bits && (word[7:4] == KEY) && (^word);
 
+    // FSEL is loaded with the target in every state, also during a step. It moves one clk period
+    // before the first step that the same word starts from rest.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             target_on   <= 1'b0;
             target_amp2 <= 1'b0;
+            fsel        <= 1'b0;
         end else if (word_event && word_valid) begin
             target_on   <= word[3] ^ word[2];
             target_amp2 <= word[3];
+            fsel        <= word[1];
         end
     end
 
