@@ -5,17 +5,27 @@ module tubscf_model #(
     // Defaults are those characterised at the typical corner on the extracted core.
 
     // CAPACITORS
+    // A mode array (suffix h or l) is in only while the retimed FSEL is high (h) or low (l).
     parameter real unit_f = 34.45e-15,          // one 4 x 4 um cap_mim_m3_1
     parameter real count_ca = 26,
+    parameter real count_cah = 13,
     parameter real count_cb = 104,
+    parameter real count_cbh = 245,
     parameter real count_c3 = 7,
     parameter real count_c4 = 61,
-    parameter real count_c5 = 29,
-    parameter real count_c6 = 37,
-    parameter real count_c7 = 17,
-    parameter real count_cin1 = 35,
+    parameter real count_c4h = 29,
+    parameter real count_c5 = 19,
+    parameter real count_c5l = 10,
+    parameter real count_c6 = 22,
+    parameter real count_c6l = 15,
+    parameter real count_c7 = 11,
+    parameter real count_c7l = 6,
+    parameter real count_cin1 = 20,
+    parameter real count_cin1l = 15,
     parameter real inn1_f = 98.7e-15,           // INN1 to ground: amplifier input and wiring
     parameter real inn2_f = 108.2e-15,
+    parameter real inn1_fsel_f = 101.7e-15,     // with the top-plate wiring of the FSEL-high arrays
+    parameter real inn2_fsel_f = 123.2e-15,
 
     // AMPLIFIER 1
     parameter real offset1_v = 0.0,
@@ -36,6 +46,12 @@ module tubscf_model #(
     parameter real fall1_p1_v_per_us = 25.1,
     parameter real rise1_p2_v_per_us = 30.1,
     parameter real fall1_p2_v_per_us = 22.3,
+    parameter real gbw1_p1_fsel_hz = 30.5e6,    // the same with the FSEL-high loads
+    parameter real gbw1_p2_fsel_hz = 30.4e6,
+    parameter real rise1_p1_fsel_v_per_us = 30.6,
+    parameter real fall1_p1_fsel_v_per_us = 25.7,
+    parameter real rise1_p2_fsel_v_per_us = 29.0,
+    parameter real fall1_p2_fsel_v_per_us = 20.0,
 
     // AMPLIFIER 2
     parameter real offset2_v = 0.0,
@@ -56,6 +72,12 @@ module tubscf_model #(
     parameter real fall2_p1_v_per_us = 21.5,
     parameter real rise2_p2_v_per_us = 27.4,
     parameter real fall2_p2_v_per_us = 17.5,
+    parameter real gbw2_p1_fsel_hz = 30.4e6,
+    parameter real gbw2_p2_fsel_hz = 30.3e6,
+    parameter real rise2_p1_fsel_v_per_us = 29.6,
+    parameter real fall2_p1_fsel_v_per_us = 21.6,
+    parameter real rise2_p2_fsel_v_per_us = 26.5,
+    parameter real fall2_p2_fsel_v_per_us = 15.9,
 
     // SIGNAL SWITCH
     parameter real switch_g0 = 0.00450079,       // on-conductance of one signal switch, S/V^k in its level about VCM
@@ -75,21 +97,23 @@ module tubscf_model #(
     parameter real switch_high_v = 0.5,
 
     // PHASE TIMING
-    parameter real clock_delay_ns = 0.40,       // CLK edge to the early phase turning off
-    parameter real p1d_delay_ns = 1.31,
-    parameter real p2d_delay_ns = 1.89,
-    parameter real strobe_hold_ns = 11.67,      // p2 off to VALID falling
-    parameter real p2d_after_strobe_ns = 2.15,
-    parameter real gap_ns = 4.20                // late group off to the other early group on
+    parameter real clock_delay_ns = 0.49,       // CLK edge to the early phase turning off
+    parameter real p1d_delay_ns = 1.29,
+    parameter real p2d_delay_ns = 1.84,
+    parameter real strobe_hold_ns = 11.64,      // p2 off to VALID falling
+    parameter real p2d_after_strobe_ns = 8.99,
+    parameter real gap_ns = 4.44                // late group off to the other early group on
 ) (
-    input wire clk, hold, fb1, fb2, sel1, sel2,
+    input wire clk, hold, fb1, fb2, sel1, sel2, fsel,
     input real vin, vcm,
     output real vout, atest,
     output logic valid
 );
 
-    // CAPACITANCES
+    // CAPACITANCES IN THE MODE IN EFFECT
     real ca, cb, c3, c4, c5, c6, c7, cin1;
+    real inn1, inn2;
+    bit m250 = 1'b0;                             // retimed FSEL, low from power-up to the first p2d edge
 
     // AMPLIFIER STATE, INDEX 1 OR 2
     // Voltages are deviations from VCM. An amplifier's island is its INN node with every top plate joined
@@ -107,10 +131,14 @@ module tubscf_model #(
     real offset [1:2];
     real k1 [1:2], k2 [1:2], k3 [1:2], k4 [1:2], k5 [1:2], k6 [1:2], k7 [1:2], k8 [1:2], k9 [1:2];
     real low [1:2], high [1:2];
+    real phase_gbw [1:2][1:2];                   // by amplifier and phase, in the mode in effect
+    real phase_rise [1:2][1:2];
+    real phase_fall [1:2][1:2];
 
     // HELD CHARGES
     real held1, held2;                           // islands of CA and CB alone
-    real loop_charge;                            // CIN1 and C5 right plates, sampled at the end of p2
+    real input_charge;                           // CIN1 right plate, sampled at the end of p2
+    real loop_charge;                            // C5 right plate, sampled at the end of p2
     real delayed_charge;                         // C7 right plate, sampled at the end of p2
     real input_sample, out2_sample;
 
@@ -188,14 +216,14 @@ module tubscf_model #(
     endtask
 
     task automatic configure(input int amp, input real charge, input real fb_f, input real sum_f,
-                             input real gbw_hz, input real rise_v_per_us, input real fall_v_per_us);
+                             input int phase);
         island[amp] = charge;
         feedback[amp] = fb_f;
         total[amp] = sum_f;
         drive[amp] = 0.0;
-        tau[amp] = sum_f / (fb_f * 2.0 * 3.141592653589793 * gbw_hz) * 1e9;
-        rise[amp] = rise_v_per_us * 1e-3;
-        fall[amp] = fall_v_per_us * 1e-3;
+        tau[amp] = sum_f / (fb_f * 2.0 * 3.141592653589793 * phase_gbw[amp][phase]) * 1e9;
+        rise[amp] = phase_rise[amp][phase] * 1e-3;
+        fall[amp] = phase_fall[amp][phase] * 1e-3;
     endtask
 
     // Charge left on the island of CA or CB once the top plates open
@@ -207,24 +235,69 @@ module tubscf_model #(
 
     // HOLDING CONFIGURATIONS
     task automatic hold_amp1;
-        configure(1, held1, ca, ca + inn1_f, gbw1_p2_hz, rise1_p2_v_per_us, fall1_p2_v_per_us);
+        configure(1, held1, ca, ca + inn1, 2);
     endtask
 
     task automatic hold_amp2;
-        configure(2, held2, cb, cb + inn2_f, gbw2_p1_hz, rise2_p1_v_per_us, fall2_p1_v_per_us);
+        configure(2, held2, cb, cb + inn2, 1);
+    endtask
+
+    // MODE ARRAYS
+    task automatic use_mode;
+        ca = (count_ca + (m250 ? count_cah : 0.0)) * unit_f;
+        cb = (count_cb + (m250 ? count_cbh : 0.0)) * unit_f;
+        c3 = count_c3 * unit_f;
+        c4 = (count_c4 + (m250 ? count_c4h : 0.0)) * unit_f;
+        c5 = (count_c5 + (m250 ? 0.0 : count_c5l)) * unit_f;
+        c6 = (count_c6 + (m250 ? 0.0 : count_c6l)) * unit_f;
+        c7 = (count_c7 + (m250 ? 0.0 : count_c7l)) * unit_f;
+        cin1 = (count_cin1 + (m250 ? 0.0 : count_cin1l)) * unit_f;
+        inn1 = m250 ? inn1_fsel_f : inn1_f;
+        inn2 = m250 ? inn2_fsel_f : inn2_f;
+
+        phase_gbw[1][1] = m250 ? gbw1_p1_fsel_hz : gbw1_p1_hz;
+        phase_gbw[1][2] = m250 ? gbw1_p2_fsel_hz : gbw1_p2_hz;
+        phase_gbw[2][1] = m250 ? gbw2_p1_fsel_hz : gbw2_p1_hz;
+        phase_gbw[2][2] = m250 ? gbw2_p2_fsel_hz : gbw2_p2_hz;
+        phase_rise[1][1] = m250 ? rise1_p1_fsel_v_per_us : rise1_p1_v_per_us;
+        phase_rise[1][2] = m250 ? rise1_p2_fsel_v_per_us : rise1_p2_v_per_us;
+        phase_rise[2][1] = m250 ? rise2_p1_fsel_v_per_us : rise2_p1_v_per_us;
+        phase_rise[2][2] = m250 ? rise2_p2_fsel_v_per_us : rise2_p2_v_per_us;
+        phase_fall[1][1] = m250 ? fall1_p1_fsel_v_per_us : fall1_p1_v_per_us;
+        phase_fall[1][2] = m250 ? fall1_p2_fsel_v_per_us : fall1_p2_v_per_us;
+        phase_fall[2][1] = m250 ? fall2_p1_fsel_v_per_us : fall2_p1_v_per_us;
+        phase_fall[2][2] = m250 ? fall2_p2_fsel_v_per_us : fall2_p2_v_per_us;
+
+        // amplifier 2 follows VIN through C3 in p2 with its closed-loop lag
+        lag_ns = (cb + c4 + c3 + inn2) / (cb * 2.0 * 3.141592653589793 * phase_gbw[2][2]) * 1e9;
+    endtask
+
+    // Called at p2d's falling edge, with every phase switch open and both amplifiers holding. An array
+    // that leaves takes the charge on its plates, which go to VCM, and one that joins comes from VCM with
+    // none, so each island keeps the charge of what stays. C6 is empty at this edge and C4 is cleared in
+    // the next p1, so their mode arrays need no bookkeeping.
+    task automatic change_mode(input bit to_250k);
+        real node;
+        advance(1);
+        advance(2);
+        if (to_250k) begin
+            input_charge = input_charge * count_cin1 / (count_cin1 + count_cin1l);
+            loop_charge = loop_charge * count_c5 / (count_c5 + count_c5l);
+            delayed_charge = delayed_charge * count_c7 / (count_c7 + count_c7l);
+        end else begin
+            node = island_voltage(1);
+            held1 = held1 - count_cah * unit_f * (node - out[1]) - (inn1_fsel_f - inn1_f) * node;
+            node = island_voltage(2);
+            held2 = held2 - count_cbh * unit_f * (node - out[2]) - (inn2_fsel_f - inn2_f) * node;
+        end
+        m250 = to_250k;
+        use_mode;
+        hold_amp1;
+        hold_amp2;
     endtask
 
     // SET-UP
     initial begin
-        ca = count_ca * unit_f;
-        cb = count_cb * unit_f;
-        c3 = count_c3 * unit_f;
-        c4 = count_c4 * unit_f;
-        c5 = count_c5 * unit_f;
-        c6 = count_c6 * unit_f;
-        c7 = count_c7 * unit_f;
-        cin1 = count_cin1 * unit_f;
-
         offset[1] = offset1_v;
         k1[1] = curve1_k1; k2[1] = curve1_k2; k3[1] = curve1_k3; k4[1] = curve1_k4;
         k5[1] = curve1_k5; k6[1] = curve1_k6; k7[1] = curve1_k7;
@@ -237,8 +310,10 @@ module tubscf_model #(
         low[1] = low1_v; high[1] = high1_v;
         low[2] = low2_v; high[2] = high2_v;
 
+        use_mode;
         held1 = 0.0;
         held2 = 0.0;
+        input_charge = 0.0;
         loop_charge = 0.0;
         delayed_charge = 0.0;
         input_sample = 0.0;
@@ -249,9 +324,6 @@ module tubscf_model #(
         since[2] = 0.0;
         hold_amp1;
         hold_amp2;
-
-        // amplifier 2 follows VIN through C3 in p2 with its closed-loop lag
-        lag_ns = (cb + c4 + c3 + inn2_f) / (cb * 2.0 * 3.141592653589793 * gbw2_p2_hz) * 1e9;
 
         vout = 0.0;
         valid = 1'b0;
@@ -285,9 +357,9 @@ module tubscf_model #(
             input_sample = vin - vcm;
             out2_sample = out[2];
             drive[2] = c4 * out[1] + c3 * tracked(input_sample, vin_slope, c3);
-            held2 = held_charge(2, cb, inn2_f);
-            loop_charge = -cin1 * tracked(input_sample, vin_slope, cin1)
-                          - c5 * tracked(out2_sample, -c3 / cb * vin_slope, c5);
+            held2 = held_charge(2, cb, inn2);
+            input_charge = -cin1 * tracked(input_sample, vin_slope, cin1);
+            loop_charge = -c5 * tracked(out2_sample, -c3 / cb * vin_slope, c5);
             delayed_charge = -c7 * tracked(input_sample, vin_slope, c7);
             p2 = 1'b0;
             hold_amp2;
@@ -297,8 +369,13 @@ module tubscf_model #(
             vout = vcm + out[2];
             valid = 1'b0;
 
-            // p2d opens after the strobe, and p1 waits the gap behind it
-            #(p2d_after_strobe_ns + gap_ns);
+            // p2d opens after the strobe and retimes FSEL, and p1 waits the gap behind it
+            #(p2d_after_strobe_ns);
+            if (fsel !== 1'b0 && fsel !== 1'b1)
+                $error("FSEL is %b at p2d's falling edge, so the mode stays as it was", fsel);
+            else if (fsel != m250)
+                change_mode(fsel);
+            #(gap_ns);
         end
 
         if (!hold) begin
@@ -308,10 +385,8 @@ module tubscf_model #(
             // right plates of CIN1, C5, C6 join INN1, and C7's joins INN2
             advance(1);
             advance(2);
-            configure(1, held1 + loop_charge, ca + c6, ca + c6 + cin1 + c5 + inn1_f,
-                      gbw1_p1_hz, rise1_p1_v_per_us, fall1_p1_v_per_us);
-            configure(2, held2 + delayed_charge, cb, cb + c7 + inn2_f,
-                      gbw2_p1_hz, rise2_p1_v_per_us, fall2_p1_v_per_us);
+            configure(1, held1 + input_charge + loop_charge, ca + c6, ca + c6 + cin1 + c5 + inn1, 1);
+            configure(2, held2 + delayed_charge, cb, cb + c7 + inn2, 1);
         end
     end
 
@@ -322,8 +397,8 @@ module tubscf_model #(
         if (p1) begin
             advance(1);
             advance(2);
-            held1 = held_charge(1, ca, inn1_f);
-            held2 = held_charge(2, cb, inn2_f);
+            held1 = held_charge(1, ca, inn1);
+            held2 = held_charge(2, cb, inn2);
             p1 = 1'b0;
             hold_amp1;
             hold_amp2;
@@ -338,7 +413,7 @@ module tubscf_model #(
             // C4 and C3 join INN2, reset in p1, so the island keeps CB's charge
             advance(1);
             advance(2);
-            configure(2, held2, cb, cb + c4 + c3 + inn2_f, gbw2_p2_hz, rise2_p2_v_per_us, fall2_p2_v_per_us);
+            configure(2, held2, cb, cb + c4 + c3 + inn2, 2);
             drive[2] = c4 * out[1] + c3 * (vin_lagged - vcm);
         end
     end
@@ -349,10 +424,10 @@ module tubscf_model #(
         out[amp] = offset[amp];
         since[amp] = $realtime;
         if (amp == 1) begin
-            held1 = inn1_f * offset1_v;
+            held1 = inn1 * offset1_v;
             hold_amp1;
         end else begin
-            held2 = inn2_f * offset2_v;
+            held2 = inn2 * offset2_v;
             hold_amp2;
         end
         show;
