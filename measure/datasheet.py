@@ -4,6 +4,7 @@ import json
 import math
 import os
 import re
+import statistics
 import sys
 import tomllib
 
@@ -11,6 +12,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from matplotlib.lines import Line2D
 import numpy as np
 
 from measure.filter import reference_gain_db
@@ -19,6 +21,9 @@ from measure.samples import MeasureError
 CORNERS = ("typical", "slow_cold", "fast_hot")
 LISTS = ("spec", "corner", "bench", "cell")
 STATUS_WORDS = {"pass": "met", "fail": "not met", "error": "not run (error)", "open": "not met (open)"}
+STATISTIC_WORDS = {"mean": "mean", "sigma": "sigma", "sigma/mean": "sigma/mean", "3sigma": "mean ± 3 sigma"}
+SAMPLE_LOGS = ("run.log", "post.log", "command.log")
+PRINTED = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
 # CONFIGURATION
@@ -158,11 +163,13 @@ def source_text(settings, bench):
 def where_text(settings, row, bench):
     if bench.get("no_corners"):
         return "once, no corner"
-    corners = row.get("corners")
-    if not corners:
-        corners = [typical_corner(settings)] if row.get("samples") else corner_names(settings)
+    corners = row_corners(settings, row)
     samples = row.get("samples")
     return ", ".join(corners) + (f", {samples} samples each" if samples else "")
+
+
+def row_corners(settings, row):
+    return row.get("corners") or ([typical_corner(settings)] if row.get("samples") else corner_names(settings))
 
 
 # RUN RESULTS
@@ -233,6 +240,48 @@ def read_figures(path):
     return figures
 
 
+def sample_folders(run, bench, corner, count):
+    folder = os.path.join(run, "spec", bench)
+    stem = re.sub(r"[^\w.+-]", "_", corner) + "_sample_"
+    try:
+        names = os.listdir(folder)
+    except OSError as error:
+        raise MeasureError(f"{folder}: {error}")
+    seeds = sorted(int(name[len(stem):]) for name in names if name.startswith(stem) and name[len(stem):].isdigit())
+    if len(seeds) < count:
+        raise MeasureError(f"{folder}: {len(seeds)} sample folders at {corner}, the row takes {count}")
+
+    # Keep the lowest seeds. Every row draws its seeds upwards from the same base, so another row with
+    # more samples on this bench leaves folders here that this row never used.
+    return [os.path.join(folder, f"{stem}{seed}") for seed in seeds[:count]]
+
+
+def read_sample(folder, quantity):
+    """The one value that a mismatch sample printed under this name, from the logs of its run folder."""
+    logs = [os.path.join(folder, name) for name in SAMPLE_LOGS if os.path.isfile(os.path.join(folder, name))]
+    if not logs:
+        raise MeasureError(f"{folder}: no {', '.join(SAMPLE_LOGS)}")
+    found = []
+    for path in logs:
+        try:
+            with open(path, errors="replace") as handle:
+                lines = handle.read().splitlines()
+        except OSError as error:
+            raise MeasureError(f"{path}: {error}")
+        for line in lines:
+            match = PRINTED.match(line)
+            if match and match[1].lower() == quantity:
+                try:
+                    found.append(float(re.sub(r",-?0\.0*e\+00$", "", match[2])))
+                except ValueError:
+                    raise MeasureError(f"{path}: unreadable {quantity} in {line.strip()!r}") from None
+    if not found:
+        raise MeasureError(f"{folder}: no {quantity} printed")
+    if len(set(found)) > 1 or not math.isfinite(found[0]):
+        raise MeasureError(f"{folder}: {quantity} printed as {found}, not as one finite value")
+    return found[0]
+
+
 def read_response(path):
     frequency, gain = [], []
     try:
@@ -278,6 +327,41 @@ def summarise(entries, row, corners=CORNERS, typical_name="typical"):
     return least, worst, greatest
 
 
+def statistic_of(statistic, samples):
+    mean, sigma = statistics.fmean(samples), statistics.stdev(samples)
+    return {"mean": [mean], "sigma": [sigma], "sigma/mean": [sigma / abs(mean) if mean else math.inf],
+            "3sigma": [mean - 3 * sigma, mean + 3 * sigma]}[statistic]
+
+
+def summarise_statistic(run, settings, row, entries):
+    """Least sample, mean at the typical corner, greatest sample, and the statistic's range over the corners."""
+    statistic, count = row["statistic"], row.get("samples", 0)
+    bench = bench_of(settings, row)["name"]
+    quantity = row["figure"].rpartition(".")[2].lower()
+    samples, judged = {}, []
+    for corner in row_corners(settings, row):
+        where = f"{corner}, {statistic} of {count} samples"
+        given = sorted(value for place, value in entries if place == where)
+        samples[corner] = [read_sample(folder, quantity) for folder in sample_folders(run, bench, corner, count)]
+
+        # Check the samples against the run's own statistic, so that a wrong folder or figure can't pass.
+        expected = sorted(statistic_of(statistic, samples[corner]))
+        if len(given) != len(expected) or not all(math.isclose(first, second, rel_tol=1e-6, abs_tol=1e-12)
+                                                  for first, second in zip(given, expected)):
+            raise MeasureError(f"row {row['name']} at {corner}: values.csv gives {statistic} {given}, "
+                               f"its samples give {expected}")
+        judged += given
+
+    if len(judged) != len(entries):
+        stray = sorted({place for place, _ in entries} - {f"{corner}, {statistic} of {count} samples" for corner in samples})
+        raise MeasureError(f"row {row['name']}: values.csv has entries at {stray}")
+    every = [value for values in samples.values() for value in values]
+    typical = typical_corner(settings)
+    middle = statistics.fmean(samples[typical]) if typical in samples else None
+    low, high = number(min(judged)), number(max(judged))
+    return min(every), middle, max(every), low if low == high else f"{low} to {high}"
+
+
 def number(value):
     return "" if value is None else f"{value:.4g}"
 
@@ -305,24 +389,38 @@ def status_text(row, results):
     return STATUS_WORDS[min((status for _, status in found), key=order.index)]
 
 
-def table_lines(settings, values, results):
+def table_lines(run, settings, values, results):
     header = ["Row", "Description", "Min", "Typ", "Max", "Limit", "Unit", "Where", "Source", "Status"]
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 12 34 7 7 7 9 5 10 14 8", ""]
-    for cells in [header] + [row_cells(settings, row, values, results) for row in settings["spec"]]:
+    for cells in [header] + [row_cells(run, settings, row, values, results) for row in settings["spec"]]:
         lines.append(f"   * - {cells[0]}")
         lines.extend(f"     - {cell}" for cell in cells[1:])
     return lines
 
 
-def row_cells(settings, row, values, results):
+def has_statistic(row):
+    statistic = row.get("statistic", "worst")
+    if statistic != "worst" and statistic not in STATISTIC_WORDS:
+        raise MeasureError(f"row {row['name']}: unknown statistic {statistic!r}")
+    if statistic != "worst" and row.get("samples", 0) < 2:
+        raise MeasureError(f"row {row['name']}: the {statistic} needs samples, 2 or more")
+    return statistic != "worst"
+
+
+def row_cells(run, settings, row, values, results):
     bench = bench_of(settings, row)
     entries = values.get(row["name"], [])
+    where = where_text(settings, row, bench)
     least = middle = greatest = None
-    if entries:
+    if has_statistic(row):
+        where += ", " + STATISTIC_WORDS[row["statistic"]]
+        if entries:
+            least, middle, greatest, judged = summarise_statistic(run, settings, row, entries)
+            where += " " + judged
+    elif entries:
         least, middle, greatest = summarise(entries, row, corner_names(settings), typical_corner(settings))
     return [f"``{row['name']}``", row.get("about", ""), number(least), number(middle), number(greatest),
-            limit_text(row), row.get("unit", ""), where_text(settings, row, bench), source_text(settings, bench),
-            status_text(row, results)]
+            limit_text(row), row.get("unit", ""), where, source_text(settings, bench), status_text(row, results)]
 
 
 def write_table(run, config, output):
@@ -338,7 +436,13 @@ def write_table(run, config, output):
         "limit where the row prints several there. Each status is the one that the run gave its row.",
         "",
     ]
-    lines += table_lines(settings, values, results)
+    if any(has_statistic(row) for row in settings["spec"]):
+        lines[-1:-1] = [
+            "A row judged on a statistic of its mismatch samples gives the least sample as Min, the mean of the",
+            "typical corner's samples as Typ and the greatest sample as Max. Its Where column gives the",
+            "statistic that the limit applies to, as one range over the corners (mean ± 3 sigma as its two ends).",
+        ]
+    lines += table_lines(run, settings, values, results)
     with open(output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -414,27 +518,56 @@ def write_faults(runs, output):
 
 # FREQUENCY RESPONSE
 
+# title, reference, model file, transistor bench and its points
+MODES = (
+    ("FSEL low, 500 kHz", "500k", "response.csv", "filter",
+     ((100e3, "gain_100k_db"), (500e3, "gain_500k_db"), (2e6, "gain_2m_db"))),
+    ("FSEL high, 250 kHz", "250k", "response_fsel.csv", "filter_fsel",
+     ((125e3, "gain_125k_db"), (250e3, "gain_250k_db"), (1e6, "gain_1m_db"))),
+)
+COLOURS = {"typical": "C0", "slow_cold": "C1", "fast_hot": "C2"}
+
+
+def response_data(run):
+    """For each mode, its title, its reference, and each corner's model line and transistor points."""
+    modes = []
+    for title, reference, response, bench, points in MODES:
+        corners = {}
+        for corner in CORNERS:
+            frequency, gain = read_response(os.path.join(run, "spec", "model", corner, response))
+            figures = read_figures(os.path.join(run, "spec", bench, corner, "post.log"))
+            missing = [name for _, name in points if name not in figures]
+            if missing:
+                raise MeasureError(f"{bench} at {corner}: no {', '.join(missing)}")
+            corners[corner] = (frequency, gain, [(tone, figures[name]) for tone, name in points])
+        modes.append((title, reference, corners))
+    return modes
+
+
 def plot_response(run, image):
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    colours = {"typical": "C0", "slow_cold": "C1", "fast_hot": "C2"}
-    for corner in CORNERS:
-        frequency, gain = read_response(os.path.join(run, "spec", "model", corner, "response.csv"))
-        axes.semilogx(frequency, gain, color=colours[corner], linewidth=1, label=f"model, {corner}")
-        figures = read_figures(os.path.join(run, "spec", "filter", corner, "post.log"))
-        points = [(100e3, "gain_100k_db"), (500e3, "gain_500k_db"), (2e6, "gain_2m_db")]
-        missing = [name for _, name in points if name not in figures]
-        if missing:
-            raise MeasureError(f"filter at {corner}: no {', '.join(missing)}")
-        axes.semilogx([f for f, _ in points], [figures[name] for _, name in points], "o",
-                      color=colours[corner], markersize=4, markerfacecolor="none",
-                      label=f"transistors, {corner}")
-    frequency = np.logspace(4, math.log10(2.45e6), 200)
-    axes.semilogx(frequency, reference_gain_db(frequency), "k--", linewidth=0.8, label="reference H(z)")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain (dB)")
-    axes.set_ylim(-60, 5)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, ncol=2, frameon=False, loc="lower left")
+    modes = response_data(run)
+    figure, panels = plt.subplots(1, 2, figsize=(6.4, 3.6), dpi=100, sharey=True)
+    sweep = np.logspace(4, math.log10(2.45e6), 200)
+    for axes, (title, reference, corners) in zip(panels, modes):
+        for corner, (frequency, gain, points) in corners.items():
+            axes.semilogx(frequency, gain, color=COLOURS[corner], linewidth=1)
+            axes.semilogx([tone for tone, _ in points], [value for _, value in points], "o", color=COLOURS[corner],
+                          markersize=4, markerfacecolor="none")
+        axes.semilogx(sweep, reference_gain_db(sweep, reference=reference), "k--", linewidth=0.8)
+        axes.set_title(title, fontsize=9)
+        axes.set_xlabel("frequency (Hz)", fontsize=8)
+        axes.tick_params(labelsize=7)
+        axes.grid(True, which="both", linewidth=0.3)
+    panels[0].set_ylabel("gain (dB)", fontsize=8)
+    panels[0].set_ylim(-60, 5)
+
+    # legend
+    keys = [Line2D([], [], color=COLOURS[corner], linewidth=1, label=f"model, {corner}") for corner in CORNERS]
+    keys += [Line2D([], [], color="k", marker="o", linestyle="none", markersize=4, markerfacecolor="none",
+                    label="transistors"),
+             Line2D([], [], color="k", linestyle="--", linewidth=0.8, label="reference H(z)")]
+    panels[0].legend(handles=keys, fontsize=6.5, frameon=False, loc="lower left")
+
     figure.tight_layout()
     figure.savefig(image)
     plt.close(figure)

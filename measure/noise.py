@@ -4,11 +4,20 @@ import os
 import re
 import sys
 
-import numpy as np
-
 BOLTZMANN = 1.380649e-23
 CAPACITORS = ("XCA", "XCB", "XC6", "XCIN1", "XC5", "XC4", "XC3", "XC7")
-FIGURES = ("unit_cap_ff", "out1_p1_uv", "out2_p1_uv", "out2_p2_uv")
+MODE_ARRAYS = {"XCA": "XCAH", "XCB": "XCBH", "XC6": "XC6L", "XCIN1": "XCIN1L", "XC5": "XC5L", "XC4": "XC4H",
+               "XC7": "XC7L"}  # suffix H is in only with FSEL high, L only with FSEL low
+ARRAY_SUFFIX = {"low": "L", "high": "H"}  # keyed by the FSEL level
+ESTIMATES = {"low": "output_uvrms", "high": "output_fsel_uvrms"}
+PHASES = ("out1_p1", "out2_p1", "out2_p2")
+
+
+def phase_figure(phase, mode):
+    return f"{phase}_fsel_uv" if mode == "high" else f"{phase}_uv"
+
+
+FIGURES = ("unit_cap_ff", *(phase_figure(phase, mode) for mode in ESTIMATES for phase in PHASES))
 
 
 class NoiseError(Exception):
@@ -17,21 +26,55 @@ class NoiseError(Exception):
 
 # INPUTS
 
-def capacitor_counts(text):
-    """Unit counts (m) of the network's capacitors in the tubscf_sc subcircuit."""
+def capacitor_arrays(text):
+    """Unit count (m) of every cap_mim_m3_1 instance in the tubscf_sc subcircuit."""
     body = re.search(r"(?ims)^\.subckt\s+tubscf_sc\b(.*?)^\.ends", text)
     if not body:
         raise NoiseError("no .subckt tubscf_sc in the netlist")
-    counts = {}
+
+    # Join continuation lines and drop comments before reading the instances.
+    lines = []
     for line in body[1].splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.lstrip().startswith("*") or not line.strip():
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+
+    arrays = {}
+    for line in lines:
         words = line.split()
-        if words and words[0].upper() in CAPACITORS and "cap_mim_m3_1" in line:
-            found = re.search(r"(?i)\bm\s*=\s*(\d+)\b", line)
-            if not found:
-                raise NoiseError(f"{words[0]} has no unit count m")
-            counts[words[0].upper()] = int(found[1])
-    if missing := [name for name in CAPACITORS if name not in counts]:
+        if "cap_mim_m3_1" not in line or not words[0].upper().startswith("X"):
+            continue
+        name = words[0].upper()
+        found = re.search(r"(?i)\bm\s*=\s*(\d+)\b", line)
+        if not found:
+            raise NoiseError(f"{name} has no unit count m")
+        if name in arrays:
+            raise NoiseError(f"{name} appears twice in tubscf_sc")
+        arrays[name] = int(found[1])
+    return arrays
+
+
+def capacitor_counts(text):
+    """Unit counts of the network's capacitors in each mode, keyed by the FSEL level."""
+    arrays = capacitor_arrays(text)
+    if missing := [name for name in (*CAPACITORS, *MODE_ARRAYS.values()) if name not in arrays]:
         raise NoiseError(f"tubscf_sc lacks {', '.join(missing)}")
+
+    # A mode array under any other name would be left out of both modes.
+    expected = set(MODE_ARRAYS.values())
+    if stray := [name for name in arrays if name not in expected and name[:-1] in CAPACITORS and name[-1] in "HL"]:
+        raise NoiseError(f"tubscf_sc has mode arrays {', '.join(stray)} that no mode expects")
+
+    counts = {}
+    for mode, suffix in ARRAY_SUFFIX.items():
+        counts[mode] = {}
+        for name in CAPACITORS:
+            extra = MODE_ARRAYS.get(name, "")
+            counts[mode][name] = arrays[name] + (arrays[extra] if extra.endswith(suffix) else 0)
     return counts
 
 
@@ -49,6 +92,14 @@ def printed_figures(text):
     if not all(math.isfinite(value) and value > 0 for value in figures.values()):
         raise NoiseError("a printed noise figure is not a positive number")
     return figures
+
+
+def mode_figures(figures, mode):
+    """The unit capacitance and the per-phase figures of one mode, under the FSEL-low names."""
+    chosen = {"unit_cap_ff": figures["unit_cap_ff"]}
+    for phase in PHASES:
+        chosen[f"{phase}_uv"] = figures[phase_figure(phase, mode)]
+    return chosen
 
 
 # ESTIMATE
@@ -102,8 +153,9 @@ def read(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.noise",
-                                     description="Output noise of the filter, estimated from the noise bench's log.")
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure.noise",
+        description="Output noise of the filter in each mode, estimated from the noise bench's log.")
     parser.add_argument("log", nargs="?", default="run.log", help="the deck's log, inside $SIGNOFF_DIR when relative")
     parser.add_argument("--netlist", default="cells.spice", help="the simulated cells, inside $SIGNOFF_DIR when relative")
     arguments = parser.parse_args(argv)
@@ -114,11 +166,13 @@ def main(argv=None):
             raise NoiseError("SIGNOFF_TEMP is not set")
         counts = capacitor_counts(read(os.path.join(folder, arguments.netlist)))
         figures = printed_figures(read(os.path.join(folder, arguments.log)))
-        noise = output_noise_uv(counts, figures, float(temperature))
+        estimates = [(name, output_noise_uv(counts[mode], mode_figures(figures, mode), float(temperature)))
+                     for mode, name in ESTIMATES.items()]
     except (NoiseError, ValueError) as error:
         print(f"measure.noise: {error}", file=sys.stderr)
         return 1
-    print(f"output_uvrms = {noise:.6g}")
+    for name, noise in estimates:
+        print(f"{name} = {noise:.6g}")
     return 0
 
 

@@ -121,8 +121,8 @@ def harmonic_bins(cycles, count):
     return sorted(bins - {0, cycles})
 
 
-def thd_db(samples, frequency, fs):
-    """Power in the harmonic bins over the fundamental's, in dB, from a coherent record."""
+def tone_spectrum(samples, frequency, fs):
+    """Amplitude of every bin of a coherent record, and the bin that holds the tone."""
     count = samples.size
     cycles = whole_number(frequency * count / fs, f"cycles of {frequency:g} Hz in the record")
     if not 0 < cycles < count / 2:
@@ -132,13 +132,56 @@ def thd_db(samples, frequency, fs):
         spectrum[count // 2] /= 2
 
     # An amplitude under 1 uV means the record holds no tone at this frequency.
-    fundamental = spectrum[cycles]
-    if fundamental < 1e-6:
+    if spectrum[cycles] < 1e-6:
         raise MeasureError(f"no tone at {frequency:g} Hz in the record")
-    distortion = np.sum(spectrum[harmonic_bins(cycles, count)] ** 2)
+    return spectrum, cycles
+
+
+def thd_db(samples, frequency, fs):
+    """Power in the harmonic bins over the fundamental's, in dB, from a coherent record.
+
+    In a record of one period every bin but DC and the tone's is a harmonic bin, so whatever has not
+    settled counts as distortion there. Longer records leave it in the residue.
+    """
+    spectrum, cycles = tone_spectrum(samples, frequency, fs)
+    distortion = np.sum(spectrum[harmonic_bins(cycles, samples.size)] ** 2)
     if distortion == 0:
         raise MeasureError("no harmonic in the record")
-    return 10 * math.log10(distortion / fundamental ** 2)
+    return 10 * math.log10(distortion / spectrum[cycles] ** 2)
+
+
+def harmonic_db(samples, frequency, fs, harmonic):
+    """Level of one harmonic against the fundamental, in dB, from the bin it folds into.
+
+    Any higher harmonic that folds into the same bin is counted with it.
+    """
+    spectrum, cycles = tone_spectrum(samples, frequency, fs)
+    count = samples.size
+    position = harmonic * cycles % count
+    position = min(position, count - position)
+    if position in (0, cycles):
+        where = "DC" if position == 0 else "the fundamental"
+        raise MeasureError(f"harmonic {harmonic} of {frequency:g} Hz folds onto {where}")
+    if spectrum[position] == 0:
+        raise MeasureError(f"no harmonic {harmonic} in the record")
+    return 20 * math.log10(spectrum[position] / spectrum[cycles])
+
+
+def residue_db(samples, frequency, fs):
+    """Power outside DC, the tone and its harmonic bins, over the fundamental's, in dB.
+
+    A record of one period has no such bin and fails.
+    """
+    spectrum, cycles = tone_spectrum(samples, frequency, fs)
+    count = samples.size
+    bins = sorted(set(range(1, count // 2 + 1)) - {cycles} - set(harmonic_bins(cycles, count)))
+    if not bins:
+        raise MeasureError(f"a record of {cycles} period(s) of {frequency:g} Hz in {count} samples has no bin "
+                           "outside the tone and its harmonics, so it shows no residue")
+    residue = np.sum(spectrum[bins] ** 2)
+    if residue == 0:
+        raise MeasureError("no residue in the record")
+    return 10 * math.log10(residue / spectrum[cycles] ** 2)
 
 
 def window_mean(time, values, start, stop):

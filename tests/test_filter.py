@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from measure.filter import main, reference_gain_db
+from measure.samples import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 FS = 5e6
@@ -19,12 +20,12 @@ TONES = {100e3: 0.98, 500e3: 0.71, 2e6: 0.0112}  # output gain at each input ton
 
 # SYNTHETIC RUN
 
-def synthetic_table(tones=TONES, supply_current=-2e-3):
-    starts = np.arange(round(STOP * FS)) / FS
+def synthetic_table(tones=TONES, supply_current=-2e-3, stop=STOP):
+    starts = np.arange(round(stop * FS)) / FS
     breakpoints = np.sort(np.concatenate([starts + 20e-9, starts + 21e-9, starts + 110e-9, starts + 111e-9]))
     levels = np.tile([0.0, VDD, VDD, 0.0], starts.size)
     rng = np.random.default_rng(3)
-    time = np.unique(np.concatenate(([0.0, STOP], breakpoints, rng.uniform(0, STOP, 20000))))
+    time = np.unique(np.concatenate(([0.0, stop], breakpoints, rng.uniform(0, stop, round(20000 * stop / STOP)))))
 
     src = np.full_like(time, VCM)
     vout = np.full_like(time, VCM)
@@ -36,13 +37,13 @@ def synthetic_table(tones=TONES, supply_current=-2e-3):
     return np.column_stack([time, src, vout, valid, current])
 
 
-def distorted_table(harmonics, fundamental=0.392):
-    """A 0.4 V tone at 100 kHz whose output carries the given harmonic amplitudes."""
-    rows = synthetic_table(tones={})
+def distorted_table(harmonics, fundamental=0.392, spur=0.0, stop=STOP):
+    """A 0.4 V tone at 100 kHz whose output carries the given harmonic amplitudes and a 150 kHz spur."""
+    rows = synthetic_table(tones={}, stop=stop)
     time = rows[:, 0]
     rows[:, 1] = VCM + 0.4 * np.sin(2 * np.pi * 100e3 * time)
     phase = 2 * np.pi * 100e3 * time - 0.8
-    rows[:, 2] = VCM + fundamental * np.sin(phase)
+    rows[:, 2] = VCM + fundamental * np.sin(phase) + spur * np.sin(2 * np.pi * 150e3 * time + 0.6)
     for harmonic, amplitude in harmonics.items():
         rows[:, 2] += amplitude * np.sin(harmonic * phase + 0.4)
     return rows
@@ -68,6 +69,17 @@ def figures(text):
                          [(100e3, -0.006, 5e-4), (500e3, -3.010, 5e-4), (2e6, -39.06, 5e-3)])
 def test_reference_gain(frequency, gain, tolerance):
     assert reference_gain_db(frequency) == pytest.approx(gain, abs=tolerance)
+
+
+@pytest.mark.parametrize("frequency, gain", [(50e3, -0.007), (125e3, -0.257), (250e3, -3.010), (500e3, -12.721),
+                                             (1e6, -26.472)])
+def test_fsel_high_reference_gain(frequency, gain):
+    assert reference_gain_db(frequency, reference="250k") == pytest.approx(gain, abs=5e-4)
+
+
+def test_unknown_reference_fails():
+    with pytest.raises(MeasureError, match="no reference 'nokit'"):
+        reference_gain_db(125e3, reference="nokit")
 
 
 # FIGURES
@@ -114,6 +126,67 @@ def test_thd_factor_of_two(run, capsys):
     double = figures(capsys.readouterr().out)["thd_db"]
     assert single == pytest.approx(20 * np.log10(1e-3 / 0.392), abs=0.01)
     assert double - single == pytest.approx(6.0206, abs=0.01)
+
+
+# FSEL-high bench: 125 kHz, 250 kHz and 1 MHz in 8 us, which holds one, two and eight periods
+FSEL_TONES = {125e3: 0.1, 250e3: -0.3, 1e6: -0.6}  # dB off the FSEL-high reference
+
+
+def fsel_table():
+    gains = {frequency: 10 ** ((reference_gain_db(frequency, reference="250k") + offset) / 20)
+             for frequency, offset in FSEL_TONES.items()}
+    return synthetic_table(tones=gains)
+
+
+FSEL_ARGUMENTS = ["filter.dat", "--settle", "6e-6", "--window", "8e-6", "--tone", "250e3", "gain_250k_fsel_db",
+                  "--error", "125e3", "passband_125k_fsel", "--error", "1e6", "stopband_1m_fsel"]
+
+
+def test_errors_against_the_fsel_high_reference(run, capsys):
+    write_table(run, fsel_table())
+    assert main([*FSEL_ARGUMENTS, "--reference", "250k"]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed == {"gain_250k_fsel_db": pytest.approx(-3.010 - 0.3, abs=0.002),
+                       "passband_125k_fsel": pytest.approx(0.1, abs=0.002),
+                       "stopband_1m_fsel": pytest.approx(0.6, abs=0.002)}
+
+
+def test_errors_against_the_fsel_low_reference(run, capsys):
+    # The same record against the 500 kHz reference: -0.157 dB at 125 kHz reads 0.142 dB off its -0.015 dB,
+    # and -27.072 dB at 1 MHz reads 12.92 dB off its -14.150 dB.
+    write_table(run, fsel_table())
+    assert main(FSEL_ARGUMENTS) == 0
+    printed = figures(capsys.readouterr().out)
+    for frequency, name in [(125e3, "passband_125k_fsel"), (1e6, "stopband_1m_fsel")]:
+        measured = reference_gain_db(frequency, reference="250k") + FSEL_TONES[frequency]
+        assert printed[name] == pytest.approx(abs(measured - reference_gain_db(frequency)), abs=0.002)
+    assert printed["passband_125k_fsel"] == pytest.approx(0.142, abs=0.002)
+    assert printed["stopband_1m_fsel"] == pytest.approx(12.92, abs=0.01)
+
+
+def test_unknown_reference_name_stops_the_command(run, capsys):
+    write_table(run, fsel_table())
+    with pytest.raises(SystemExit):
+        main([*FSEL_ARGUMENTS, "--reference", "125k"])
+    assert capsys.readouterr().out == ""
+
+
+# Two periods of 100 kHz from 5 us to 25 us: harmonics fall on even bins, the 150 kHz spur on bin 3.
+TWO_PERIODS = ["--settle", "5e-6", "--window", "20e-6"]
+DISTORTION = ["--thd", "100e3", "thd_db", "--hd2", "100e3", "hd2_db", "--hd3", "100e3", "hd3_db",
+              "--residue", "100e3", "residue_db"]
+
+
+@pytest.mark.parametrize("second, third", [(2e-3, 0.5e-3), (0.5e-3, 2e-3)])
+def test_distortion_figures_apart(run, capsys, second, third):
+    write_table(run, distorted_table({2: second, 3: third}, spur=3.92e-3, stop=25e-6))
+    assert main(["filter.dat", *TWO_PERIODS, *DISTORTION]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert list(printed) == ["thd_db", "hd2_db", "hd3_db", "residue_db"]
+    assert printed["thd_db"] == pytest.approx(10 * np.log10((second ** 2 + third ** 2) / 0.392 ** 2), abs=0.01)
+    assert printed["hd2_db"] == pytest.approx(20 * np.log10(second / 0.392), abs=0.01)
+    assert printed["hd3_db"] == pytest.approx(20 * np.log10(third / 0.392), abs=0.01)
+    assert printed["residue_db"] == pytest.approx(-40.0, abs=0.01)
 
 
 # FAILURES
@@ -181,6 +254,37 @@ def test_no_figure_when_one_fails(run, capsys):
     write_table(run, synthetic_table())
     expect_failure(["filter.dat", "--tone", "100e3", "gain_100k_db", "--tone", "150e3", "gain_150k_db"],
                    capsys, "not a whole number")
+
+
+def test_residue_of_one_period_fails(run, capsys):
+    write_table(run, distorted_table({2: 1e-3}))
+    expect_failure(["filter.dat", "--thd", "100e3", "thd_db", "--residue", "100e3", "residue_db"],
+                   capsys, "no bin outside the tone and its harmonics")
+
+
+@pytest.mark.parametrize("option", ["--hd2", "--hd3", "--residue"])
+def test_distortion_missing_file(run, capsys, option):
+    expect_failure(["filter.dat", *TWO_PERIODS, option, "100e3", "figure_db"], capsys, "No such file")
+
+
+@pytest.mark.parametrize("option", ["--hd2", "--hd3", "--residue"])
+def test_distortion_garbled_line(run, capsys, option):
+    path = write_table(run, distorted_table({2: 1e-3}, stop=25e-6))
+    lines = path.read_text().splitlines()
+    lines[900] = "1.0e-6 9.0e-01 9.0e-01 1.8 nan"
+    path.write_text("\n".join(lines) + "\n")
+    expect_failure(["filter.dat", *TWO_PERIODS, option, "100e3", "figure_db"], capsys, "nan or inf")
+
+
+def test_distortion_without_input_tone(run, capsys):
+    write_table(run, distorted_table({2: 1e-3}, stop=25e-6))
+    expect_failure(["filter.dat", *TWO_PERIODS, "--hd2", "150e3", "hd2_db"], capsys, "no input tone at 150000 Hz")
+
+
+def test_figure_named_twice(run, capsys):
+    with pytest.raises(SystemExit):
+        main(["filter.dat", "--thd", "100e3", "thd_db", "--hd3", "100e3", "thd_db"])
+    assert "figure named twice: thd_db" in capsys.readouterr().err
 
 
 def test_supply_not_given(run, capsys, monkeypatch):

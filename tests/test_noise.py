@@ -5,17 +5,22 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.noise import (BOLTZMANN, NoiseError, capacitor_counts, main, noise_gains, output_noise_uv,
+from measure.noise import (NoiseError, capacitor_counts, main, mode_figures, noise_gains, output_noise_uv,
                            printed_figures)
 
 ROOT = Path(__file__).resolve().parent.parent
 NETWORK = ROOT / "cells" / "tubscf_sc.spice"
+CASE = ROOT / "tests" / "cases" / "sc_modes.spice"
 LOG = """out_offset_mv = 0.05
 unit_cap_ff = 34.4
 out1_p1_uv = 240
 out2_p1_uv = 180
 out_offset_mv = 0.03
 out2_p2_uv = 170
+out_offset_mv = 0.04
+out1_p1_fsel_uv = 150
+out2_p1_fsel_uv = 110
+out2_p2_fsel_uv = 100
 """
 
 
@@ -29,14 +34,31 @@ def figures(scale=1.0, unit=34.4):
 
 # NETLIST AND LOG
 
-def test_counts_from_the_network():
-    found = counts()
-    assert found["XCA"] == 26 and found["XCB"] == 104 and found["XC3"] == 7 and found["XC7"] == 17
+def test_counts_of_both_modes_from_a_case():
+    # base plus the L arrays with FSEL low, base plus the H arrays with FSEL high; XC3 has no mode array
+    assert capacitor_counts(CASE.read_text()) == {
+        "low": {"XCA": 13, "XCB": 52, "XC6": 19, "XCIN1": 18, "XC5": 15, "XC4": 30, "XC3": 4, "XC7": 9},
+        "high": {"XCA": 20, "XCB": 172, "XC6": 11, "XCIN1": 10, "XC5": 9, "XC4": 45, "XC3": 4, "XC7": 6},
+    }
 
 
-def test_a_missing_branch_fails():
-    text = NETWORK.read_text().replace("XC7 ", "XD7 ")
-    with pytest.raises(NoiseError, match="XC7"):
+@pytest.mark.parametrize("name", ["XC7", "XC5L", "XCBH"])
+def test_a_missing_array_fails(name):
+    text = CASE.read_text().replace(f"{name} ", "XD9 ")
+    with pytest.raises(NoiseError, match=f"lacks {name}$"):
+        capacitor_counts(text)
+
+
+def test_a_mode_array_no_mode_expects_fails():
+    stray = "XC3H C3H_T C3H_B sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=2 mult=2\n"
+    text = CASE.read_text().replace(".ends tubscf_sc", stray + ".ends tubscf_sc")
+    with pytest.raises(NoiseError, match="XC3H"):
+        capacitor_counts(text)
+
+
+def test_an_array_without_count_fails():
+    text = CASE.read_text().replace("m=8 mult=8\nXCIN1 ", "mult=8\nXCIN1 ")
+    with pytest.raises(NoiseError, match="XC6L has no unit count"):
         capacitor_counts(text)
 
 
@@ -46,11 +68,20 @@ def test_no_network_fails():
 
 
 def test_printed_figures_take_the_last_value():
-    assert printed_figures(LOG + "out2_p2_uv = 171\n")["out2_p2_uv"] == 171
+    assert printed_figures(LOG + "out2_p2_fsel_uv = 101\n")["out2_p2_fsel_uv"] == 101
+
+
+def test_each_mode_takes_its_own_figures():
+    printed = printed_figures(LOG)
+    low = {"unit_cap_ff": 34.4, "out1_p1_uv": 240, "out2_p1_uv": 180, "out2_p2_uv": 170}
+    high = {"unit_cap_ff": 34.4, "out1_p1_uv": 150, "out2_p1_uv": 110, "out2_p2_uv": 100}
+    assert mode_figures(printed, "low") == low
+    assert mode_figures(printed, "high") == high
 
 
 @pytest.mark.parametrize("broken", [LOG.replace("out2_p1_uv = 180\n", ""), LOG.replace("= 180", "= none"),
-                                    LOG.replace("= 180", "= -180")])
+                                    LOG.replace("= 180", "= -180"), LOG.replace("out2_p2_fsel_uv = 100\n", ""),
+                                    LOG.replace("= 110", "= nan")])
 def test_a_missing_or_garbled_figure_fails(broken):
     with pytest.raises(NoiseError):
         printed_figures(broken)
@@ -73,21 +104,26 @@ def frequency_domain_gains(found, points=4096):
     return totals
 
 
-def test_gains_match_the_frequency_domain():
-    found = counts()
+@pytest.mark.parametrize("mode", ["low", "high"])
+def test_gains_match_the_frequency_domain(mode):
+    found = counts()[mode]
     for direct, spectral in zip(noise_gains(found), frequency_domain_gains(found)):
         assert direct == pytest.approx(spectral, rel=1e-6)
 
 
 def test_gains_differ_by_state():
-    gain_u, gain_y = noise_gains(counts())
+    gain_u, gain_y = noise_gains(counts()["low"])
     assert gain_u != pytest.approx(gain_y, rel=0.05)
 
 
 # ESTIMATE
 
-# Unit counts of the network as built, typed here so that the known answer below stays fixed
-NETWORK_COUNTS = {"XCA": 26, "XCB": 104, "XC6": 37, "XCIN1": 35, "XC5": 29, "XC4": 61, "XC3": 7, "XC7": 17}
+# Unit counts of the network as built, typed here so that the known answers below stay fixed
+NETWORK_COUNTS = {
+    "low": {"XCA": 26, "XCB": 104, "XC6": 37, "XCIN1": 35, "XC5": 29, "XC4": 61, "XC3": 7, "XC7": 17},
+    "high": {"XCA": 39, "XCB": 349, "XC6": 22, "XCIN1": 20, "XC5": 19, "XC4": 90, "XC3": 7, "XC7": 11},
+}
+QUIET = {"unit_cap_ff": 34.4, "out1_p1_uv": 0.0, "out2_p1_uv": 0.0, "out2_p2_uv": 0.0}
 
 
 def test_sampled_charge_alone_gives_kt_over_c():
@@ -99,10 +135,24 @@ def test_sampled_charge_alone_gives_kt_over_c():
     # 1.20466e-7 * 85 / 104^2 = 9.46707e-10 V^2.
     held_u = 3.06552e-9
     held_y = 9.46707e-10
-    quiet = {"unit_cap_ff": 34.4, "out1_p1_uv": 0.0, "out2_p1_uv": 0.0, "out2_p2_uv": 0.0}
-    gain_u, gain_y = noise_gains(NETWORK_COUNTS)
+    gain_u, gain_y = noise_gains(NETWORK_COUNTS["low"])
     expected_uv = 1e6 * math.sqrt(gain_u * held_u + gain_y * held_y)
-    assert output_noise_uv(NETWORK_COUNTS, quiet, 27.0) == pytest.approx(expected_uv, rel=2e-5)
+    assert output_noise_uv(NETWORK_COUNTS["low"], QUIET, 27.0) == pytest.approx(expected_uv, rel=2e-5)
+
+
+def test_sampled_charge_alone_with_fsel_high():
+    # With FSEL high, amplifier 1 takes CIN1 + C5 + C6 = 20 + 19 + 22 = 61 units onto CA + C6 = 39 + 22 = 61
+    # units: 1.20466e-7 / 61 = 1.97485e-9 V^2. Amplifier 2 takes C4 + C3 + C7 = 90 + 7 + 11 = 108 units onto
+    # CB = 349 units: 1.20466e-7 * 108 / 349^2 = 1.06816e-10 V^2.
+    # 1/(1 + K6) = 39/61, K5/(1 + K6) = 19/61 and K4 = 90/349 put Y's poles at 1 - 1.559021/z + 0.639344/z^2,
+    # whose impulse response carries (1 + a2) / ((1 - a2)((1 + a2)^2 - a1^2)) = 17.6933. An error in U reaches
+    # Y through -K4, so 0.0665017 * 17.6933 = 1.17664. One in Y passes 1 - 0.639344/z, so
+    # 17.6933 * (1 + 0.639344^2 - 2 * 0.639344 * 1.559021 / 1.639344) = 3.40993.
+    gain_u, gain_y = noise_gains(NETWORK_COUNTS["high"])
+    assert (gain_u, gain_y) == (pytest.approx(1.17664, rel=1e-5), pytest.approx(3.40993, rel=1e-5))
+    expected_uv = 1e6 * math.sqrt(1.17664 * 1.97485e-9 + 3.40993 * 1.06816e-10)
+    assert expected_uv == pytest.approx(51.845, abs=0.001)
+    assert output_noise_uv(NETWORK_COUNTS["high"], QUIET, 27.0) == pytest.approx(expected_uv, rel=2e-5)
 
 
 def test_network_counts_are_those_built():
@@ -110,13 +160,13 @@ def test_network_counts_are_those_built():
 
 
 def test_scaling_every_source_by_two_doubles_the_output():
-    found = counts()
+    found = counts()["low"]
     base = output_noise_uv(found, figures(), 27.0)
     assert output_noise_uv(found, figures(scale=2.0, unit=34.4 / 4), 27.0) == pytest.approx(2 * base, rel=1e-9)
 
 
 def test_each_phase_figure_counts():
-    found = counts()
+    found = counts()["low"]
     base = output_noise_uv(found, figures(), 27.0)
     for name in ("out1_p1_uv", "out2_p1_uv", "out2_p2_uv"):
         louder = figures() | {name: 2 * figures()[name]}
@@ -134,17 +184,38 @@ def run(tmp_path, monkeypatch):
     return tmp_path
 
 
-def test_command_prints_the_estimate(run, capsys):
+def test_command_prints_both_estimates(run, capsys):
     assert main([]) == 0
-    name, value = capsys.readouterr().out.strip().split(" = ")
-    assert name == "output_uvrms"
-    assert float(value) == pytest.approx(output_noise_uv(counts(), printed_figures(LOG), 27.0), rel=1e-5)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["output_uvrms", "output_fsel_uvrms"]
+    figures_printed = printed_figures(LOG)
+    for mode, name in [("low", "output_uvrms"), ("high", "output_fsel_uvrms")]:
+        expected = output_noise_uv(counts()[mode], mode_figures(figures_printed, mode), 27.0)
+        assert float(printed[name]) == pytest.approx(expected, rel=1e-5)
+    assert float(printed["output_fsel_uvrms"]) < float(printed["output_uvrms"])
 
 
 def test_command_fails_without_its_log(run, capsys):
     (run / "run.log").unlink()
     assert main([]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_command_fails_without_the_fsel_high_figures(run, capsys):
+    (run / "run.log").write_text(LOG.split("out1_p1_fsel_uv")[0])
+    assert main([]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "out1_p1_fsel_uv, out2_p1_fsel_uv, out2_p2_fsel_uv" in output.err
+
+
+def test_command_fails_without_a_mode_array(run, capsys):
+    text = (run / "cells.spice").read_text()
+    (run / "cells.spice").write_text(text.replace("XC4H ", "XC4X "))
+    assert main([]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "lacks XC4H" in output.err
 
 
 def test_command_fails_without_a_temperature(run, monkeypatch, capsys):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.samples import (MeasureError, falling_edges, harmonic_bins, sample, sample_instants, thd_db,
-                             tone_gain_db, window_mean)
+from measure.samples import (MeasureError, falling_edges, harmonic_bins, harmonic_db, residue_db, sample,
+                             sample_instants, thd_db, tone_gain_db, window_mean)
 
 FS = 5e6
 PERIOD = 1 / FS
@@ -191,6 +191,85 @@ def test_thd_no_tone():
 def test_thd_tone_at_nyquist():
     with pytest.raises(MeasureError, match="fs/2"):
         thd_db(harmonic_record(50, 25, {}), 2.5e6, FS)
+
+
+# SEPARATE HARMONICS AND RESIDUE
+
+def spur_record(count, cycles, amplitudes, spur_bin, spur=4e-3):
+    """A harmonic record with one more tone on a bin that no harmonic folds into."""
+    n = np.arange(count)
+    return harmonic_record(count, cycles, amplitudes) + spur * np.sin(2 * np.pi * spur_bin * n / count + 1.1)
+
+
+def test_spur_between_harmonics_stays_out_of_thd():
+    # Eight periods of 100 kHz in 400 samples put the harmonics on bins 16, 24 and so on, and the spur on
+    # bin 12 (150 kHz) lies between them.
+    record = spur_record(400, 8, {2: 2e-3, 3: 1e-3}, spur_bin=12)
+    assert 12 not in harmonic_bins(8, 400)
+    assert thd_db(record, 100e3, FS) == pytest.approx(10 * np.log10((2e-3 ** 2 + 1e-3 ** 2) / 0.4 ** 2), abs=1e-6)
+    assert residue_db(record, 100e3, FS) == pytest.approx(-40.0, abs=1e-6)
+
+
+def test_spur_counts_as_harmonic_in_one_period():
+    # In one period the same spur lands on a harmonic bin, which is why the benches record more.
+    record = spur_record(50, 1, {2: 2e-3, 3: 1e-3}, spur_bin=5)
+    expected = 10 * np.log10((2e-3 ** 2 + 1e-3 ** 2 + 4e-3 ** 2) / 0.4 ** 2)
+    assert thd_db(record, 100e3, FS) == pytest.approx(expected, abs=1e-6)
+
+
+def test_unsettled_exponential_is_mostly_residue():
+    # A decaying start spreads over every bin; over eight periods the harmonic bins take little of it.
+    n = np.arange(400)
+    clean = harmonic_record(400, 8, {2: 2e-3, 3: 1e-3})
+    unsettled = clean + 0.02 * np.exp(-n / 10)
+    assert thd_db(unsettled, 100e3, FS) - thd_db(clean, 100e3, FS) < 2.0
+    assert residue_db(unsettled, 100e3, FS) > thd_db(unsettled, 100e3, FS)
+    assert residue_db(clean, 100e3, FS) < -200
+
+
+@pytest.mark.parametrize("second, third", [(4e-3, 1e-3), (1e-3, 4e-3)])
+def test_second_and_third_read_apart(second, third):
+    record = harmonic_record(400, 8, {2: second, 3: third})
+    assert harmonic_db(record, 100e3, FS, 2) == pytest.approx(20 * np.log10(second / 0.4), abs=1e-6)
+    assert harmonic_db(record, 100e3, FS, 3) == pytest.approx(20 * np.log10(third / 0.4), abs=1e-6)
+
+
+def test_harmonic_factor_of_two():
+    single = harmonic_db(harmonic_record(400, 8, {2: 2e-3}), 100e3, FS, 2)
+    double = harmonic_db(harmonic_record(400, 8, {2: 4e-3}), 100e3, FS, 2)
+    assert single == pytest.approx(-46.0206, abs=1e-4)
+    assert double - single == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_harmonics_above_nyquist_fold():
+    # 1.5 MHz at 5 MHz: the second harmonic, 3 MHz, folds to 2 MHz (bin 40 of 100), the third, 4.5 MHz, to
+    # 500 kHz (bin 10).
+    n = np.arange(100)
+    record = 0.4 * np.sin(2 * np.pi * 30 * n / 100) + 2e-3 * np.sin(2 * np.pi * 40 * n / 100)
+    record += 1e-3 * np.sin(2 * np.pi * 10 * n / 100)
+    assert harmonic_db(record, 1.5e6, FS, 2) == pytest.approx(20 * np.log10(2e-3 / 0.4), abs=1e-6)
+    assert harmonic_db(record, 1.5e6, FS, 3) == pytest.approx(20 * np.log10(1e-3 / 0.4), abs=1e-6)
+
+
+def test_harmonic_on_dc_or_fundamental_fails():
+    # a tone at fs/3: its second harmonic folds onto itself and its third onto DC
+    record = harmonic_record(30, 10, {})
+    with pytest.raises(MeasureError, match="folds onto the fundamental"):
+        harmonic_db(record, 5e6 / 3, FS, 2)
+    with pytest.raises(MeasureError, match="folds onto DC"):
+        harmonic_db(record, 5e6 / 3, FS, 3)
+
+
+def test_residue_of_one_period_fails():
+    with pytest.raises(MeasureError, match="no bin outside the tone and its harmonics"):
+        residue_db(harmonic_record(50, 1, {2: 1e-3}), 100e3, FS)
+
+
+def test_residue_and_harmonic_need_a_tone():
+    with pytest.raises(MeasureError, match="no tone at 100000 Hz"):
+        residue_db(np.full(400, VCM), 100e3, FS)
+    with pytest.raises(MeasureError, match="no tone at 100000 Hz"):
+        harmonic_db(harmonic_record(400, 8, {2: 1e-3}, fundamental=0.0), 100e3, FS, 2)
 
 
 # AVERAGE
