@@ -1,4 +1,4 @@
-tubscf clock generator into the switch network, phases, gaps, order, strobe and HOLD at the clock edges
+tubscf clock generator into the switch network, phases, gaps, order, strobe, HOLD and FSEL retiming
 .param vdd=1.8 vcm=0.9
 .include ../cells/tubscf_sc.spice
 .include ../cells/tubscf_clkgen.spice
@@ -39,12 +39,27 @@ VHOLDSRC holdsrc 0 pwl(0 {vdd}
 + 4151n {vdd} 4152n 0 4351n 0 4352n {vdd})
 XHOLDDRV holdsrc 0 0 vdd vdd hold sky130_fd_sc_hd__inv_1
 
-XDUT clk hold p1 p1b p1d p1db p2 p2b p2d p2db valid vdd 0 tubscf_clkgen
+* FSEL DRIVE
+* Times are edge midpoints, as for HOLD. Two changes come with the clock running and the master open,
+* one during the last HOLD, and one during p1 with the master closed. They come late in the run, so the
+* clean periods and most HOLD cases still run in the 500 kHz mode.
+*   rise 3613.7 CLK low, after the release at 3550.3
+*   fall 4027.3 CLK low, after the release at 3950.7
+*   rise 4237.3 in the HOLD from 4151.5 to 4351.5
+*   fall 4517.3 CLK high
+VFSELSRC fselsrc 0 pwl(0 0
++ 3613.2n 0 3614.2n {vdd}
++ 4026.8n {vdd} 4027.8n 0
++ 4236.8n 0 4237.8n {vdd}
++ 4516.8n {vdd} 4517.8n 0)
+XFSELDRV fselsrc 0 0 vdd vdd fsel sky130_fd_sc_hd__buf_2
+
+XDUT clk hold fsel p1 p1b p1d p1db p2 p2b p2d p2db valid m250 m500 vdd 0 tubscf_clkgen
 
 * PHASE LOADS
 * The network itself loads the lines, since a switch's gate charge depends on where its channel forms.
 * Its signal nodes are held at VCM, where the switches sit in operation.
-XSC vcm vcm vcm vcm vcm vcm p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 tubscf_sc
+XSC vcm vcm vcm vcm vcm vcm p1 p1b p1d p1db p2 p2b p2d p2db m250 m500 vdd 0 tubscf_sc
 
 * TOP-LEVEL WIRE LOADS
 CWP1 p1 0 40f
@@ -55,13 +70,15 @@ CWP2 p2 0 40f
 CWP2B p2b 0 40f
 CWP2D p2d 0 40f
 CWP2DB p2db 0 40f
+CWM250 m250 0 60f
+CWM500 m500 0 60f
 
 * ADC STROBE INPUT
 CVALID valid 0 50f
 
 .control
 set num_threads=1
-save vdd clk hold p1 p1b p1d p1db p2 p2b p2d p2db valid
+save vdd clk hold fsel p1 p1b p1d p1db p2 p2b p2d p2db valid m250 m500
 * A maximum step of 0.2 ns leaves the edges to the truncation-error control. Against a 50 ps maximum
 * the figures moved by under 5 ps, and the run took under half the time.
 tran 20p 4.74u 0 0.2n
@@ -350,5 +367,183 @@ end
 let settle_ns = 1e9*settle_largest
 echo "hold_settle_ns = $&settle_ns"
 echo "hold_ok = $&hold_ok"
+
+* MODE LINES
+* Each FSEL change must move each mode line exactly once, M250 the same way as FSEL and M500 the other
+* way, from its rail to the other rail before the next change. The register powers up in whatever state
+* the operating point gives, so lines that start against FSEL count as one more change at time zero,
+* which the first p2d fall must correct. Any other count, sense or runt prints margins of -1000 ns, a
+* skew of 1000 ns and mode_hold_ok = 0. Such a transition is found by counting, so that no measure fails.
+* A change made during HOLD must leave both lines within 10 % of their rails until P2D first falls
+* through 50 % after the release, and must reach the new rails before P2D next rises.
+define rises_inside(x, w) mean(w[1,points-1]*(x[1,points-1] - x[0,points-2] + abs(x[1,points-1] - x[0,points-2]))/2)*(points - 1)
+let active2d = larger(v(p2d) - low, high - v(p2db))
+let last_time = time[points - 1]
+let state = v(fsel) gt mid
+let changes = rises(state)
+let state = v(fsel) le mid
+let changes = changes + rises(state)
+if v(fsel)[0] > mid
+  let start_wrong = v(m250)[0] lt mid
+else
+  let start_wrong = v(m500)[0] lt mid
+end
+let first = 1 - start_wrong
+let lines_ok = changes gt 0.5
+foreach line m250 m500
+  let state = v($line) gt mid
+  let crossings = rises(state)
+  let state = v($line) le mid
+  let crossings = crossings + rises(state)
+  if abs(crossings - changes - start_wrong) > 0.5
+    let lines_ok = 0
+  end
+end
+
+let start_least = 1
+let end_least = 1
+let skew_largest = 0
+let hold_changes = 0
+let mode_hold_ok = 1
+let count = first
+while count <= changes
+  let change_at = 0
+  if count > 0
+    meas tran change_at when v(fsel)=$&mid cross=$&count > /dev/null
+  end
+  let next_at = last_time
+  let following = count + 1
+  if following <= changes
+    meas tran next_at when v(fsel)=$&mid cross=$&following > /dev/null
+  end
+  let probe_at = change_at + 2e-9
+  let level = 0
+  meas tran level find v(fsel) at=$&probe_at > /dev/null
+  if level > mid
+    set up = m250
+    set down = m500
+  else
+    set up = m500
+    set down = m250
+  end
+
+  * one clean transition inside the window
+  let inside = (time gt change_at) * (time lt next_at)
+  let state = v($up) gt mid
+  let faults = abs(rises_inside(state, inside) - 1)
+  let state = v($up) lt mid
+  let faults = faults + rises_inside(state, inside)
+  let state = v($up) gt high
+  let faults = faults + (rises_inside(state, inside) lt 0.5)
+  let state = v($down) lt mid
+  let faults = faults + abs(rises_inside(state, inside) - 1)
+  let state = v($down) gt mid
+  let faults = faults + rises_inside(state, inside)
+  let state = v($down) lt low
+  let faults = faults + (rises_inside(state, inside) lt 0.5)
+  let level = high
+  meas tran level find v($up) at=$&change_at > /dev/null
+  let faults = faults + (level gt low)
+  let level = low
+  meas tran level find v($down) at=$&change_at > /dev/null
+  let faults = faults + (level lt high)
+  if faults > 0.5
+    let lines_ok = 0
+  end
+
+  let settled = next_at
+  if faults < 0.5
+    let up_mid = 0
+    let down_mid = 0
+    meas tran up_mid when v($up)=$&mid rise=1 td=$&change_at > /dev/null
+    meas tran down_mid when v($down)=$&mid fall=1 td=$&change_at > /dev/null
+    let up_leave = 0
+    let down_leave = 0
+    meas tran up_leave when v($up)=$&low rise=last from=$&change_at to=$&up_mid > /dev/null
+    meas tran down_leave when v($down)=$&high fall=last from=$&change_at to=$&down_mid > /dev/null
+    let leave = smaller(up_leave, down_leave)
+    let up_reach = 0
+    let down_reach = 0
+    meas tran up_reach when v($up)=$&high rise=1 td=$&up_mid > /dev/null
+    meas tran down_reach when v($down)=$&low fall=1 td=$&down_mid > /dev/null
+    let settled = larger(up_reach, down_reach)
+
+    * start against the p2d group
+    let level = 0
+    meas tran level find active2d at=$&leave > /dev/null
+    let p2d_off = next_at
+    if level > 0
+      meas tran p2d_off when active2d=0 fall=1 td=$&leave > /dev/null
+    else
+      meas tran p2d_off when active2d=0 fall=last from=0 to=$&leave > /dev/null
+    end
+    if leave - p2d_off < start_least
+      let start_least = leave - p2d_off
+    end
+
+    * end against the p1 early group
+    let level = 0
+    meas tran level find early1 at=$&settled > /dev/null
+    let p1_on = 0
+    if level > 0
+      meas tran p1_on when early1=0 rise=last from=0 to=$&settled > /dev/null
+    else
+      meas tran p1_on when early1=0 rise=1 td=$&settled > /dev/null
+    end
+    if p1_on - settled < end_least
+      let end_least = p1_on - settled
+    end
+
+    if abs(up_mid - down_mid) > skew_largest
+      let skew_largest = abs(up_mid - down_mid)
+    end
+  end
+
+  * change made during HOLD
+  let level = 0
+  meas tran level find v(hold) at=$&change_at > /dev/null
+  if level > mid
+    let hold_changes = hold_changes + 1
+    let release = 0
+    let edge = 0
+    let reopen = 0
+    meas tran release when v(hold)=$&mid fall=1 td=$&change_at > /dev/null
+    meas tran edge when v(p2d)=$&mid fall=1 td=$&release > /dev/null
+    meas tran reopen when v(p2d)=$&mid rise=1 td=$&edge > /dev/null
+    let up_before = high
+    let down_before = low
+    meas tran up_before max v($up) from=$&change_at to=$&edge > /dev/null
+    meas tran down_before min v($down) from=$&change_at to=$&edge > /dev/null
+    if up_before > low
+      let mode_hold_ok = 0
+    end
+    if down_before < high
+      let mode_hold_ok = 0
+    end
+    if settled >= reopen
+      let mode_hold_ok = 0
+    end
+  end
+  let count = count + 1
+end
+
+if hold_changes < 0.5
+  let mode_hold_ok = 0
+end
+if lines_ok < 0.5
+  let start_least = -1e-6
+  let end_least = -1e-6
+  let skew_largest = 1e-6
+  let mode_hold_ok = 0
+end
+let transitions = changes + start_wrong
+let mode_start_ns = 1e9*start_least
+let mode_end_ns = 1e9*end_least
+let mode_skew_ns = 1e9*skew_largest
+echo "mode_transitions = $&transitions"
+echo "mode_start_margin_ns = $&mode_start_ns"
+echo "mode_end_margin_ns = $&mode_end_ns"
+echo "mode_skew_ns = $&mode_skew_ns"
+echo "mode_hold_ok = $&mode_hold_ok"
 .endc
 .end

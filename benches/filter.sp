@@ -29,6 +29,10 @@ XDUT vin vout valid atest clk ibias vcm 0 0 0 0 0 0 vdd 0 tubscf
 * START WITH THE VIRTUAL GROUNDS AT VCM
 * the integrators have no DC path, so the operating point is otherwise undefined; outputs start there too
 .ic v(xdut.inn1)={vcm} v(xdut.inn2)={vcm} v(xdut.out1)={vcm} v(vout)={vcm}
+* FSEL register as the first p2d edge leaves it, and the phase lines in p1, where CLK starts; without
+* them the operating point at slow_cold needs the transient fallback
+.ic v(xdut.xclk.retime_master)={vdd} v(xdut.xclk.retime_slave)=0
+.ic v(xdut.p1)={vdd} v(xdut.p1d)={vdd} v(xdut.p1b)=0 v(xdut.p1db)=0 v(xdut.p2)=0 v(xdut.p2d)=0 v(xdut.p2b)={vdd} v(xdut.p2db)={vdd}
 
 * LOADS
 CADC vout 0 2p
@@ -37,6 +41,8 @@ CPAD atest 0 10p
 RMETER atest 0 10meg
 
 .save v(src) v(vout) v(valid) i(vdd)
+* KLU takes about 12 % less time than the default solver, with the same samples to 3 uV (design notes)
+.option klu
 .tran 0.5n 15u
 
 .control

@@ -27,6 +27,10 @@ XDUT vin vout valid atest clk ibias vcm 0 0 0 0 0 vdd vdd 0 tubscf
 
 * START WITH THE VIRTUAL GROUNDS AT VCM
 .ic v(xdut.inn1)={vcm} v(xdut.inn2)={vcm} v(xdut.out1)={vcm} v(vout)={vcm}
+* FSEL register as the first p2d edge leaves it, and the phase lines in p1, where CLK starts; without
+* them the operating point at slow_cold needs the transient fallback
+.ic v(xdut.xclk.retime_master)=0 v(xdut.xclk.retime_slave)={vdd}
+.ic v(xdut.p1)={vdd} v(xdut.p1d)={vdd} v(xdut.p1b)=0 v(xdut.p1db)=0 v(xdut.p2)=0 v(xdut.p2d)=0 v(xdut.p2b)={vdd} v(xdut.p2db)={vdd}
 
 * LOADS
 CADC vout 0 2p
@@ -36,6 +40,8 @@ RMETER atest 0 10meg
 
 .save v(src) v(vout) v(valid) i(vdd) v(xdut.out1)
 * 5 ns maximum step, because the print step alone would cap every step at that value
+* KLU takes about 12 % less time than the default solver, with the same samples to 3 uV (design notes)
+.option klu
 .tran 0.5n 9u 0 5n
 
 .control

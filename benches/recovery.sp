@@ -26,6 +26,10 @@ XDUT vin vout valid atest clk ibias vcm 0 0 0 0 0 0 vdd 0 tubscf
 * START FROM OPPOSITE RAILS
 * The virtual grounds start at VCM, so both integrating capacitors start charged to about 0.9 V.
 .ic v(xdut.inn1)={vcm} v(xdut.inn2)={vcm} v(xdut.out1)={high*vdd} v(vout)={(1-high)*vdd}
+* FSEL register as the first p2d edge leaves it, and the phase lines in p1, where CLK starts; without
+* them the operating point at slow_cold needs the transient fallback
+.ic v(xdut.xclk.retime_master)={vdd} v(xdut.xclk.retime_slave)=0
+.ic v(xdut.p1)={vdd} v(xdut.p1d)={vdd} v(xdut.p1b)=0 v(xdut.p1db)=0 v(xdut.p2)=0 v(xdut.p2d)=0 v(xdut.p2b)={vdd} v(xdut.p2db)={vdd}
 
 * LOADS
 CADC vout 0 2p
@@ -35,6 +39,8 @@ RMETER atest 0 10meg
 
 .save v(vout) v(valid) v(vcm_source) v(xdut.out1)
 * 5 ns maximum step, because the print step alone would cap every step at that value
+* KLU takes about 12 % less time than the default solver, with the same samples to 3 uV (design notes)
+.option klu
 .tran 0.5n 8u 0 5n
 
 * OUT1 HIGH AND VOUT LOW, THEN THE OTHER WAY ROUND

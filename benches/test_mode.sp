@@ -51,6 +51,10 @@ XDUT vin vout valid atest clk ibias vcm hold fb1 fb2 sel1 sel2 fsel vdd 0 tubscf
 * START WITH THE VIRTUAL GROUNDS AT VCM
 * the integrators have no DC path, so the operating point is otherwise undefined; outputs start there too
 .ic v(xdut.inn1)={vcm} v(xdut.inn2)={vcm} v(xdut.out1)={vcm} v(vout)={vcm}
+* FSEL register as the first p2d edge leaves it, and the phase lines in p1, where CLK starts; without
+* them the operating point at slow_cold needs the transient fallback
+.ic v(xdut.xclk.retime_master)={vdd} v(xdut.xclk.retime_slave)=0
+.ic v(xdut.p1)={vdd} v(xdut.p1d)={vdd} v(xdut.p1b)=0 v(xdut.p1db)=0 v(xdut.p2)=0 v(xdut.p2d)=0 v(xdut.p2b)={vdd} v(xdut.p2db)={vdd}
 
 * LOADS, A TESTER'S METER ON ATEST
 CADC vout 0 2p
@@ -63,6 +67,8 @@ RMETER atest 0 10meg
 * settled levels, so the default reltol serves them and halves the run time (the same figures to 0.01 uV at
 * slow_cold as with the project's 1e-4).
 .option reltol=1e-3
+* KLU takes about 12 % less time than the default solver, with the same samples to 3 uV (design notes)
+.option klu
 .tran 1n 8.2u 0 10n
 
 * ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present, which nearly

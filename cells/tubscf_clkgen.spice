@@ -129,11 +129,13 @@ XRSB retime_slave_b retime_slave_k VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.42 lnm
 XRSK retime_slave_k retime_slave P2D P2DB VDD VSS tubscf_tgate wn=0.42 wp=0.84 $ closes the slave loop while p2d is on
 
 * MODE LINES
-* Each line drives about 1.5 pF of mode-switch gates. Three stages from each side of the slave keep the
-* two lines within 0.1 ns of each other, so an array is never joined and tied to VCM for long.
+* Each line drives about 1.5 pF of mode-switch gates. Equal chains from the two sides of the slave keep the
+* lines' crossings within about 0.1 ns of each other, so an array is never joined and tied to VCM for long.
+* The slave opens while P2DB is still rising, so the lines leave their rails only 0.13 ns after the p2d
+* group is off at fast_hot. A slower first stage moved them later but spread the two lines by 0.4 to 1.4 ns.
 XM250A retime_slave_b m250a VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ fanout of about 4
 XM250B m250a m250b VDD VSS tubscf_clkgen_inv wn=4 wp=10 $ as XM250A
-XM250C m250b M250 VDD VSS tubscf_clkgen_inv wn=16 wp=40 $ the 1.5 pF line in about 0.5 ns
+XM250C m250b M250 VDD VSS tubscf_clkgen_inv wn=16 wp=40 $ line driver
 XM500A retime_slave m500a VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ as XM250A
 XM500B m500a m500b VDD VSS tubscf_clkgen_inv wn=4 wp=10 $ as XM250B
 XM500C m500b M500 VDD VSS tubscf_clkgen_inv wn=16 wp=40 $ as XM250C
