@@ -2,12 +2,12 @@ tubscf datasheet
 ================
 
 tubscf is a second-order switched-capacitor low-pass filter for SKY130 at 1.8 V, delivered as a hard macro.
-It has a Butterworth response with its -3 dB point at 500 kHz from a 5 MHz clock, and is meant as the
-anti-alias stage ahead of the ADC of a sensor readout. Two stray-insensitive integrators, each on a
-slew-balanced two-stage Miller amplifier, form a Fleischer-Laker biquad that is damped around amplifier 1.
-A test mode stops the clocks, closes one amplifier in unity feedback and routes its output to ATEST, so that
-a production tester can read each amplifier's offset. A small synthesised sequencer, loaded by an 8-bit
-serial word, drives the test mode.
+It has a Butterworth response with its -3 dB point at 500 kHz from a 5 MHz clock, or at 250 kHz from the
+same clock with FSEL high, and is meant as the anti-alias stage ahead of the ADC of a sensor readout. Two
+stray-insensitive integrators, each on a slew-balanced two-stage Miller amplifier, form a Fleischer-Laker
+biquad that is damped around amplifier 1. A test mode stops the clocks, closes one amplifier in unity
+feedback and routes its output to ATEST, so that a production tester can read each amplifier's offset. A
+small synthesised sequencer, loaded by an 8-bit serial word, drives the test mode and FSEL.
 
 Block diagram
 -------------
@@ -16,19 +16,37 @@ Block diagram
 
               CLK ──► clock generator ──► p1 p1d p2 p2d ──────────────────────┐
              HOLD ──►  (HOLD forces every phase low)  └──► VALID            │
+             FSEL ──►  (retimed at p2d's falling edge) ──► mode lines ──────┤
                                                                             ▼
     VIN ──► ┌─────────────────────── switched-capacitor network ──────────────┐
             │ input and loop caps ─► [INN1 ◄ amp 1 ► OUT1] ─► coupling cap ─► │
             │ damping cap around amp 1     [INN2 ◄ amp 2 ► OUT2] ─────────────┼──► VOUT
-            │ integrating caps CA (26 units) and CB (104 units)               │
+            │ integrating caps CA (26 or 39 units), CB (104 or 349 units)     │
             └─────────────────────────────────────────────────────────────────┘
                   ▲ amp 1, amp 2 and bias mirror (drawn core)        ▲ IBIAS, VCM
     FB1 FB2 SEL1 SEL2 ──► test multiplexer: unity feedback, mux, series res_high_po ──► ATEST
           ▲
-    sequencer (RTL): TCK TDI TCS_N ──► word check ──► HOLD FB1 FB2 SEL1 SEL2
+    sequencer (RTL): TCK TDI TCS_N ──► word check ──► HOLD FB1 FB2 SEL1 SEL2 FSEL
 
-The network realises H(z) = 0.067455 (z + 1)^2 / (z^2 - 1.142980 z + 0.412802), inverting, from integer
-counts of one 4 um by 4 um cap_mim_m3_1 unit, 10.9 pF in all.
+The network realises, inverting, from integer counts of one 4 um by 4 um cap_mim_m3_1 unit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - FSEL
+     - H(z)
+     - Reference gains
+   * - low (500 kHz)
+     - 0.067455 (z + 1)^2 / (z^2 - 1.142980 z + 0.412802)
+     - -0.006 dB at 100 kHz, -3.010 dB at 500 kHz, -39.06 dB at 2 MHz
+   * - high (250 kHz)
+     - 0.020083 (z + 1)^2 / (z^2 - 1.561018 z + 0.641352)
+     - -0.007 dB at 50 kHz, -0.257 dB at 125 kHz, -3.010 dB at 250 kHz, -26.47 dB at 1 MHz
+
+A capacitor whose count differs between the modes is a fixed array plus a mode array that mode switches
+join to it, or tie to VCM on both plates while it is out. The network holds 603 units (20.8 pF at
+typical).
 
 Ports
 -----
@@ -68,6 +86,10 @@ Ports
    * - HOLD, FB1, FB2, SEL1, SEL2
      - input
      - test-mode controls from the sequencer, 1.8 V logic, active high
+   * - FSEL
+     - input
+     - corner select from the sequencer, 1.8 V logic, low for 500 kHz and high for 250 kHz; taken at
+       p2d's falling edge, after VALID's sample
 
 The sequencer has its own ports: CLK (the macro's clock), RST_N (asynchronous, active low), TCK, TDI and
 TCS_N.
@@ -165,6 +187,37 @@ before. The ADC must discard the first 25 output samples after power-up and afte
 can leave, and every later sample lies within 2 mV of the final value after at most 17 cycles at the
 corners and crossings (project row ``recovery_cycles``, at most 25).
 
+Corner frequency
+----------------
+
+FSEL selects the corner: low for 500 kHz, high for 250 kHz. The sequencer drives it from bit 1 of the test
+word, and the clock generator takes it at p2d's falling edge, after VALID's sample and before p1, so the
+capacitor arrays are switched while every phase switch is open. In HOLD no p2d edge comes, so a change of
+FSEL made in test mode acts at the first p2d edge after HOLD falls. After power-up the retimed FSEL is set
+by the first p2d edge, within the 25 samples discarded then.
+
+A mode change joins or leaves the arrays with no charge on them, so the output moves by up to about 0.2 V
+with a DC input 0.3 V from VCM and then settles to the new mode's own value, which differs from the old
+one by about 2 mV because the two modes' DC gains differ. The ADC must discard 30 output samples after FSEL
+changes (project row ``mode_change``: every later sample within 2 mV of the new settled output).
+
+Output offset
+-------------
+
+With nominal devices VOUT - VCM is a few millivolts in both modes (``output_offset`` and
+``output_offset_fsel``), set by the top-plate switches' charge injection. The amplifiers' input offsets add
+more: VOUT moves by about -3.4 times amplifier 1's and +2 times amplifier 2's input offset. Over 20 mismatch
+samples at typical the mismatch part has a mean of -2.1 mV and a standard deviation of 6.9 mV at 500 kHz
+(-1.8 and 6.3 mV at 250 kHz), so mean and 3 sigma span about -23 to +19 mV (stretch rows
+``output_offset_mismatch`` and ``output_offset_mismatch_fsel``, from ``model_offset``: each sample's
+amplifier offsets from a DC run of the extracted core, carried to VOUT by the model, which leaves out
+charge injection and reads amplifier 2's share about 13 % low).
+
+The system removes the offset by calibration. With the filter running in its final mode, the readout holds
+VIN at VCM, discards 30 samples, averages at least 64 samples and subtracts the result from every later
+sample. The offset differs between the modes, so each mode needs its own value, taken after every change
+of FSEL or a new one stored for each.
+
 Electrical characteristics
 --------------------------
 
@@ -231,14 +284,16 @@ rising edge captures it.
      - mode
      - 00 filter, 01 amplifier 1, 10 amplifier 2, 11 filter
    * - 1
-     - reserved
-     - any value (held for a later second corner frequency)
+     - FSEL
+     - 0 for the 500 kHz corner, 1 for 250 kHz; cleared by RST_N
    * - 0
      - parity
      - odd parity over all eight bits
 
-The words are 0xA1 for filter mode, 0xA4 for amplifier 1 and 0xA8 for amplifier 2. A word with a wrong key,
-wrong parity or other than eight bits changes nothing. Words must be at least four CLK periods apart.
+The words are 0xA1 for filter mode, 0xA4 for amplifier 1 and 0xA8 for amplifier 2 with FSEL low, and 0xA2,
+0xA7 and 0xAB with FSEL high. Every valid word sets FSEL, in any mode and during an entry or exit. A word
+with a wrong key, wrong parity or other than eight bits changes nothing. Words must be at least four CLK
+periods apart.
 
 .. list-table::
    :header-rows: 1

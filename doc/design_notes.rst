@@ -215,6 +215,37 @@ Benches
   The filter bench keeps its 0.5 ns step, since its stopband figure moved by more than 0.01 dB. The
   others take the levers above, with test_mode at 10 ns and reltol 1e-3, since its readings are settled
   levels. The new 500 kHz full-scale run uses a 4 us record after 4 us of settling.
+- **CI far over its CPU budget with both modes.** The first whole ``signoff run`` of
+  ``signoff/tubscf.toml`` with the FSEL-high benches took 197 CPU-minutes (user and system, 37.6 minutes on
+  8 cores, with other simulations sharing the machine). The runs' wall times added up to 2325 s for
+  test_mode, 2003 s for filter_fullscale (now two periods of 100 kHz), 1633 s for filter, 1392 s for the
+  model bench, 1027 s for recovery, 886 s for filter_fsel, 466 s for filter_fullscale_fsel, 460 s for
+  mode_change, 314 s for offset_fsel and 615 s for the planted faults. The mode switches and the FSEL
+  register add about 90 transistors to the 480 of the whole macro. We tried three levers at typical on the extracted core,
+  each against the deck as it was, run side by side (CPU seconds of ``signoff sim``).
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 34 16 50
+
+     * - Change
+       - CPU (s)
+       - Figures
+     * - filter, 2 ns maximum step
+       - 315 to 312
+       - within 0.001 dB
+     * - filter, recovery, reltol 1e-3
+       - 315 to 182, 267 to 100
+       - gains moved 0.003 dB at 500 kHz and 0.027 dB at 2 MHz, the offset 0.18 mV; THD moved 0.7 dB at
+         typical and 1.3 dB in FSEL high at slow_cold; at ss, 1.62 V, 85 C the VALID edges came out
+         coarse enough that recovery failed its 1 % period check
+     * - KLU in place of the default solver, 3 us of filter
+       - 76 to 67
+       - samples within 2.2 uV, edges within 16 ps
+
+  The maximum step buys nothing, and reltol 1e-3 costs the sampling instant its accuracy, so only KLU was
+  taken, in every whole-macro transient (the loop and noise benches keep the default solver, since KLU
+  breaks ``.noise``).
 
 Filter
 ------
@@ -375,6 +406,117 @@ Filter
   (fast_hot). The next lever is a breakdown of each frozen-phase term by device, which was not run. The row
   stands in ``signoff/pending`` as ``noise_estimate``.
 
+Second corner frequency
+-----------------------
+
+FSEL high gives a 250 kHz Butterworth response from the same 5 MHz clock. Every capacitor whose count
+differs between the modes is a fixed array plus a mode array (suffix H when it is in only at 250 kHz, L
+when it is in only at 500 kHz), joined to its fixed array's nodes by two mode switches or tied to VCM on
+both plates by two others. The clock generator retimes FSEL to p2d's falling edge into the two mode
+lines M250 and M500.
+
+- **Counts.** ``make network`` prints both modes from the netlist. A search over CA up to 79, CB from 300
+  to 519 and C4 up to 159 units, with the other counts rounded about their ideal ratios, kept the FSEL-low
+  counts and the coefficient, DC and peak rules. It found the plan's candidate (596 units) to be the least, with amplifier 1 peaking at 0.988 of the input against
+  the limit of 1.0. We took the 603-unit set below, which peaks at 0.899 and is closer to 0 dB at DC.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 28 9 9 9 9 9 9 9 9
+
+     * - Mode
+       - CA
+       - C6
+       - CIN1
+       - C5
+       - CB
+       - C4
+       - C3
+       - C7
+     * - 500 kHz (FSEL low)
+       - 26
+       - 37
+       - 35
+       - 29
+       - 104
+       - 61
+       - 7
+       - 17
+     * - 250 kHz (FSEL high)
+       - 39
+       - 22
+       - 20
+       - 19
+       - 349
+       - 90
+       - 7
+       - 11
+
+  ``make network`` gives, for the two modes: largest coefficient error 0.22 % and 0.34 %, DC gain
+  -0.020 dB and +0.010 dB, amplifier 1 peak 0.909 and 0.899, ideal gains -0.026, -3.026 and -39.118 dB at
+  100 kHz, 500 kHz and 2 MHz, and -0.001, -0.272, -3.050 and -26.457 dB at 50 kHz, 125 kHz, 250 kHz and
+  1 MHz. Each capacitor is drawn at its larger count, 603 units (20.8 pF at typical).
+- **Mode switches sized for a 2 ns RC cost amplifier 2 its phase margin.** The plan gave CB's mode array
+  (245 units, 10 pF at slow_cold) a 2 ns RC, about 200 Ohm for its two switches. With 120/216 um on INN2
+  and 160/288 um on OUT2 the FSEL-high loops of amplifier 2 had 54.2 degrees (p1) and 54.5 degrees (p2)
+  at fast_hot (``amp_loop``, extracted core), against 68 degrees in FSEL low. The switches' own channel and
+  junction capacitance, about 2 pF, loads the loop. We ran copies of ``amp_loop`` at fast_hot with both
+  switches at one size.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 34 22 22 22
+
+     * - CB array switches (both)
+       - p1 loop (deg)
+       - p2 loop (deg)
+       - test mode (deg)
+     * - 400/720 um
+       - 49.5
+       - 50.6
+       - 44.9
+     * - 120/216 and 160/288 um
+       - 54.2
+       - 54.5
+       - 58.2
+     * - 40/72 um
+       - 59.2
+       - 57.7
+       - 65.4
+     * - 20/36 um (taken)
+       - 60.3
+       - 58.0
+       - 67.1
+
+  20/36 um was taken. Its RC with the array is 12.2 ns at slow_cold, 1.9 ns at typical and 1.0 ns at
+  fast_hot (``switch``), which settles within a 90 ns phase, and its off switch adds 30 fF to INN2. The
+  stretch row ``mode_switch_rc`` prints the miss against 2 ns, and it stands in ``signoff/pending``. The
+  branch arrays' switches are 20/36 um too, and CA's array has 8/14 um on INN1 (12 fF off, within its
+  15 fF) and 40/72 um on OUT1.
+- **The FSEL register settled at random in the frozen benches.** The first ``amp_loop`` at slow_cold found
+  both mode lines at the wrong rail in two loops (``mode_gate_error_mv`` of 1620) and the register at
+  0.47 of the supply in one, although its nodes were set by ``.nodeset``. Gmin and source stepping failed
+  there, and the transient fallback ramps the supplies, so the latches resolved as the ramp left them.
+  The benches now set the phase lines as well as the register by ``.nodeset`` and allow 2000 Newton
+  iterations, and every operating point of ``amp_loop`` and ``noise`` at the three corners converges
+  without the fallback, with both lines within 0.1 mV of their rails (rows ``mode_gates_loop`` and
+  ``mode_gates_noise``). This also removed the 40 mV loop offset that the fallback had left at slow_cold.
+- **The mode lines move soon after p2d.** The slave opens while P2DB is still rising, so the lines leave
+  their rails 0.13 ns after the p2d group is off at fast_hot (0.19 ns at typical, ``clkgen``), and settle
+  3.1 ns before p1 starts to turn on there. A slower first stage in each chain moved them later but spread
+  the two lines apart by 0.4 to 1.4 ns, so it was not taken. Rows ``mode_start_order``,
+  ``mode_end_order``, ``mode_line_skew`` and ``mode_hold`` hold the timing.
+- **The noise estimate is higher at 250 kHz.** The plan expected less noise with FSEL high, from the halved
+  bandwidth and 3.4 times CB. The estimate gives 470 uVrms against 404 at typical (``noise``, extracted
+  core). The frozen-phase terms barely change between modes (209 against 218 uV for amplifier 1's output
+  in p1), while the network's gain from a held-state error to the output grows as the poles move out to
+  a radius of 0.80, and the kT/C part is small in both. The stretch row ``noise_fsel`` stands in
+  ``signoff/pending``.
+- **The first samples of the mode-change run were not settled.** The run starts from ``.ic`` values at the
+  ideal network's settled output, but the branch capacitors' charges are out of step, and the first
+  segment still moved by 2.9 mV over its last ten samples. The first word now comes 1.2 us later, so the
+  segment holds 21 samples.
+
 Sequencer
 ---------
 
@@ -395,6 +537,60 @@ Sequencer
 - **Checks outside a case went uncounted.** A monitor of ``sequencer_bench`` that fired before the first case
   or between cases printed FAIL but added nothing to ``failures``. Every such failure is now counted. A
   trial copy with VALID held low until 900 ns gave 2 failures, where the bench before gave 0.
+
+- **FSEL from the serial word.** Bit 1 of the word drives FSEL from a flop on CLK. It is loaded with the
+  mode target whenever a valid word arrives, in every state and in the middle of an entry, exit or change
+  of amplifier, so it moves three CLK edges after TCS_N rises, one period before the first step of a word
+  started from rest. An invalid word leaves it as it is, and RST_N clears it, also while a word is still in
+  the synchroniser. ``sequencer_bench`` has 81 FSEL cases (308 in all), and 16 mutants of the FSEL logic
+  were each caught. The routed slacks are 36.11 ns for setup and 0.109 ns for hold (``sequencer_flow``).
+
+Output offset over mismatch
+---------------------------
+
+- **Half of all parts outside 5 mV untrimmed.** ``output_offset`` and ``output_offset_fsel`` hold nominal
+  devices, where charge injection leaves -0.95 to 2.20 mV and -1.94 to 2.23 mV over the corners. The
+  amplifiers' mismatch adds far more. ``model_offset`` reads each amplifier's input offset from a DC run of
+  the extracted core in every mismatch sample and carries it to VOUT through the model. Over 20 samples at
+  typical (the whole ``signoff run``), the amplifier offsets have a standard deviation of 1.9 and 1.8 mV,
+  and VOUT - VCM has a mean of -2.1 mV and a standard deviation of 6.9 mV at 500 kHz (-1.8 and 6.3 mV at
+  250 kHz), so mean and 3 sigma span -22.9 to 18.7 mV. The model's amplifier 2 gain is 13 % low (see the
+  model entries), so these figures are somewhat low. We weighed three remedies.
+
+  - Larger input pair and load. Offset falls with the square root of gate area, so 3 sigma within 5 mV
+    needs the standard deviation 4.2 times lower and the pair and mirror about 17 times larger. By hand,
+    each input device would then carry about 1.9 pF of gate capacitance, twice CA at 500 kHz, which cuts
+    amplifier 1's feedback factor, and with it the loop bandwidth, about three times. The settling and
+    phase-margin rows would not survive, so this was not simulated.
+  - Offset-compensated integrators. Storing each amplifier's offset on a capacitor in one phase and
+    cancelling it in the other removes it to first order, but it changes the network's structure and the
+    phase plan, adds switches and capacitors on both virtual grounds, and needs the plan's review first.
+    It was not built.
+  - Calibration by the system. The readout holds the filter input at VCM, averages the output samples
+    and subtracts the result, once for each corner frequency, since the offset differs between modes.
+    The ADC chain behind an anti-alias filter usually has such a step for its own offset.
+
+  We chose calibration by the system. The datasheet gives the mean and 3 sigma and the procedure, and the
+  stretch rows ``output_offset_mismatch`` and ``output_offset_mismatch_fsel`` print the untrimmed spread in
+  every run. Both stand in ``signoff/pending``.
+
+Model in both modes
+-------------------
+
+- **One fit a corner.** The speed deck loads each amplifier with every phase's load in each mode, and the
+  model switches its counts, speeds and INN capacitance when the retimed FSEL changes at p2d's falling
+  edge. A mode array that leaves takes its charge to VCM, and one that joins brings none. A test checks the
+  first output sample after a change against the charge equations in both directions.
+- **Model bench time.** The 250 kHz transistor run (5 us of settling and one 4 us period) doubled the
+  bench, to about 7 CPU-minutes a corner, 174 s of it the 500 kHz run and 196 s the 250 kHz run at typical.
+- **Offset gains.** VOUT moves by -3.48 and +1.78 times amplifier 1's and amplifier 2's input offsets in
+  the model at 500 kHz, and by -3.21 and +1.39 at 250 kHz. Copies of the recovery deck with a 2 mV source
+  in series with one amplifier's input (core schematic, typical) gave -3.42 and +2.04. The amplifier 2 gain
+  is 13 % low, outside the 10 % we wanted before trusting the model's offset figures. The model carries no
+  switch charge on the top-plate nodes of the C3, C4 and C7 branches. A hand deck of those branches with
+  ideal-edged phases and INN2 held 2 mV off VCM drew the equivalent of 103 units a cycle against 85 units
+  of capacitance, and the switches alone drew 8.4 units. The model was left as it is, so the offset over
+  mismatch below understates amplifier 2's share.
 
 Crossings
 ---------

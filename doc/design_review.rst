@@ -6,7 +6,10 @@ come from that review and findings 12 to 16 from a second reading of the plan ag
 Findings 17 to 21 come from a fresh review of the change to the output strobe, read against the
 specification and the plan before it was built, and findings 22 to 25 from a review of the filter as first
 built on transistors. Findings 26 to 45 come from a review of the filter with its drawn core, model and
-sequencer, which read every cell, bench, script and document.
+sequencer, which read every cell, bench, script and document. Findings 46 to 50 are findings 12 to 16
+of the plan's review of the second corner frequency (FSEL), read against the specification, the plan
+and the network as built before any of it was drawn, and findings 51 and 52 are two faults in what the
+distortion and offset figures measured.
 Each line names the case that failed, the fix taken and the test or run that now covers it. Where the part
 is not built yet, the line says so, and the part stands in ``signoff/pending``.
 
@@ -319,3 +322,65 @@ is not built yet, the line says so, and the part stands in ``signoff/pending``.
      - The flow uses its own temporary folder, the deck test matches its message, the plot test reads the
        plotted data, and ``make crossings`` fails on a silent or failing run.
      - ``tests/test_characterise.py``, ``tests/test_plot.py``; ``make crossings``.
+   * - 46 (FSEL 12)
+     - The capacitance budget cannot be met. FSEL high needs C3 / CB = 0.020083 and C7 / C3 near 1.559
+       (11/7), so no CB under 349 units keeps every coefficient within 0.5 %.
+     - serious
+     - The budget is about 600 units. A search of integer networks that keeps the FSEL-low counts found
+       the plan's candidate (596 units) to be the least, with amplifier 1 peaking at 0.988. We took 603
+       units (CA 39, C6 22, CIN1 20, C5 19, CB 349, C4 90, C3 7, C7 11 in FSEL high), which peak at 0.899,
+       give +0.010 dB at DC and keep every coefficient within 0.34 %.
+     - ``make network`` (``measure/network.py``) prints both modes' coefficients, DC gain, amplifier 1 peak
+       and ideal gains from ``cells/tubscf_sc.spice``; ``tests/test_network.py`` fails on a wrong count.
+   * - 47 (FSEL 13)
+     - In FSEL high the 0.5 % coefficient rule lets K4 K5 and so the DC gain move by about 10 %, and the
+       mode change would then end far from the old output and move the charge-injection balance.
+     - serious
+     - The realised DC gain is held within 0.05 dB of 0 dB in each mode (+0.010 dB and -0.020 dB as
+       built). The mode change is judged against the new mode's settled output and the step is printed
+       apart. The output offset is run in both modes.
+     - ``tests/test_network.py`` (a network within 0.5 % at -0.43 dB fails); rows ``gain_50k_fsel``,
+       ``passband_125k_fsel``, ``mode_change`` (with ``mode_step_rise_mv`` and ``mode_step_fall_mv``),
+       ``output_offset`` and ``output_offset_fsel``.
+   * - 48 (FSEL 14)
+     - Under a static clock the FSEL retiming register always has one opaque latch, so the frozen loop and
+       noise benches could sit in the wrong mode or half way.
+     - serious
+     - Both benches set the register's storage nodes by .nodeset from the run's FSEL, print the retimed
+       FSEL and both mode lines, and the rows fail a line more than 0.1 V from its rail. The nodesets alone
+       were not enough (design notes): the phase lines are set too, so that the operating point converges
+       without the transient fallback.
+     - Rows ``mode_gates_loop`` and ``mode_gates_noise`` at every corner, every case of both benches. The
+       planted fault ``mode_line_polarity`` fails ``mode_gates_loop``.
+   * - 49 (FSEL 15)
+     - A 2 ns RC for CB's 10 pF mode array needs about 200 Ohm of switches, whose junction on INN2 breaks a
+       15 fF budget.
+     - minor
+     - INN1 keeps 15 fF and INN2 gets 200 fF. Switches sized for the 2 ns RC then cost amplifier 2 its phase
+       margin in FSEL high (54.2 degrees at fast_hot), so the CB array's switches were made small (design
+       notes), and its RC is 12 ns at slow_cold, still far inside a phase.
+     - ``switch`` prints the mode switches' junction on INN1 and INN2 (rows ``mode_junction_inn1`` and
+       ``mode_junction_inn2``) and their RC (stretch row ``mode_switch_rc``, unmet, in
+       ``signoff/pending``); ``amp_loop`` prints every loop of both modes.
+   * - 50 (FSEL 16)
+     - A peak bound of 1.1 times the input lets amplifier 1 leave its swing near 250 kHz at full scale.
+     - minor
+     - Amplifier 1 peaks at most 1.0 times the input in FSEL high (0.899 as built).
+     - ``make network``; row ``function_250k_fsel`` at slow_cold, with ``v1_swing_ratio`` printed.
+   * - 51
+     - ``thd_transistors`` read one period of 50 samples, so every bin but DC and the tone counted as a
+       harmonic, and whatever had not settled counted as distortion.
+     - moderate
+     - The full-scale benches record two periods after settling. THD is taken on the harmonic bins alone,
+       and HD2, HD3 and the residue outside the harmonic bins are printed as figures of their own.
+     - ``tests/test_samples.py`` (a record whose residue must not count, HD2 and HD3 of known amplitude);
+       rows ``thd_transistors`` and ``thd_transistors_fsel``.
+   * - 52
+     - The output offset rows hold nominal devices only, while the amplifiers' mismatch moves VOUT by about
+       -3.4 and +2.0 times their input offsets, so about half of all parts fall outside 5 mV untrimmed.
+     - serious
+     - The untrimmed offset over mismatch is printed with 20 samples at typical in both modes, from each
+       sample's amplifier offsets carried through the model. The remedies are weighed in the design notes,
+       and the system removes the offset by calibration.
+     - Stretch rows ``output_offset_mismatch`` and ``output_offset_mismatch_fsel`` (``model_offset``),
+       listed as unmet in ``signoff/pending``.

@@ -1,26 +1,32 @@
 # tubscf
 
 tubscf is a switched-capacitor Butterworth low-pass hard macro in SKY130 at 1.8 V. Its -3 dB point is
-500 kHz at a 5 MHz clock, and it serves as the anti-alias stage ahead of the ADC of a sensor readout. Two
-stray-insensitive integrators, each on a slew-balanced two-stage Miller amplifier, form a Fleischer-Laker
-biquad damped around amplifier 1. A test mode holds the clocks, closes one amplifier in unity feedback and
-routes its output to ATEST, so that a production tester can read each amplifier's offset.
+500 kHz at a 5 MHz clock, or 250 kHz at the same clock with FSEL high, and it serves as the anti-alias stage
+ahead of the ADC of a sensor readout. Two stray-insensitive integrators, each on a slew-balanced two-stage
+Miller amplifier, form a Fleischer-Laker biquad damped around amplifier 1. FSEL switches capacitor arrays
+into the network, retimed inside the macro to the gap after p2d. A test mode holds the clocks, closes one
+amplifier in unity feedback and routes its output to ATEST, so that a production tester can read each
+amplifier's offset.
 
 ```
             CLK ──► tubscf_clkgen ──► p1 p1d p2 p2d and complements ───────────┐
            HOLD ──►   (HOLD forces every phase low)   └──► VALID (after the hold) │
+           FSEL ──►   (retimed at p2d's falling edge) ──► M250 M500 mode lines ───┤
                                                                                ▼
   VIN ──► ┌───────────────────────────── tubscf_sc ───────────────────────────────┐
           │ input and loop caps ─► [INN1 ◄ amp 1 ► OUT1] ─► coupling cap ─►       │
           │ damping cap around amp 1   [INN2 ◄ amp 2 ► OUT2] ─────────────────────┼──► VOUT
-          │ integrating caps CA (26 units) and CB (104 units)                     │
+          │ integrating caps CA (26 or 39 units) and CB (104 or 349 units)        │
           └────────────────────────────────────────────────────────────────────────┘
                  ▲ amp 1, amp 2 and the bias mirror form tubscf_core       ▲ IBIAS, VCM
   FB1 FB2 SEL1 SEL2 ──► tubscf_testmux: unity-feedback switches, mux, series res_high_po ──► ATEST
 ```
 
-The network realises H(z) = 0.067455 (z + 1)^2 / (z^2 - 1.142980 z + 0.412802), inverting, from integer
-counts of one 4 um by 4 um cap_mim_m3_1 unit (34.4 fF at typical), 10.9 pF in all.
+The network realises H(z) = 0.067455 (z + 1)^2 / (z^2 - 1.142980 z + 0.412802) with FSEL low and
+H(z) = 0.020083 (z + 1)^2 / (z^2 - 1.561018 z + 0.641352) with FSEL high, inverting, from integer counts of
+one 4 um by 4 um cap_mim_m3_1 unit (34.4 fF at typical). Each capacitor whose count differs between the
+modes is a fixed array plus a mode array, 603 units (20.8 pF) in all. `make network` prints both modes'
+coefficients, DC gain and amplifier 1 peak from the netlist's counts.
 
 p2 is the output phase. At p2's falling edge the top plates open, so every input branch holds VIN of that
 instant and VOUT stops following VIN through the direct branch. Amplifier 2 then settles on the held
@@ -140,6 +146,7 @@ table and frequency response from the last `make signoff`. CI (`.ci/run`) runs `
 | VALID | output | strobe, 1.8 V logic; falls 7.1 to 18.2 ns after p2, while VOUT is held and at least 5.4 ns before it moves, and the ADC samples VOUT there |
 | ATEST | inout | test bus to a pad; 1.5 to 2.5 kOhm from the selected amplifier |
 | HOLD, FB1, FB2, SEL1, SEL2 | input | test-mode controls, 1.8 V logic, active high |
+| FSEL | input | corner select, 1.8 V logic: low 500 kHz, high 250 kHz; taken at p2d's falling edge, so in HOLD a change acts at the first p2d edge after HOLD falls |
 
 ## Files
 
@@ -148,10 +155,10 @@ table and frequency response from the last `make signoff`. CI (`.ci/run`) runs `
 | `cells/` | one hand-written subcircuit a block; `tubscf.spice` is the top |
 | `layout/` | the Magic script of the core and the script that draws its picture |
 | `rtl/` | the test-mode sequencer, SystemVerilog |
-| `model/` | the real-number model of the filter and the `model` bench that fits and runs it |
+| `model/` | the real-number model of the filter, the `model` bench that fits and runs it (one module for each block it measures), and the `model_offset` bench |
 | `benches/` | ngspice decks, one a bench, and the sequencer's Icarus benches |
 | `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints |
-| `measure/` | output sampling, coherent DFT, power, recovery, the noise estimate and the datasheet tables, in Python |
+| `measure/` | output sampling, coherent DFT and harmonics, power, recovery, mode change, the noise estimate, the network's counts and the datasheet tables, in Python |
 | `signoff/` | the two configurations, the locked limits and the open items |
 | `crossings/` | the configuration of the passive crossing corners, kept out of CI |
 | `tests/` | pytest tests of `measure/` and `model/`, and the planted faults in `tests/faults/` |
