@@ -31,16 +31,25 @@ def unit_counts(text):
     body = re.search(r"(?ims)^\.subckt\s+tubscf_sc\b(.*?)^\.ends", text)
     if not body:
         raise NetworkError("no .subckt tubscf_sc in the netlist")
-    counts = {}
+    lines = []
     for line in body[1].splitlines():
-        line = line.split("$")[0]
+        line = line.split("$")[0].rstrip()
+        if line.lstrip().startswith("*") or not line.strip():
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+
+    counts = {}
+    for line in lines:
         words = line.split()
-        if not words or "cap_mim_m3_1" not in line:
+        if "cap_mim_m3_1" not in line:
             continue
         name = words[0].upper()
         found = re.search(r"(?i)\bm\s*=\s*(\S+)", line)
         if not name.startswith("X") or not found or not re.fullmatch(r"[1-9]\d*", found[1]):
-            raise NetworkError(f"{words[0]} has no whole unit count m")
+            raise NetworkError(f"{words[0]} has no unit count m, or not a whole one")
         mult = re.search(r"(?i)\bmult\s*=\s*(\S+)", line)
         if mult and mult[1] != found[1]:
             raise NetworkError(f"{words[0]} has m={found[1]} but mult={mult[1]}")

@@ -4,6 +4,8 @@ import os
 import re
 import sys
 
+from measure import network
+
 BOLTZMANN = 1.380649e-23
 CAPACITORS = ("XCA", "XCB", "XC6", "XCIN1", "XC5", "XC4", "XC3", "XC7")
 MODE_ARRAYS = {"XCA": "XCAH", "XCB": "XCBH", "XC6": "XC6L", "XCIN1": "XCIN1L", "XC5": "XC5L", "XC4": "XC4H",
@@ -28,34 +30,10 @@ class NoiseError(Exception):
 
 def capacitor_arrays(text):
     """Unit count (m) of every cap_mim_m3_1 instance in the tubscf_sc subcircuit."""
-    body = re.search(r"(?ims)^\.subckt\s+tubscf_sc\b(.*?)^\.ends", text)
-    if not body:
-        raise NoiseError("no .subckt tubscf_sc in the netlist")
-
-    # Join continuation lines and drop comments before reading the instances.
-    lines = []
-    for line in body[1].splitlines():
-        line = line.split("$")[0].rstrip()
-        if line.lstrip().startswith("*") or not line.strip():
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line)
-
-    arrays = {}
-    for line in lines:
-        words = line.split()
-        if "cap_mim_m3_1" not in line or not words[0].upper().startswith("X"):
-            continue
-        name = words[0].upper()
-        found = re.search(r"(?i)\bm\s*=\s*(\d+)\b", line)
-        if not found:
-            raise NoiseError(f"{name} has no unit count m")
-        if name in arrays:
-            raise NoiseError(f"{name} appears twice in tubscf_sc")
-        arrays[name] = int(found[1])
-    return arrays
+    try:
+        return {"X" + name: count for name, count in network.unit_counts(text).items()}
+    except network.NetworkError as error:
+        raise NoiseError(str(error)) from None
 
 
 def capacitor_counts(text):
