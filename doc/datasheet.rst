@@ -232,32 +232,35 @@ with VCM fed through 200 Ohm and 2 pF on VOUT.
 
 .. include:: electrical.rst
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so the integrated ``.noise`` of
-the network frozen in each phase is combined with the sampled kT/C charges through the network's
-difference equations. The estimate of 413 uVrms at typical (385 to 462 uVrms over the corners) gives a
-full-scale sine (0.8 Vpp, 283 mVrms) an SNR of 56.7 dB at typical and 55.7 dB at fast_hot, about 9 bits
-for the ADC behind the filter.
+The noise figures are estimates. ngspice has no periodic noise analysis, so the integrated ``.noise`` of
+the network frozen in each phase is combined with the sampled kT/C charges through each mode's difference
+equations. The estimate of 404 uVrms at typical (366 to 456 uVrms over the corners) gives a full-scale sine
+(0.8 Vpp, 283 mVrms) an SNR of 56.9 dB at typical and 55.9 dB at fast_hot, about 9 bits for the ADC behind
+the filter. With FSEL high the estimate is 470 uVrms at typical (439 to 525 uVrms), because the network's
+gain from a held-state error to the output grows as the poles move out, while the frozen-phase noise stays
+about the same.
 
-``thd_transistors`` is the THD of the transistor output samples of the 0.8 Vpp, 100 kHz tone, -72.4 dB at
-typical and -67.9 dB at slow_cold. The switches set it: with every switch of the network replaced by a
-linear resistor it falls below -92 dB (slow_cold, core schematic). The specification's THD row comes from a long coherent record of
-the model, which carries the switches' on-resistance against signal level. The model is within 3 dB of
-the transistors at slow_cold and fast_hot, and 8.6 dB optimistic at typical, so at typical it is not a
-design figure. The model's phase and strobe timing come from the same transistor run that supplies the
-gain it is compared with in ``model_agreement``.
-
-The output offset (``output_offset``) is VOUT - VCM with VIN at VCM, 0.73 mV at typical and -0.81 to 1.78 mV
-over the corners. At the crossings outside CI it reaches 4.9 mV (ff, 1.62 V, 85 C).
+``thd_transistors`` is the THD of the transistor output samples of the 0.8 Vpp, 100 kHz tone, read on the
+harmonic bins of two periods after settling: -73.6 dB at typical, -67.7 dB at slow_cold and -83.8 dB at
+fast_hot, and -70.5 dB with FSEL high at slow_cold (``thd_transistors_fsel``). The full-scale benches also
+print HD2, HD3 and the residue outside the harmonic bins, -72.3, -71.2 and -114.2 dB at slow_cold. The
+switches set the distortion: with every switch of the network replaced by a linear resistor it falls below
+-92 dB (slow_cold, core schematic, one period). The specification's THD row comes from a long coherent
+record of the model, which carries the switches' on-resistance against signal level. The model reads 3.1 dB
+low at slow_cold, 5.6 dB at fast_hot and 7.4 dB at typical, so at typical it is not a design figure. The
+model's phase and strobe timing come from the same transistor run that supplies the gain it is compared
+with in ``model_agreement``.
 
 Frequency response
 ------------------
 
 .. image:: frequency_response.png
 
-The lines are the real-number model at each corner, with its parameters fitted to block simulations of the
-extracted core at that corner by the ``model`` bench. The circles are the whole filter on transistors (the
-``filter`` bench, one run for each corner) at 100 kHz, 500 kHz and 2 MHz. The dashed line is the
-reference H(z), whose zero at 2.5 MHz the model's sweep stops short of.
+The left panel is FSEL low and the right panel FSEL high. The lines are the real-number model at each
+corner, with its parameters fitted to block simulations of the extracted core at that corner by the
+``model`` bench. The circles are the whole filter on transistors, one run for each corner: ``filter`` at
+100 kHz, 500 kHz and 2 MHz, and ``filter_fsel`` at 125 kHz, 250 kHz and 1 MHz. The dashed lines are the
+two reference H(z), whose zeros at 2.5 MHz the model's sweep stops short of.
 
 .. image:: filter_samples.png
 
@@ -301,7 +304,9 @@ periods apart.
 
    * - Event
      - Time
-   * - TCS_N rising to the first output change
+   * - TCS_N rising to FSEL
+     - three CLK edges (560 ns in the sequencer bench)
+   * - TCS_N rising to the first step of an entry or exit
      - 3 to 4 CLK periods (762 ns in the test_mode runs of the same ``.ci/run``)
    * - Entry: HOLD, then FBk, then SELk
      - 4 CLK periods apart
@@ -343,12 +348,19 @@ check into a failing one.
 Not met
 -------
 
-- **Integrated output noise.** The stretch row asks for less than 300 uVrms, and the estimate misses it at
-  every corner (``noise`` in the table). One attempt with Cc and the amplifier currents doubled reached
-  381 to 410 uVrms on the schematic at up to 1.48 mW and was not taken (design notes).
-- **The model's THD at typical** reads 8.6 dB lower than the transistors' (``thd`` against
-  ``thd_transistors``), because part of the distortion comes from charge injection through the
-  level-dependent switches, which the model does not carry.
+- **Integrated output noise.** The stretch rows ask for less than 300 uVrms, and the estimate misses them
+  at every corner in both modes (``noise`` and ``noise_fsel`` in the table). One attempt with Cc and the
+  amplifier currents doubled reached 381 to 410 uVrms on the schematic at up to 1.48 mW and was not taken
+  (design notes).
+- **Untrimmed output offset over mismatch.** Mean and 3 sigma span about -23 to +19 mV against 5 mV
+  (``output_offset_mismatch`` and ``output_offset_mismatch_fsel``), and the system removes the offset by
+  calibration (Output offset above).
+- **Mode-switch RC.** CB's mode array and its switches have an RC of 12.2 ns at slow_cold against the 2 ns
+  of the stretch row ``mode_switch_rc``, because switches fast enough cost amplifier 2 its phase margin in
+  FSEL high. 12 ns settles well within a phase.
+- **The model's THD at typical** reads lower than the transistors' (``thd`` against ``thd_transistors``),
+  because part of the distortion comes from charge injection through the level-dependent switches, which
+  the model does not carry.
 - **Switch leakage at a crossing outside CI.** At the fast process, 85 C and 1.62 V the signal switch leaks
   217 pA with 0.4 V across it, against the project's own limit of 100 pA (``make crossings``, switch
   bench). It moves VOUT by about 40 uV. The three locked corners meet the limit.

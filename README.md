@@ -38,65 +38,90 @@ are sized so that the channel charge they leave on the two virtual grounds cance
 ## Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the electrical table with every row over the
-corners, the frequency response, the test-mode word and timing, and the planted faults. Every figure below
-comes from `signoff run signoff/tubscf.toml` in `.ci/run` on a clean clone of commit 7273658. The core (both amplifiers and
-the bias mirror) is drawn, and these runs simulate its extraction (capacitance only); the network, the
-clock generator and the test multiplexer are schematics. The yield rows are held on the schematic, as the
-specification asks, so that bench places the core's schematic itself. The model rows come from the
-real-number model, with its parameters fitted to block simulations of the extracted core, the switch and the
-filter at each corner. Every whole-macro bench feeds VIN through 1 kOhm and VCM through 200 Ohm, and loads
-VOUT with 2 pF.
+corners, the frequency response of both modes, the test-mode word and timing, and the planted faults. Every
+figure below comes from `signoff run signoff/tubscf.toml` in `.ci/run` on a clean clone of commit 1f9f077.
+The core (both amplifiers and the bias mirror) is drawn, and these runs simulate its extraction
+(capacitance only); the network, the clock generator and the test multiplexer are schematics. The yield
+rows are held on the schematic, as the specification asks, so that bench places the core's schematic
+itself. The model rows come from the real-number model, with its parameters fitted to block simulations of
+the extracted core, the switch and the filter at each corner, in both modes. Every whole-macro bench feeds
+VIN through 1 kOhm and VCM through 200 Ohm, and loads VOUT with 2 pF.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain_500k (dB) | -3.5 to -2.5 | -3.033 | -3.015 | -3.040 |
-| gain_100k (dB) | -0.2 to 0.2 | -0.025 | -0.028 | -0.034 |
-| function_typical, function_corners, 0.8 Vpp at 100 kHz (dB) | -0.2 to 0.2 | -0.030 | -0.023 | -0.033 |
-| function_500k, 0.8 Vpp at 500 kHz (dB, project row) | -3.5 to -2.5, at slow_cold | | -3.038 | |
+| gain_500k (dB) | -3.5 to -2.5 | -3.043 | -3.011 | -3.044 |
+| gain_100k (dB) | -0.2 to 0.2 | -0.035 | -0.025 | -0.037 |
+| function_typical, function_corners, 0.8 Vpp at 100 kHz (dB) | -0.2 to 0.2 | -0.035 | -0.024 | -0.037 |
+| function_500k, 0.8 Vpp at 500 kHz (dB, project row) | -3.5 to -2.5, at slow_cold | | -3.045 | |
 | power (mW) | at most 3, at typical | 0.93 | | |
 | amp_dc_gain (dB) | at least 60, at slow_cold | | 65.3 | |
-| phase_margin, least of six loops (deg) | at least 55 | 78.2 | 87.7 | 68.6 |
+| phase_margin, least of twelve loops, both modes (deg) | at least 55 | 67.3 | 75.8 | 58.0 |
 | yield_gain, 100 samples at slow_cold, schematic (dB) | at least 55 | | 65.23 to 65.41 | |
 | yield_saturation, 100 samples at slow_cold, schematic (mV) | at least 0 | | 134 to 146 | |
-| test_mode, 20 samples a corner, both amplifiers (mV) | at most 0.5 | 0.18 | 0.22 | 0.15 |
-| noise, estimated from .noise (uVrms, stretch) | at most 300 | 413 | 385 | 462 |
-| thd_transistors, 0.8 Vpp at 100 kHz, output samples (dB, project row) | at most -60 | -72.4 | -67.9 | -86.8 |
+| test_mode, 20 samples a corner, both amplifiers (mV) | at most 0.5 | 0.18 | 0.22 | 0.16 |
+| noise, estimated from .noise (uVrms, stretch) | at most 300 | 404 | 366 | 456 |
+| thd_transistors, 0.8 Vpp at 100 kHz, harmonic bins of two periods (dB, project row) | at most -60 | -73.6 | -67.7 | -83.8 |
 | thd, the same tone in the model (dB, stretch) | at most -60 | -81.0 | -70.8 | -89.4 |
-| output_offset, VOUT - VCM with VIN at VCM (mV, project row) | -5 to 5 | 0.73 | -0.81 | 1.78 |
-| stopband_2m, against the reference's -39.06 dB (dB, project row) | at most 1 | 0.48 | 0.15 | 0.40 |
-| recovery_cycles, from opposite rails (project row) | at most 25 | 17 | 16 | 17 |
+| output_offset, VOUT - VCM with VIN at VCM (mV, project row) | -5 to 5 | 0.73 | -0.95 | 2.20 |
+| stopband_2m, against the reference's -39.06 dB (dB, project row) | at most 1 | 0.22 | 0.36 | 0.37 |
+| recovery_cycles, from opposite rails (project row) | at most 25 | 17 | 17 | 17 |
 | strobe_hold (ns, project row) | at least 9, at fast_hot | | | 9.54 |
-| strobe_order, VALID falling to p2d opening (ns, project row) | at least 5 | 8.89 | 12.98 | 7.24 |
+| strobe_order, VALID falling to p2d opening (ns, project row) | at least 5 | 8.90 | 12.96 | 7.24 |
 | clock_runts, clock_pairs, HOLD at 0.2 and 1 ns from each CLK edge (project rows) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| model_agreement, model against transistors at 500 kHz (dB) | at most 0.3 | 0.006 | 0.028 | 0.002 |
-| sequencer_bench, failed checks of 227 cases | 0 | 0 | | |
+| model_agreement, model against transistors at 500 kHz (dB) | at most 0.3 | 0.004 | 0.031 | 0.002 |
+| gain_250k_fsel, FSEL high (dB, project row) | -3.5 to -2.5 | -3.059 | -3.056 | -3.068 |
+| passband_125k_fsel, against the reference's -0.257 dB (dB, project row) | at most 0.2 | 0.026 | 0.025 | 0.034 |
+| stopband_1m_fsel, against the reference's -26.47 dB (dB, project row) | at most 1 | 0.024 | 0.004 | 0.012 |
+| gain_50k_fsel, model (dB, project row) | -0.2 to 0.2 | -0.009 | -0.009 | -0.010 |
+| function_250k_fsel, 0.8 Vpp at 250 kHz (dB, project row) | -3.5 to -2.5, at slow_cold | | -3.059 | |
+| thd_transistors_fsel, 0.8 Vpp at 100 kHz (dB, project row) | at most -60, at slow_cold | | -70.5 | |
+| output_offset_fsel, VIN at VCM (mV, project row) | -5 to 5 | 0.17 | -2.02 | 2.23 |
+| mode_change, both ways (cycles, project row) | at most 30 | 22 | 22 | 22 |
+| model_agreement_fsel, at 250 kHz (dB, project row) | at most 0.3 | 0.011 | 0.014 | 0.005 |
+| power_fsel (mW, project row) | at most 3, at typical | 0.93 | | |
+| noise_fsel, estimated from .noise (uVrms, stretch) | at most 300 | 470 | 439 | 525 |
+| thd_fsel, 0.8 Vpp at 50 kHz in the model (dB, stretch) | at most -60 | -92.6 | -82.2 | -98.7 |
+| output_offset_mismatch, 20 samples at typical, mean and 3 sigma (mV, stretch) | -5 to 5 | -22.9 to 18.7 | | |
+| output_offset_mismatch_fsel, as above with FSEL high (mV, stretch) | -5 to 5 | -20.7 to 17.0 | | |
+| mode_start_order, mode_end_order, mode lines inside the gap (ns, project rows) | at least 0 | 0.19, 3.83 | 0.28, 5.28 | 0.13, 3.13 |
+| mode_gates_loop, mode_gates_noise, frozen benches (mV, project rows) | at most 100 | 0.0002 | 0.00002 | 0.087 |
+| mode_junction_inn1, mode_junction_inn2 (fF, project rows) | at most 15, 200 | 10.9, 27.6 | 11.7, 29.6 | 10.0, 25.3 |
+| mode_switch_rc, CA's and CB's mode arrays (ns, stretch) | at most 2 | 0.25, 1.86 | 1.67, 12.2 | 0.13, 0.96 |
+| sequencer_bench, failed checks of 308 cases | 0 | 0 | | |
 | sequencer_reset, outputs unknown after reset | 0 | 0 | | |
-| sequencer_setup, sequencer_hold, routed, slow and fast Liberty (ns) | at least 0 | 35.22, 0.115 | | |
+| sequencer_setup, sequencer_hold, routed, slow and fast Liberty (ns) | at least 0 | 36.11, 0.109 | | |
 | sequencer_routing, sequencer_antenna (violations) | 0 | 0, 0 | | |
 | sequencer_slew, sequencer_capacitance, sequencer_fanout (violations, project rows) | 0 | 0, 0, 0 | | |
 
 Gains are read on the output samples at VALID's falling edge, against the source ahead of the 1 kOhm input
 resistance. Rows held at one corner by the specification are run there only. The noise of a clocked circuit
-cannot be simulated in ngspice, so the noise figure is an estimate: the integrated `.noise` of the network
-frozen in each phase and the sampled kT/C charges, carried to the output through the network's difference
-equations (`measure/noise.py`). It misses the stretch row, and for a full-scale sine (0.8 Vpp) it means an
-SNR of 56.7 dB at typical and 55.7 dB at fast_hot. `thd_transistors` is read from the transistor
-samples of `filter_fullscale` (50 samples, one period, harmonics 2 to 25 with their aliases). The
-specification's THD row comes from a long coherent record of the model. The model carries the amplifier's
-DC curve, settling and slew, and the switches' on-resistance against signal level from a block sweep at
-each corner. It lies within 3 dB of the transistors at slow_cold and fast_hot but reads 8.6 dB low at
-typical, where part of the second and third harmonics comes from charge injection through the
-level-dependent switch, which the model does not carry (design notes). The model's THD is therefore not a
+cannot be simulated in ngspice, so the noise figures are estimates: the integrated `.noise` of the network
+frozen in each phase and the sampled kT/C charges, carried to the output through each mode's difference
+equations (`measure/noise.py`). Both miss the stretch row. `thd_transistors` is read on the harmonic bins
+of two periods of output samples after settling, and the full-scale benches print HD2, HD3 and the residue
+outside the harmonic bins beside it (-73.8, -88.3 and -121.8 dB at typical, -72.3, -71.2 and -114.2 dB at
+slow_cold). The specification's THD row comes from a long coherent record of the model, which carries the
+amplifier's DC curve, settling and slew, and the switches' on-resistance against signal level. It reads
+7.4 dB low at typical, where part of the second and third harmonics comes from charge injection through
+the level-dependent switch, which the model does not carry (design notes), so the model's THD is not a
 design figure at typical. The model takes its phase and strobe timing from the same transistor run that
-supplies the gain it is compared with. `sequencer_bench` runs the model on illustrative values: zero
-offsets and amplifier 2's curve taken as amplifier 1's. The sequencer rows run once, without an ngspice corner: its flow times its own slow
-(ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate. The PDK has no
-standard-cell Liberty above 1.95 V, 30 mV short of the macro's 1.98 V.
+supplies the gain it is compared with. `sequencer_bench` runs the model on illustrative values: zero offsets
+and amplifier 2's curve taken as amplifier 1's. The sequencer rows run once, without an ngspice corner: its
+flow times its own slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate.
+The PDK has no standard-cell Liberty above 1.95 V, 30 mV short of the macro's 1.98 V.
+
+With FSEL high, the mode change from 500 kHz moves VOUT by about 0.2 V (the mode arrays join with no
+charge) and it settles within 2 mV in 22 cycles at every corner, and the way back takes 6 or 7. The two
+modes' settled outputs differ by 0.7 to 2.1 mV (`mode_step_rise_mv`). The untrimmed output offset over
+mismatch is carried from each sample's amplifier offsets through the model, so it leaves out charge
+injection, and the model's amplifier 2 offset gain is 13 % below the transistors'. The system removes the
+offset by calibration (datasheet).
 
 In `test_mode` the sequencer's RTL runs inside ngspice through d_cosim with Icarus, and its outputs reach
 the macro through kit buffer cells. Each run starts from reset, shifts the word for amplifier 1 at TCK
 20 MHz, reads ATEST until 0.50 us after SEL1, then shifts the word for amplifier 2, so that the sequencer leaves
-through filter mode and enters again.
+through filter mode and enters again. `mode_change` runs the sequencer the same way, with FSEL set and
+cleared by two words.
 
 `signoff run signoff/tubscf_core.toml` judges the drawn core alone: zero DRC errors in KLayout's deck and
 Magic's rules, an LVS match, 18,916 um2, and its open-loop gain on the extraction (65.3 dB at slow_cold).
@@ -125,7 +150,8 @@ make filter    # the whole filter at typical: prints its gains and writes doc/fi
 make test      # the tests of the measurement and characterisation scripts (pytest)
 ```
 
-`make layout` builds the core's GDS from its script into `build/layout`, and `make rtl` compiles the
+`make network` prints both modes' coefficients from the network's counts. `make layout` builds the core's
+GDS from its script into `build/layout`, and `make rtl` compiles the
 sequencer for ngspice's d_cosim into `build/rtl`. Every target that simulates builds what it needs first.
 `make bench BENCH=amp_loop CORNER=slow_cold` runs one bench at one corner, `make signoff` runs
 `signoff run` on every configuration in `signoff/`, and `make crossings` runs each block's shortest bench
@@ -166,53 +192,68 @@ table and frequency response from the last `make signoff`. CI (`.ci/run`) runs `
 
 ## Benches and CPU
 
-Measured in `.ci/run` on a clean clone of commit 7273658 with 8 cores: 16 min 47 s of wall time and
-84.5 CPU-minutes in all (user and system time of every process), so a 2-core machine needs about 45
-minutes. The extracted core holds 317 transistors (one for each finger, dummies included) against 15 in its
-schematic, so every transient of the whole macro takes about 3.5 times as long as it does on the schematic
-core. Every whole-macro deck except `filter` gives `.tran` a maximum step, because the print step alone caps
-every step at 0.5 or 1 ns, and `test_mode` runs at reltol 1e-3. Each of these was compared with the deck
-before it at typical, and no figure moved by more than 0.004 mV or 0.0001 dB; the filter bench keeps its
-step because its stopband figure moved by 0.015 dB (design notes). The times a run below are wall times of
-single-threaded runs on the loaded machine, from the run folders. The planted faults took 314 s of the wall
-time.
+Measured in `.ci/run` on a clean clone of commit 1f9f077, alone on a machine with 8 cores: 32 min 46 s of
+wall time and 170.3 CPU-minutes in all (user and system time of every process), so a 2-core machine needs
+about 85 minutes. That misses the 120 CPU-minutes that CI aims at, and the open items say why. The
+extracted core holds 317 transistors (one for each finger, dummies included) against 15 in its schematic,
+so every transient of the whole macro takes about 3.5 times as long as it does on the schematic core, and
+the mode switches and the FSEL register add about 90 transistors to the 480 of the macro. Every
+whole-macro transient runs with KLU, which took 12 % less time than the default solver for the same
+samples to 3 uV. Every such deck except `filter` gives `.tran` a maximum step, because the print step alone
+caps every step at 0.5 or 1 ns, and `test_mode` and `mode_change`, whose figures are settled levels, run
+at reltol 1e-3 (design notes). Every deck starts with the phase lines and
+the FSEL register set by `.ic`, so no operating point needs ngspice's transient fallback. The times a run
+below are wall times of single-threaded runs, eight at a time, from the run folders. The planted faults
+took 590 s of the wall time.
 
 | Bench | Runs | Time a run (s) | What it prints |
 |---|---|---|---|
-| filter | 3 | 276 to 288 | gain_100k_db, gain_500k_db, gain_2m_db, gain_2m_error_db, power_mw |
-| filter_fullscale | 3 | 217 to 230 | gain_db, thd_db, v1_swing_ratio |
-| filter_fullscale_500k | 1 | 129 | gain_db, v1_swing_ratio |
-| recovery | 3 | 214 to 250 | recovery_cycles and output_offset_mv, each way round |
-| model | 3 | 157 to 164 | gain_500k_error_db, thd_db, the model's and the transistors' gain, the fitted parameters |
-| test_mode | 60 | 20 to 32 | atest_error_mv, offset_mv and reading_delay_us for each amplifier, the sequencer's HOLD and SEL times |
-| sequencer_flow | 1 | 73 | setup_slack_ns, hold_slack_ns, route, antenna, slew, capacitance and fanout violations |
-| amp_loop | 3 | 13 to 40 | phase_margin_deg and out_offset_mv for six loops |
-| clkgen | 3 | 28 to 30 | gaps, order and strobe margins, hold, windows, runt and unpaired pulses, hold_ok |
-| noise | 3 | 4 to 11 | output_uvrms |
+| filter | 3 | 343 to 368 | gain_100k_db, gain_500k_db, gain_2m_db, gain_2m_error_db, power_mw |
+| filter_fsel | 3 | 240 to 293 | gain_125k_db, gain_250k_db, gain_1m_db, passband_125k_fsel, stopband_1m_fsel, power_mw |
+| filter_fullscale | 3 | 468 to 505 | gain_db, thd_db, hd2_db, hd3_db, residue_db, v1_swing_ratio |
+| filter_fullscale_fsel | 1 | 429 | as filter_fullscale, FSEL high |
+| filter_fullscale_500k, filter_fullscale_250k_fsel | 1, 1 | 164, 167 | gain_db, v1_swing_ratio |
+| recovery | 3 | 266 to 299 | recovery_cycles and output_offset_mv, each way round |
+| offset_fsel | 3 | 90 to 98 | output_offset_mv with FSEL high |
+| mode_change | 3 | 135 to 147 | mode_change_cycles and mode_step_mv, each way |
+| model | 3 | 423 to 436 | gain_500k_error_db, gain_250k_error_db, gain_50k_fsel_db, thd_db, thd_fsel_db, the model's and the transistors' gains, the offset gains, the fitted parameters |
+| test_mode | 60 | 20 to 33 | atest_error_mv, offset_mv and reading_delay_us for each amplifier, the sequencer's HOLD and SEL times |
+| sequencer_flow | 1 | 79 | setup_slack_ns, hold_slack_ns, route, antenna, slew, capacitance and fanout violations |
+| amp_loop | 3 | 38 to 59 | phase_margin_deg, out_offset_mv, retimed_fsel and mode_gate_error_mv for twelve loops |
+| clkgen | 3 | 46 to 48 | gaps, order and strobe margins, hold, windows, runt and unpaired pulses, hold_ok, the mode lines' margins, skew and HOLD check |
+| noise | 3 | 7 to 8 | output_uvrms, output_fsel_uvrms, retimed_fsel, mode_gate_error_mv |
+| model_offset | 20 | 1 | each amplifier's offset, output_offset_mv, output_offset_fsel_mv |
 | sequencer_bench, sequencer_reset | 1, 1 | under 2 | failures; unknown_outputs |
-| amp_mismatch | 100 | 0.2 to 0.3 | dc_gain_db, saturation_margin_mv |
-| amp, switch, testmux | 1, 3, 3 | under 2 | dc_gain_db; ron_ohm, leak_pa; atest_path_ohm, drop_uv |
+| amp_mismatch | 100 | under 1 | dc_gain_db, saturation_margin_mv |
+| amp, switch, testmux | 1, 3, 3 | under 2 | dc_gain_db; ron_ohm, leak_pa, the mode switches' RC and junction; atest_path_ohm, drop_uv |
 
 The planted faults rerun their rows: `half_compensation` runs amp_loop at three corners,
-`wrong_phase_branch` the model bench at three corners, and `parity_unchecked` the sequencer bench once.
-In five of the sixty test_mode runs (slow_cold, samples 3, 10, 11, 16 and 18) and in both recovery runs at
-slow_cold, the operating point converged only through ngspice's transient fallback, which signoff notes.
-Their figures lie with the other samples at that corner (ATEST errors 0.208 to 0.215 mV at slow_cold, and
-the recovery runs settle to the same offset from either rail). `make crossings` runs each block's shortest
-bench at five crossings outside CI (35 runs, about 15 minutes on 4 workers); it exits non-zero on the two
-misses listed below.
+`wrong_phase_branch` the model bench at three corners, `mode_line_polarity` the noise bench at three
+corners, and `parity_unchecked` the sequencer bench once. `make crossings` runs each block's shortest bench
+and the FSEL-high filter and offset benches at five crossings outside CI (45 runs on 4 workers); it exits
+non-zero on the misses listed below.
 
 ## Open items
 
 `signoff/pending` lists every row and part that is not met, and CI prints it. Every row of the
 specification is built and every binding row is met, and the run above ends in SIGNOFF PASS for both
-`signoff/tubscf.toml` and `signoff/tubscf_core.toml`, with all four planted faults caught.
+`signoff/tubscf.toml` and `signoff/tubscf_core.toml`, with all five planted faults caught.
 
-- The noise estimate misses its stretch row (413 uVrms at typical against 300). One attempt with Cc and
-  the currents doubled reached 381 to 410 uVrms on the schematic at up to 1.48 mW and was not taken.
+- CI takes 170.3 CPU-minutes against the 120 it aims at. Of three levers tried, only KLU was taken (design
+  notes). The FSEL-high benches, the two-period THD records and the larger circuit make up the growth.
+- The noise estimates miss their stretch rows (404 uVrms at typical with FSEL low, 470 with FSEL high,
+  against 300). One attempt with Cc and the currents doubled reached 381 to 410 uVrms on the schematic at
+  up to 1.48 mW and was not taken.
+- The untrimmed output offset over mismatch spans -22.9 to 18.7 mV (mean and 3 sigma, 20 samples at
+  typical) against 5 mV, and the system removes it by calibration.
+- CB's mode array has an RC of 12.2 ns at slow_cold against 2 ns, because faster switches cost amplifier 2
+  its phase margin with FSEL high.
 - Outside CI, the crossing runs find the signal switch leaking 217 pA at the fast process, 85 C and 1.62 V,
   against the project's 100 pA, and the strobe hold at 7.10 ns at ff, 1.98 V, -40 C, against the 9 ns
-  that `strobe_hold` holds at fast_hot.
+  that `strobe_hold` holds at fast_hot. Since the mode arrays went in, they also find the stopband at
+  2.01 dB at ss, 1.62 V, 85 C against 1 dB, the output offset at 5.10 mV (FSEL low) and 8.44 mV (FSEL
+  high) at ff, 1.62 V, 85 C against 5 mV, and at ff, 1.98 V, -40 C an operating point of `amp_loop` that
+  only ngspice's transient fallback reaches, which leaves two loops without a crossing.
 - The sequencer's flow has no Liberty above 1.95 V, so its timing at 1.98 V is not run.
 
 ## References
