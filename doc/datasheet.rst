@@ -224,7 +224,8 @@ Electrical characteristics
 Every row of the specification and of the project is in the table below, with the least and greatest
 value over the corners and mismatch samples that the row runs. The table, the fault table and the
 frequency response were written by ``make datasheet`` from the ``signoff run`` of ``.ci/run`` on a clean
-clone of commit 7273658, whose verdict was SIGNOFF PASS for both configurations. The Source column says what was simulated:
+clone of commit c283902, whose verdict was SIGNOFF PASS for both configurations. The Source column says
+what was simulated:
 the extracted core (capacitance only) with the network, clock generator and test multiplexer as
 schematics, a schematic alone, the real-number model, or the sequencer's RTL and routed netlist. Gains are
 read on the output samples at VALID's falling edge, against the source ahead of a 1 kOhm input resistance,
@@ -335,7 +336,7 @@ The core (both amplifiers and the bias mirror) is drawn by ``layout/tubscf_core.
 device generators. Each input pair is a common-centroid ABBA array with dummies, beside its Cc and Rc.
 ``signoff run signoff/tubscf_core.toml`` in that ``.ci/run`` finds zero DRC errors and an LVS match, and gives 18,916 um2. The
 network, the clock generator and the test multiplexer are not drawn. The sequencer goes through the stock
-OpenROAD flow on sky130hd (``sequencer_flow`` in the same ``.ci/run``) at 2,355 um2 of design area.
+OpenROAD flow on sky130hd (``sequencer_flow`` in the same ``.ci/run``) at 2,595 um2 of design area.
 
 Planted faults
 --------------
@@ -364,8 +365,14 @@ Not met
 - **Switch leakage at a crossing outside CI.** At the fast process, 85 C and 1.62 V the signal switch leaks
   217 pA with 0.4 V across it, against the project's own limit of 100 pA (``make crossings``, switch
   bench). It moves VOUT by about 40 uV. The three locked corners meet the limit.
-- **Strobe hold at a crossing outside CI.** At ff, 1.98 V, -40 C VALID falls 7.10 ns after p2, against the
-  9 ns that ``strobe_hold`` holds at fast_hot. The stopband there is 0.41 dB, within its 1 dB.
+- **Strobe hold at a crossing outside CI.** At ff, 1.98 V, -40 C VALID falls 7.09 ns after p2, against the
+  9 ns that ``strobe_hold`` holds at fast_hot. The stopband there is 0.40 dB, within its 1 dB.
+- **Stopband and output offset at crossings outside CI.** At ss, 1.62 V, 85 C the gain at 2 MHz is 2.01 dB
+  below the reference's -39.06 dB, against the 1 dB of ``stopband_2m``, and at ff, 1.62 V, 85 C the output
+  offset is 5.10 mV with FSEL low and 8.44 mV with FSEL high, against 5 mV. Both moved when the mode
+  arrays went in, and both stand in ``signoff/pending``.
+- **Loop bench at ff, 1.98 V, -40 C.** There ``amp_loop`` reaches its operating points only through
+  ngspice's transient fallback, and four of its twelve loops give no figure (design notes).
 - **Sequencer timing at 1.98 V is not run.** The PDK has no standard-cell Liberty above 1.95 V, so the
   flow's fast corner is ff at 1.95 V and -40 C, 30 mV below the macro's highest supply.
 - **The model in sequencer_bench** runs on illustrative values (zero offsets, amplifier 2's curve taken as

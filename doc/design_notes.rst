@@ -245,7 +245,10 @@ Benches
 
   The maximum step buys nothing, and reltol 1e-3 costs the sampling instant its accuracy, so only KLU was
   taken, in every whole-macro transient (the loop and noise benches keep the default solver, since KLU
-  breaks ``.noise``).
+  breaks ``.noise``). With it, and with the mode fault aimed at the noise bench instead of the loop bench,
+  ``.ci/run`` on a clean clone took 156.8 CPU-minutes and 31 min 35 s on 8 cores, alone on the machine.
+  That misses the 120 CPU-minutes that CI aims at, and stands in ``signoff/pending`` as ``ci_cpu``. What
+  remains would cost a view, a corner, a sample or a fault, or the sampling instant's accuracy.
 
 Filter
 ------
@@ -583,6 +586,7 @@ Model in both modes
   first output sample after a change against the charge equations in both directions.
 - **Model bench time.** The 250 kHz transistor run (5 us of settling and one 4 us period) doubled the
   bench, to about 7 CPU-minutes a corner, 174 s of it the 500 kHz run and 196 s the 250 kHz run at typical.
+  With KLU it took 341 s at typical.
 - **Offset gains.** VOUT moves by -3.48 and +1.78 times amplifier 1's and amplifier 2's input offsets in
   the model at 500 kHz, and by -3.21 and +1.39 at 250 kHz. Copies of the recovery deck with a 2 mV source
   in series with one amplifier's input (core schematic, typical) gave -3.42 and +2.04. The amplifier 2 gain
@@ -595,12 +599,13 @@ Model in both modes
 Crossings
 ---------
 
-Each block's shortest bench was run once, outside CI, at the five crossings that the locked corners leave
-out, by ``make crossings`` (one run a bench and crossing, logs in ``build/crossings``), after the top-plate
-switches were resized and the clock generator gained its start gate and its 5 ns strobe aperture. The core
-is the extracted one, the other blocks are schematics, and every whole-macro bench feeds VCM through
-200 Ohm. The passive crossings are corners of ``crossings/tubscf_crossings.toml``, which includes
-``signoff/tubscf.toml``.
+Each block's shortest bench, and the FSEL-high filter and offset benches, were run once, outside CI, at the
+five crossings that the locked corners leave out, by ``make crossings`` (one run a bench and crossing, logs
+in ``build/crossings``), on the network with its mode arrays and the clock generator with its FSEL
+register. The core is the extracted one, the network, the clock generator and the test multiplexer are
+schematics, and every whole-macro bench feeds VCM through 200 Ohm. The passive crossings are corners of
+``crossings/tubscf_crossings.toml``, which includes ``signoff/tubscf.toml``. The first table holds the
+benches that FSEL leaves alone or runs in FSEL low.
 
 .. list-table::
    :header-rows: 1
@@ -618,12 +623,12 @@ is the extracted one, the other blocks are schematics, and every whole-macro ben
      - 63.86, 26.8
      - 65.33, 39.0
      - 64.36, 28.6
-   * - ``amp_loop``: least phase margin (deg)
-     - 84.4
-     - 74.0
-     - 68.6
-     - 79.2
-     - 79.6
+   * - ``amp_loop``: least phase margin, FSEL low (deg)
+     - 84.3
+     - not measured
+     - 68.2
+     - 79.9
+     - 78.9
    * - ``switch``: worst Ron (Ohm), leakage (pA)
      - 712, 3.6
      - 247, 0.18
@@ -631,9 +636,9 @@ is the extracted one, the other blocks are schematics, and every whole-macro ben
      - 1326, 0.18
      - 273, 3.3
    * - ``clkgen``: gap, order margin, hold, strobe aperture, p1 window (ns)
-     - 6.44, 1.65, 18.2, 13.9, 60.7
-     - 2.73, 0.75, 7.10, 5.47, 84.2
-     - 4.98, 1.30, 14.2, 11.1, 69.1
+     - 6.43, 1.65, 18.2, 13.9, 60.7
+     - 2.73, 0.75, 7.09 (unmet), 5.47, 84.2
+     - 4.97, 1.30, 14.2, 11.1, 69.0
      - 5.86, 1.63, 16.8, 13.0, 63.5
      - 3.46, 0.90, 9.54, 7.24, 79.2
    * - ``testmux``: ATEST path (Ohm), drop (uV)
@@ -643,30 +648,86 @@ is the extracted one, the other blocks are schematics, and every whole-macro ben
      - 1850, 166
      - 2224, 200
    * - ``recovery``: cycles, output offset (mV)
-     - 17, 2.06
-     - 14, -0.87
-     - 17, 4.90
-     - 16, -1.33
-     - 17, 1.10
+     - 17, 2.19
+     - 17, -0.88
+     - 17, 5.10 (unmet)
+     - 17, -1.44
+     - 17, 1.36
    * - ``filter``: stopband error, gain at 500 kHz (dB)
-     - 0.94, -3.015
-     - 0.41, -3.037
-     - 0.04, -3.042
-     - 0.25, -3.034
-     - 0.69, -3.031
+     - 2.01 (unmet), -3.013
+     - 0.40, -3.046
+     - 0.06, -3.040
+     - 0.24, -3.035
+     - 0.59, -3.032
 
-``make crossings`` exits non-zero on two runs, which stand in ``signoff/pending``.
+The second table holds what FSEL high touches.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 24 15 15 15 15 16
+
+   * - Bench, figures (FSEL high)
+     - ss, 1.62 V, 85 C
+     - ff, 1.98 V, -40 C
+     - ff, 1.62 V, 85 C
+     - ss, 1.62 V, -40 C, passives low
+     - ff, 1.98 V, 85 C, passives high
+   * - ``amp_loop``: least phase margin, FSEL high (deg)
+     - 73.0
+     - not measured
+     - 59.1
+     - 68.5
+     - 68.7
+   * - ``switch``: CB mode array RC (ns)
+     - 6.76
+     - 0.66
+     - 2.50
+     - 8.85
+     - 1.31
+   * - ``clkgen``: mode lines' start and end margins, skew (ns)
+     - 0.29, 5.83, 0.11
+     - 0.13, 2.43, 0.05
+     - 0.20, 4.50, 0.09
+     - 0.28, 5.28, 0.10
+     - 0.13, 3.13, 0.06
+   * - ``offset_fsel``: output offset (mV)
+     - 2.47
+     - -3.20
+     - 8.44 (unmet)
+     - -3.00
+     - 1.31
+   * - ``filter_fsel``: passband error at 125 kHz, stopband error at 1 MHz, gain at 250 kHz (dB)
+     - 0.015, 0.031, -3.051
+     - 0.027, 0.018, -3.060
+     - 0.039, 0.008, -3.070
+     - 0.033, 0.025, -3.063
+     - 0.031, 0.022, -3.064
+
+``make crossings`` exits non-zero on six runs, which stand in ``signoff/pending``.
+
+- **Stopband at ss, 1.62 V, 85 C.** ``stopband_2m`` reads 2.01 dB there, against 1 dB, where it read 0.94 dB
+  before the mode arrays. The FSEL-low parts of the two VIN sampling branches (CIN1L and C7L) reach their
+  plates through a mode switch on each side, which adds resistance to those parts only, and the slow
+  process and heat make it largest. The branches were not run apart, and no attempt was made.
+- **Output offset at ff, 1.62 V, 85 C.** It reads 5.10 mV with FSEL low and 8.44 mV with FSEL high, against
+  5 mV. The top-plate switches' charge balance was set before the mode switches, and FSEL high changes
+  C6 / C4 from 0.61 to 0.24, so the INN1 and INN2 shares no longer cancel there. No attempt was made.
+- **No operating point for amp_loop at ff, 1.98 V, -40 C without the transient fallback.** There every
+  operating point of the bench fails direct Newton, gmin and source stepping, and the fallback ramps the
+  supplies. Two FSEL-low loops in p1 then find no 0 dB crossing, and in two p2 loops the FSEL register
+  lands in the wrong state, which the bench reports (``mode_gate_error_mv`` of 1980). Copies of the bench
+  with nodesets on the clock latch and the mode lines, ten times the Newton iterations, or a smaller gmin
+  all still needed the fallback.
 - **Switch leakage at the fast process, 85 C and 1.62 V.** The off signal switch leaks 217 pA with 0.4 V
   across it at 1.3 V, against the 100 pA of the project row ``switch_leakage``. The lvt PMOS carries it
   (221 pA in a copy of the switch bench that prints device currents), since at 1.62 V its gate is only
   0.32 V above the 1.3 V side. A longer PMOS would cost on-resistance at slow_cold, where the switch is
   already at 1.33 kOhm against 1.5 kOhm. The leakage does not set the output offset there: 217 pA for
-  200 ns is 0.04 fC, about 40 uV at VOUT, and the 4.9 mV that ``recovery`` reads there comes from charge
+  200 ns is 0.04 fC, about 40 uV at VOUT, and the 5.1 mV that ``recovery`` reads there comes from charge
   injection (see the output offset entry).
-- **Strobe hold at ff, 1.98 V, -40 C.** The hold is 7.10 ns there, against the 9 ns that ``strobe_hold``
+- **Strobe hold at ff, 1.98 V, -40 C.** The hold is 7.09 ns there, against the 9 ns that ``strobe_hold``
   holds at fast_hot, where the fast process with slow passives sets its length. The stopband at that
-  crossing is 0.41 dB, within its 1 dB.
+  crossing is 0.40 dB, within its 1 dB.
 
 Three cases failed on the first pass, before the switch resizing and the start gate, and were handled as
 follows.
@@ -677,8 +738,8 @@ follows.
   at least 9 ns at fast_hot, where the chain is as fast as at that crossing.
 - **No loop crossing in amp_loop at fast and cold.** After the strobe chain changed, the voltage and current
   injections of one loop converged on different operating points, and the loop gain had no 0 dB crossing.
-  The bench now sets nodesets at VCM on both amplifiers' inputs and outputs. It then converges at all
-  three corners and all five crossings.
+  The bench now sets nodesets at VCM on both amplifiers' inputs and outputs. It then converged at all
+  three corners and all five crossings, until the FSEL register went in (above).
 - **Output offset of 22 mV at ff, 1.62 V, 85 C**, first put down to the switch leakage above. It is the
   charge injection of the top-plate switches, and reads 4.9 mV there after their resizing.
 

@@ -349,7 +349,8 @@ is not built yet, the line says so, and the part stands in ``signoff/pending``.
      - Both benches set the register's storage nodes by .nodeset from the run's FSEL, print the retimed
        FSEL and both mode lines, and the rows fail a line more than 0.1 V from its rail. The nodesets alone
        were not enough (design notes): the phase lines are set too, so that the operating point converges
-       without the transient fallback.
+       without the transient fallback at the three corners. At ff, 1.98 V, -40 C it still needs the fallback,
+       and the rows report the register's wrong state there (``signoff/pending``).
      - Rows ``mode_gates_loop`` and ``mode_gates_noise`` at every corner, every case of both benches. The
        planted fault ``mode_line_polarity`` fails ``mode_gates_loop``.
    * - 49 (FSEL 15)

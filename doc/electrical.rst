@@ -4,6 +4,9 @@
 Figures from ``signoff run signoff/tubscf.toml`` (verdict PASS). Min and Max are taken over every
 corner and sample that the row runs. Typ is the value at the typical corner, the worst against the
 limit where the row prints several there. Each status is the one that the run gave its row.
+A row judged on a statistic of its mismatch samples gives the least sample as Min, the mean of the
+typical corner's samples as Typ and the greatest sample as Max. Its Where column gives the
+statistic that the limit applies to, as one range over the corners (mean ± 3 sigma as its two ends).
 
 .. list-table::
    :header-rows: 1
@@ -21,9 +24,9 @@ limit where the row prints several there. Each status is the one that the run ga
      - Status
    * - ``gain_500k``
      - Gain at 500 kHz, output samples, whole filter with the extracted core
-     - -3.04
-     - -3.033
-     - -3.015
+     - -3.044
+     - -3.043
+     - -3.011
      - ≥ -3.5, ≤ -2.5
      - dB
      - typical, slow_cold, fast_hot
@@ -31,9 +34,9 @@ limit where the row prints several there. Each status is the one that the run ga
      - met
    * - ``gain_100k``
      - Passband gain at 100 kHz, output samples, whole filter on transistors
-     - -0.03429
-     - -0.02468
-     - -0.02468
+     - -0.03743
+     - -0.03484
+     - -0.02487
      - ≥ -0.2, ≤ 0.2
      - dB
      - typical, slow_cold, fast_hot
@@ -41,9 +44,9 @@ limit where the row prints several there. Each status is the one that the run ga
      - met
    * - ``function_typical``
      - Gain of a 0.8 Vpp 100 kHz tone, whole filter on transistors, typical corner
-     - -0.02964
-     - -0.02964
-     - -0.02964
+     - -0.03536
+     - -0.03536
+     - -0.03536
      - ≥ -0.2, ≤ 0.2
      - dB
      - typical
@@ -51,9 +54,9 @@ limit where the row prints several there. Each status is the one that the run ga
      - met
    * - ``function_corners``
      - Gain of a 0.8 Vpp 100 kHz tone, whole filter on transistors, every corner
-     - -0.03308
-     - -0.02964
-     - -0.02311
+     - -0.03735
+     - -0.03536
+     - -0.02393
      - ≥ -0.2, ≤ 0.2
      - dB
      - typical, slow_cold, fast_hot
@@ -61,9 +64,9 @@ limit where the row prints several there. Each status is the one that the run ga
      - met
    * - ``power``
      - Supply power while filtering, clocks running
-     - 0.9338
-     - 0.9338
-     - 0.9338
+     - 0.9339
+     - 0.9339
+     - 0.9339
      - ≤ 3
      - mW
      - typical
@@ -81,9 +84,9 @@ limit where the row prints several there. Each status is the one that the run ga
      - met
    * - ``phase_margin``
      - Loop phase margin of each amplifier at each clock phase's feedback factor and load, extracted core
-     - 68.55
-     - 78.15
-     - 110.5
+     - 58.03
+     - 67.28
+     - 110.2
      - ≥ 55
      - deg
      - typical, slow_cold, fast_hot
@@ -111,9 +114,9 @@ limit where the row prints several there. Each status is the one that the run ga
      - met
    * - ``test_mode``
      - Untrimmed offset read through ATEST against the direct value, 20 mismatch samples a corner
-     - 0.1493
-     - 0.1761
-     - 0.2152
+     - 0.1497
+     - 0.1769
+     - 0.2154
      - ≤ 0.5
      - mV
      - typical, slow_cold, fast_hot, 20 samples each
@@ -121,9 +124,9 @@ limit where the row prints several there. Each status is the one that the run ga
      - met
    * - ``model_agreement``
      - Model against transistors, gain at 500 kHz
-     - 0.001538
-     - 0.005709
-     - 0.02771
+     - 0.002414
+     - 0.00427
+     - 0.03054
      - ≤ 0.3
      - dB
      - typical, slow_cold, fast_hot
@@ -141,9 +144,9 @@ limit where the row prints several there. Each status is the one that the run ga
      - met on the schematic (stretch)
    * - ``noise``
      - Integrated output noise, estimated from .noise
-     - 384.6
-     - 412.7
-     - 461.7
+     - 366.4
+     - 404.5
+     - 456.4
      - ≤ 300
      - uV
      - typical, slow_cold, fast_hot
@@ -171,9 +174,9 @@ limit where the row prints several there. Each status is the one that the run ga
      - met
    * - ``sequencer_setup``
      - Worst setup slack of the routed sequencer, slow and fast corners
-     - 35.22
-     - 35.22
-     - 35.22
+     - 36.11
+     - 36.11
+     - 36.11
      - ≥ 0
      - ns
      - once, no corner
@@ -181,9 +184,9 @@ limit where the row prints several there. Each status is the one that the run ga
      - met
    * - ``sequencer_hold``
      - Worst hold slack of the routed sequencer, slow and fast corners
-     - 0.115
-     - 0.115
-     - 0.115
+     - 0.109
+     - 0.109
+     - 0.109
      - ≥ 0
      - ns
      - once, no corner
@@ -211,9 +214,9 @@ limit where the row prints several there. Each status is the one that the run ga
      - met
    * - ``stopband_2m``
      - Gain at 2 MHz against the reference response (-39.06 dB), magnitude of the difference, whole filter on transistors
-     - 0.1461
-     - 0.4797
-     - 0.4797
+     - 0.2233
+     - 0.2233
+     - 0.3672
      - ≤ 1
      - dB
      - typical, slow_cold, fast_hot
@@ -223,7 +226,7 @@ limit where the row prints several there. Each status is the one that the run ga
      - OUT - VCM of each amplifier with the network frozen, magnitude, at the loop bench's operating point
      - 0.0007956
      - 0.001649
-     - 0.167
+     - 0.1714
      - ≤ 50
      - mV
      - typical, slow_cold, fast_hot
@@ -251,9 +254,9 @@ limit where the row prints several there. Each status is the one that the run ga
      - met
    * - ``clock_gap``
      - Least non-overlap gap between the late edge of one phase group and the early edge of the other
-     - 3.461
-     - 4.255
-     - 5.862
+     - 3.456
+     - 4.249
+     - 5.863
      - ≥ 1
      - ns
      - typical, slow_cold, fast_hot
@@ -281,9 +284,9 @@ limit where the row prints several there. Each status is the one that the run ga
      - met
    * - ``bottom_plate_order``
      - Time from each early phase group being off (NMOS gate under 10 %, PMOS gate over 90 %) to its delayed group starting to turn off (NMOS gate under 90 % or PMOS gate over 10 %), least over the clock and HOLD edges, each phase
-     - 0.896
+     - 0.895
      - 1.128
-     - 29.79
+     - 29.76
      - ≥ 0
      - ns
      - typical, slow_cold, fast_hot
@@ -292,8 +295,8 @@ limit where the row prints several there. Each status is the one that the run ga
    * - ``strobe_order``
      - Time from VALID falling (50 %) to the p2d group starting to turn off, least over every VALID fall of the run
      - 7.238
-     - 8.892
-     - 12.98
+     - 8.903
+     - 12.96
      - ≥ 5
      - ns
      - typical, slow_cold, fast_hot
@@ -341,7 +344,7 @@ limit where the row prints several there. Each status is the one that the run ga
      - met
    * - ``recovery_cycles``
      - Clock cycles until every later output sample lies within 2 mV of the final value, input at VCM, amplifier 1 output and VOUT started at opposite rails, both ways round
-     - 14
+     - 17
      - 17
      - 17
      - ≤ 25
@@ -351,9 +354,9 @@ limit where the row prints several there. Each status is the one that the run ga
      - met
    * - ``function_500k``
      - Gain of a 0.8 Vpp tone at 500 kHz, where amplifier 1 swings 0.91 of the input, output samples, whole filter with the extracted core
-     - -3.038
+     - -3.045
      - 
-     - -3.038
+     - -3.045
      - ≥ -3.5, ≤ -2.5
      - dB
      - slow_cold
@@ -361,9 +364,9 @@ limit where the row prints several there. Each status is the one that the run ga
      - met
    * - ``output_offset``
      - VOUT - VCM with VIN at VCM, final output samples of each recovery run
-     - -0.8126
-     - 0.7291
-     - 1.777
+     - -0.9496
+     - 0.7339
+     - 2.203
      - ≥ -5, ≤ 5
      - mV
      - typical, slow_cold, fast_hot
@@ -400,12 +403,242 @@ limit where the row prints several there. Each status is the one that the run ga
      - own command, no corner
      - met
    * - ``thd_transistors``
-     - THD of a 0.8 Vpp, 100 kHz tone in the output samples, whole filter with the extracted core
-     - -86.79
-     - -72.36
-     - -67.89
+     - THD of a 0.8 Vpp, 100 kHz tone, harmonic bins of two periods of output samples, whole filter with the extracted core
+     - -83.83
+     - -73.6
+     - -67.65
      - ≤ -60
      - dB
      - typical, slow_cold, fast_hot
      - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
      - met
+   * - ``gain_250k_fsel``
+     - Gain at 250 kHz with FSEL high, output samples, whole filter with the extracted core
+     - -3.068
+     - -3.059
+     - -3.056
+     - ≥ -3.5, ≤ -2.5
+     - dB
+     - typical, slow_cold, fast_hot
+     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - met
+   * - ``passband_125k_fsel``
+     - Gain at 125 kHz with FSEL high against the reference response (-0.257 dB), magnitude of the difference, whole filter on transistors
+     - 0.02508
+     - 0.02619
+     - 0.0343
+     - ≤ 0.2
+     - dB
+     - typical, slow_cold, fast_hot
+     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - met
+   * - ``stopband_1m_fsel``
+     - Gain at 1 MHz with FSEL high against the reference response (-26.47 dB), magnitude of the difference, whole filter on transistors
+     - 0.004374
+     - 0.02352
+     - 0.02352
+     - ≤ 1
+     - dB
+     - typical, slow_cold, fast_hot
+     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - met
+   * - ``gain_50k_fsel``
+     - Gain at 50 kHz with FSEL high, from the model fitted at the corner (a coherent 50 kHz record is too long for a transistor run)
+     - -0.009952
+     - -0.008734
+     - -0.008734
+     - ≥ -0.2, ≤ 0.2
+     - dB
+     - typical, slow_cold, fast_hot
+     - model against extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - met
+   * - ``function_250k_fsel``
+     - Gain of a 0.8 Vpp tone at 250 kHz with FSEL high, where amplifier 1 swings 0.90 of the input, output samples, whole filter with the extracted core
+     - -3.059
+     - 
+     - -3.059
+     - ≥ -3.5, ≤ -2.5
+     - dB
+     - slow_cold
+     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - met
+   * - ``thd_transistors_fsel``
+     - THD of a 0.8 Vpp, 100 kHz tone with FSEL high, harmonic bins of two periods of output samples, whole filter with the extracted core
+     - -70.46
+     - 
+     - -70.46
+     - ≤ -60
+     - dB
+     - slow_cold
+     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - met
+   * - ``output_offset_fsel``
+     - VOUT - VCM with VIN at VCM and FSEL high, final output samples, nominal devices
+     - -2.02
+     - 0.1678
+     - 2.233
+     - ≥ -5, ≤ 5
+     - mV
+     - typical, slow_cold, fast_hot
+     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - met
+   * - ``mode_change``
+     - Clock cycles after the retimed FSEL moves until every later output sample lies within 2 mV of the new mode's settled output, DC input 0.3 V above VCM, FSEL set and cleared by serial words through the sequencer, worse of the two changes
+     - 22
+     - 22
+     - 22
+     - ≤ 30
+     - cycles
+     - typical, slow_cold, fast_hot
+     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - met
+   * - ``model_agreement_fsel``
+     - Model against transistors, gain at 250 kHz with FSEL high
+     - 0.004891
+     - 0.01096
+     - 0.01425
+     - ≤ 0.3
+     - dB
+     - typical, slow_cold, fast_hot
+     - model against extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - met
+   * - ``power_fsel``
+     - Supply power while filtering with FSEL high, clocks running
+     - 0.9339
+     - 0.9339
+     - 0.9339
+     - ≤ 3
+     - mW
+     - typical
+     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - met
+   * - ``mode_start_order``
+     - Time from the p2d group being off (P2D under 10 %, P2DB over 90 %) to the first mode line leaving its rail by 10 %, least over every mode-line transition, FSEL changed with the clock running and during HOLD
+     - 0.134
+     - 0.194
+     - 0.2842
+     - ≥ 0
+     - ns
+     - typical, slow_cold, fast_hot
+     - schematic tubscf_clkgen, tubscf_sc
+     - met
+   * - ``mode_end_order``
+     - Time from both mode lines reaching 90 % of their new rails to the p1 early group starting to turn on (P1 over 10 % or P1B under 90 %), least over every mode-line transition
+     - 3.129
+     - 3.83
+     - 5.276
+     - ≥ 0
+     - ns
+     - typical, slow_cold, fast_hot
+     - schematic tubscf_clkgen, tubscf_sc
+     - met
+   * - ``mode_line_skew``
+     - Largest time between the 50 % crossings of M250 and M500 in one transition
+     - 0.06
+     - 0.072
+     - 0.101
+     - ≤ 0.2
+     - ns
+     - typical, slow_cold, fast_hot
+     - schematic tubscf_clkgen, tubscf_sc
+     - met
+   * - ``mode_hold``
+     - 1 when an FSEL change made during HOLD leaves both mode lines within 10 % of their rails until P2D first falls through 50 % after the release, and brings them to the new rails before P2D next rises
+     - 1
+     - 1
+     - 1
+     - ≥ 1
+     - flag
+     - typical, slow_cold, fast_hot
+     - schematic tubscf_clkgen, tubscf_sc
+     - met
+   * - ``mode_junction_inn1``
+     - Capacitance that the off mode switch of CA's array (XSCAHT's size) adds to INN1 at 0.9 V
+     - 9.974
+     - 10.88
+     - 11.68
+     - ≤ 15
+     - fF
+     - typical, slow_cold, fast_hot
+     - schematic tubscf_tgate
+     - met
+   * - ``mode_junction_inn2``
+     - Capacitance that the off mode switch of CB's array (XSCBHT's size) adds to INN2 at 0.9 V
+     - 25.25
+     - 27.56
+     - 29.58
+     - ≤ 200
+     - fF
+     - typical, slow_cold, fast_hot
+     - schematic tubscf_tgate
+     - met
+   * - ``mode_switch_rc``
+     - Mode switches' resistance at 0.9 V, counted on both plates, times CA's and CB's mode arrays; sized for phase margin instead, which 2 ns switches cost (design notes)
+     - 0.1274
+     - 1.86
+     - 12.16
+     - ≤ 2
+     - ns
+     - typical, slow_cold, fast_hot
+     - schematic tubscf_tgate
+     - missed on the schematic (stretch)
+   * - ``mode_gates_loop``
+     - Distance of M250 and M500, the gates of every mode switch, from the rails that the run's FSEL selects, with the network frozen by a static clock, every loop case
+     - 1.653e-05
+     - 0.0001972
+     - 0.08725
+     - ≤ 100
+     - mV
+     - typical, slow_cold, fast_hot
+     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - met
+   * - ``mode_gates_noise``
+     - As mode_gates_loop, at each operating point of the noise bench
+     - 1.653e-05
+     - 0.0001972
+     - 0.08725
+     - ≤ 100
+     - mV
+     - typical, slow_cold, fast_hot
+     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - met
+   * - ``output_offset_mismatch``
+     - VOUT - VCM from amplifier offsets, mean and 3 sigma over 20 mismatch samples: each sample's amplifier offsets from a DC run of the extracted core, carried to VOUT by the model at 500 kHz; charge injection is not included
+     - -16.59
+     - -2.076
+     - 10.14
+     - ≥ -5, ≤ 5
+     - mV
+     - typical, 20 samples each, mean ± 3 sigma -22.87 to 18.72
+     - model against extracted tubscf_core; schematic tubscf_sc
+     - missed on the schematic (stretch)
+   * - ``output_offset_mismatch_fsel``
+     - As output_offset_mismatch, with FSEL high
+     - -15.47
+     - -1.843
+     - 9.592
+     - ≥ -5, ≤ 5
+     - mV
+     - typical, 20 samples each, mean ± 3 sigma -20.68 to 16.99
+     - model against extracted tubscf_core; schematic tubscf_sc
+     - missed on the schematic (stretch)
+   * - ``noise_fsel``
+     - Integrated output noise with FSEL high, estimated from .noise
+     - 439
+     - 470.1
+     - 525.5
+     - ≤ 300
+     - uV
+     - typical, slow_cold, fast_hot
+     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - missed on the schematic (stretch)
+   * - ``thd_fsel``
+     - THD of a 0.8 Vpp 50 kHz tone with FSEL high, from the model
+     - -98.67
+     - -92.58
+     - -82.2
+     - ≤ -60
+     - dB
+     - typical, slow_cold, fast_hot
+     - model against extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - met on the schematic (stretch)

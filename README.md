@@ -39,7 +39,7 @@ are sized so that the channel charge they leave on the two virtual grounds cance
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the electrical table with every row over the
 corners, the frequency response of both modes, the test-mode word and timing, and the planted faults. Every
-figure below comes from `signoff run signoff/tubscf.toml` in `.ci/run` on a clean clone of commit 1f9f077.
+figure below comes from `signoff run signoff/tubscf.toml` in `.ci/run` on a clean clone of commit c283902.
 The core (both amplifiers and the bias mirror) is drawn, and these runs simulate its extraction
 (capacitance only); the network, the clock generator and the test multiplexer are schematics. The yield
 rows are held on the schematic, as the specification asks, so that bench places the core's schematic
@@ -192,9 +192,9 @@ table and frequency response from the last `make signoff`. CI (`.ci/run`) runs `
 
 ## Benches and CPU
 
-Measured in `.ci/run` on a clean clone of commit 1f9f077, alone on a machine with 8 cores: 32 min 46 s of
-wall time and 170.3 CPU-minutes in all (user and system time of every process), so a 2-core machine needs
-about 85 minutes. That misses the 120 CPU-minutes that CI aims at, and the open items say why. The
+Measured in `.ci/run` on a clean clone of commit c283902, alone on a machine with 8 cores: 31 min 35 s of
+wall time and 156.8 CPU-minutes in all (user and system time of every process), so a 2-core machine needs
+about 80 minutes. That misses the 120 CPU-minutes that CI aims at, and the open items say why. The
 extracted core holds 317 transistors (one for each finger, dummies included) against 15 in its schematic,
 so every transient of the whole macro takes about 3.5 times as long as it does on the schematic core, and
 the mode switches and the FSEL register add about 90 transistors to the 480 of the macro. Every
@@ -204,24 +204,24 @@ caps every step at 0.5 or 1 ns, and `test_mode` and `mode_change`, whose figures
 at reltol 1e-3 (design notes). Every deck starts with the phase lines and
 the FSEL register set by `.ic`, so no operating point needs ngspice's transient fallback. The times a run
 below are wall times of single-threaded runs, eight at a time, from the run folders. The planted faults
-took 590 s of the wall time.
+took 652 s of the wall time.
 
 | Bench | Runs | Time a run (s) | What it prints |
 |---|---|---|---|
-| filter | 3 | 343 to 368 | gain_100k_db, gain_500k_db, gain_2m_db, gain_2m_error_db, power_mw |
-| filter_fsel | 3 | 240 to 293 | gain_125k_db, gain_250k_db, gain_1m_db, passband_125k_fsel, stopband_1m_fsel, power_mw |
-| filter_fullscale | 3 | 468 to 505 | gain_db, thd_db, hd2_db, hd3_db, residue_db, v1_swing_ratio |
-| filter_fullscale_fsel | 1 | 429 | as filter_fullscale, FSEL high |
-| filter_fullscale_500k, filter_fullscale_250k_fsel | 1, 1 | 164, 167 | gain_db, v1_swing_ratio |
-| recovery | 3 | 266 to 299 | recovery_cycles and output_offset_mv, each way round |
-| offset_fsel | 3 | 90 to 98 | output_offset_mv with FSEL high |
-| mode_change | 3 | 135 to 147 | mode_change_cycles and mode_step_mv, each way |
-| model | 3 | 423 to 436 | gain_500k_error_db, gain_250k_error_db, gain_50k_fsel_db, thd_db, thd_fsel_db, the model's and the transistors' gains, the offset gains, the fitted parameters |
-| test_mode | 60 | 20 to 33 | atest_error_mv, offset_mv and reading_delay_us for each amplifier, the sequencer's HOLD and SEL times |
+| filter | 3 | 302 to 316 | gain_100k_db, gain_500k_db, gain_2m_db, gain_2m_error_db, power_mw |
+| filter_fsel | 3 | 233 to 249 | gain_125k_db, gain_250k_db, gain_1m_db, passband_125k_fsel, stopband_1m_fsel, power_mw |
+| filter_fullscale | 3 | 418 to 425 | gain_db, thd_db, hd2_db, hd3_db, residue_db, v1_swing_ratio |
+| filter_fullscale_fsel | 1 | 379 | as filter_fullscale, FSEL high |
+| filter_fullscale_500k, filter_fullscale_250k_fsel | 1, 1 | 171, 166 | gain_db, v1_swing_ratio |
+| recovery | 3 | 280 to 300 | recovery_cycles and output_offset_mv, each way round |
+| offset_fsel | 3 | 86 to 88 | output_offset_mv with FSEL high |
+| mode_change | 3 | 111 to 133 | mode_change_cycles and mode_step_mv, each way |
+| model | 3 | 376 to 413 | gain_500k_error_db, gain_250k_error_db, gain_50k_fsel_db, thd_db, thd_fsel_db, the model's and the transistors' gains, the offset gains, the fitted parameters |
+| test_mode | 60 | 19 to 35 | atest_error_mv, offset_mv and reading_delay_us for each amplifier, the sequencer's HOLD and SEL times |
 | sequencer_flow | 1 | 79 | setup_slack_ns, hold_slack_ns, route, antenna, slew, capacitance and fanout violations |
-| amp_loop | 3 | 38 to 59 | phase_margin_deg, out_offset_mv, retimed_fsel and mode_gate_error_mv for twelve loops |
-| clkgen | 3 | 46 to 48 | gaps, order and strobe margins, hold, windows, runt and unpaired pulses, hold_ok, the mode lines' margins, skew and HOLD check |
-| noise | 3 | 7 to 8 | output_uvrms, output_fsel_uvrms, retimed_fsel, mode_gate_error_mv |
+| amp_loop | 3 | 35 to 48 | phase_margin_deg, out_offset_mv, retimed_fsel and mode_gate_error_mv for twelve loops |
+| clkgen | 3 | 45 to 47 | gaps, order and strobe margins, hold, windows, runt and unpaired pulses, hold_ok, the mode lines' margins, skew and HOLD check |
+| noise | 3 | 6 to 7 | output_uvrms, output_fsel_uvrms, retimed_fsel, mode_gate_error_mv |
 | model_offset | 20 | 1 | each amplifier's offset, output_offset_mv, output_offset_fsel_mv |
 | sequencer_bench, sequencer_reset | 1, 1 | under 2 | failures; unknown_outputs |
 | amp_mismatch | 100 | under 1 | dc_gain_db, saturation_margin_mv |
@@ -239,7 +239,7 @@ non-zero on the misses listed below.
 specification is built and every binding row is met, and the run above ends in SIGNOFF PASS for both
 `signoff/tubscf.toml` and `signoff/tubscf_core.toml`, with all five planted faults caught.
 
-- CI takes 170.3 CPU-minutes against the 120 it aims at. Of three levers tried, only KLU was taken (design
+- CI takes 156.8 CPU-minutes against the 120 it aims at, and 31 min 35 s on 8 cores against 30 minutes. Of three levers tried, only KLU was taken (design
   notes). The FSEL-high benches, the two-period THD records and the larger circuit make up the growth.
 - The noise estimates miss their stretch rows (404 uVrms at typical with FSEL low, 470 with FSEL high,
   against 300). One attempt with Cc and the currents doubled reached 381 to 410 uVrms on the schematic at
@@ -249,7 +249,7 @@ specification is built and every binding row is met, and the run above ends in S
 - CB's mode array has an RC of 12.2 ns at slow_cold against 2 ns, because faster switches cost amplifier 2
   its phase margin with FSEL high.
 - Outside CI, the crossing runs find the signal switch leaking 217 pA at the fast process, 85 C and 1.62 V,
-  against the project's 100 pA, and the strobe hold at 7.10 ns at ff, 1.98 V, -40 C, against the 9 ns
+  against the project's 100 pA, and the strobe hold at 7.09 ns at ff, 1.98 V, -40 C, against the 9 ns
   that `strobe_hold` holds at fast_hot. Since the mode arrays went in, they also find the stopband at
   2.01 dB at ss, 1.62 V, 85 C against 1 dB, the output offset at 5.10 mV (FSEL low) and 8.44 mV (FSEL
   high) at ff, 1.62 V, 85 C against 5 mV, and at ff, 1.98 V, -40 C an operating point of `amp_loop` that
