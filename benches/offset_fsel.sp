@@ -23,8 +23,8 @@ RSRC vcm_dc vin 1k
 XDUT vin vout valid atest clk ibias vcm 0 0 0 0 0 vdd vdd 0 tubscf
 
 * START AT VCM
-* The offset is a few millivolts, so 25 samples at the poles' radius of 0.80 leave it settled to a few
-* microvolts; the recovery from the rails is run at 500 kHz, where the recovery row holds.
+* The offset is a few millivolts, so 25 samples at the poles' radius of 0.80 leave it settled to about
+* 20 uV; the recovery from the rails is run at 500 kHz, where the recovery row holds.
 .ic v(xdut.inn1)={vcm} v(xdut.inn2)={vcm} v(xdut.out1)={vcm} v(vout)={vcm}
 * FSEL register as the first p2d edge leaves it, and the phase lines in p1, where CLK starts; without
 * them the operating point at slow_cold needs the transient fallback

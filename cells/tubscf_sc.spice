@@ -19,7 +19,7 @@ XCA INN1 OUT1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=26 mult=26 $ the unit of ampl
 XCB INN2 OUT2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=104 mult=104 $ the least count that puts both K3 = 7/104 and K7 = 17/104 within 0.5 %
 XCAH CAH_T CAH_B sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=13 mult=13 $ CA 39 at 250 kHz, so that K6 = 22/39 sets the pole product
 XSCAHT CAH_T INN1 M250 M500 VDD VSS tubscf_tgate wn=8 wp=14 $ 12 fF off at INN1 against its 15 fF budget; 2.2 kOhm with the array is 1.1 ns at slow_cold
-XSCAHB CAH_B OUT1 M250 M500 VDD VSS tubscf_tgate wn=40 wp=72 $ a quarter of XSCAHT's resistance, on OUT1 where junction costs little
+XSCAHB CAH_B OUT1 M250 M500 VDD VSS tubscf_tgate wn=40 wp=72 $ a fifth of XSCAHT's resistance, on OUT1 where junction costs little
 XSCAHTV CAH_T VCM M500 M250 VDD VSS tubscf_tgate wn=1 wp=2 $ only holds the idle array at VCM
 XSCAHBV CAH_B VCM M500 M250 VDD VSS tubscf_tgate wn=1 wp=2 $ as XSCAHTV
 XCBH CBH_T CBH_B sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=245 mult=245 $ CB 349 at 250 kHz, where K3 = 7/349 and K7 = 11/349 lie within 0.4 %
@@ -65,7 +65,7 @@ XS1D IN1_R INN1 P1 P1B VDD VSS tubscf_tgate wn=5 wp=9 $ half size; 3/5 um left a
 * inverting toggles active in p2; V1 is held in p2, so the coupling adds no delay
 XC4 CPL_R CPL_L sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=61 mult=61 $ scales V1 to a peak of 0.91 of the input at 500 kHz
 XC4H C4H_T C4H_B sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=29 mult=29 $ C4 90 at 250 kHz scales V1 to a peak of 0.90
-XSC4HT C4H_T CPL_R M250 M500 VDD VSS tubscf_tgate wn=20 wp=36 $ 1.3 kOhm with XSC4HB, 1.6 ns with the array at slow_cold
+XSC4HT C4H_T CPL_R M250 M500 VDD VSS tubscf_tgate wn=20 wp=36 $ 1.2 kOhm with XSC4HB, 1.5 ns with the array at slow_cold
 XSC4HB C4H_B CPL_L M250 M500 VDD VSS tubscf_tgate wn=20 wp=36 $ as XSC4HT
 XSC4HTV C4H_T VCM M500 M250 VDD VSS tubscf_tgate wn=1 wp=2 $ as XSCAHTV
 XSC4HBV C4H_B VCM M500 M250 VDD VSS tubscf_tgate wn=1 wp=2 $ as XSCAHTV
