@@ -55,13 +55,15 @@ crossings: layout rtl
 	   if [ $$status -ne 0 ]; then echo "$$0 $$1: signoff sim exited with $$status, see $$log"; exit 1; fi' \
 	  || { echo "crossings: a run failed, missed a row or printed no figures" >&2; exit 1; }
 
-# Core layout; Magic's cell views and the GDS stay in build/layout
+# Drawn blocks; Magic's cell views, logs and GDS stay in build/layout
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  ../../layout/tubscf_core.tcl > magic.log 2>&1
-	test -s build/layout/tubscf_core.gds
+	for block in tubscf_core tubscf_sc; do \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../layout/$$block.tcl > $$block.log 2>&1) || exit 1; \
+	  test -s build/layout/$$block.gds || exit 1; \
+	done
 
 # Datasheet tables and frequency response from the last make signoff
 datasheet:

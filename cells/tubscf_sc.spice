@@ -90,37 +90,4 @@ XS7B IN7_L VCM P1D P1DB VDD VSS tubscf_tgate
 XS7C IN7_R VCM P2 P2B VDD VSS tubscf_tgate wn=25 wp=45 $ as XS2C
 XS7D IN7_R INN2 P1 P1B VDD VSS tubscf_tgate wn=25 wp=45 $ as XS2C
 
-* WIRE LOADS
-* estimated routing plus the MIM bottom plates over substrate (about 0.5 fF a unit)
-CW1 INN1 VSS 15f
-CW2 INN2 VSS 20f
-CW3 OUT1 VSS 30f
-CW4 OUT2 VSS 40f
-CW5 DAMP_L VSS 25f
-CW6 DAMP_R VSS 8f
-CW7 IN1_L VSS 25f
-CW8 LOOP_L VSS 20f
-CW9 IN1_R VSS 12f
-CW10 CPL_L VSS 35f
-CW11 IN3_L VSS 8f
-CW12 CPL_R VSS 12f
-CW13 IN7_L VSS 12f
-CW14 IN7_R VSS 6f
-CW15 VIN VSS 30f
-CW16 VCM VSS 60f
-CW17 CAH_T VSS 3f
-CW18 CAH_B VSS 10f
-CW19 CBH_T VSS 15f
-CW20 CBH_B VSS 130f
-CW21 C6L_T VSS 4f
-CW22 C6L_B VSS 10f
-CW23 CIN1L_T VSS 4f
-CW24 CIN1L_B VSS 10f
-CW25 C5L_T VSS 4f
-CW26 C5L_B VSS 8f
-CW27 C4H_T VSS 5f
-CW28 C4H_B VSS 20f
-CW29 C7L_T VSS 3f
-CW30 C7L_B VSS 6f
-
 .ends tubscf_sc

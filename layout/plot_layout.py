@@ -32,7 +32,11 @@ def main(argv):
         view.set_layer_properties(layer, entry)
         layer.next()
 
-    view.save_image(image, 900, 900)
+    # Longest side 900 pixels, the other to scale
+    box = view.cellview(0).layout().top_cell().dbbox()
+    width, height = (900, max(200, round(900 * box.height() / box.width()))) if box.width() >= box.height() \
+        else (max(200, round(900 * box.width() / box.height())), 900)
+    view.save_image(image, width, height)
     return 0
 
 
