@@ -103,7 +103,9 @@ let full1 = smaller(v(p1d) - high, low - v(p1db))
 let full2 = smaller(v(p2d) - high, low - v(p2db))
 let strobe = v(valid) - mid
 let points = length(time)
-define rises(x) mean((x[1,points-1] - x[0,points-2] + abs(x[1,points-1] - x[0,points-2]))/2)*(points - 1)
+* Counts are rounded: a mean times the number of points can come out just under a whole number, and
+* a loop bound such as "following <= changes" then drops the last event.
+define rises(x) floor(mean((x[1,points-1] - x[0,points-2] + abs(x[1,points-1] - x[0,points-2]))/2)*(points - 1) + 0.5)
 
 * NON-OVERLAP GAPS
 * Every start of one phase, over the whole run, against the last moment the other phase was active.
@@ -376,7 +378,7 @@ echo "hold_ok = $&hold_ok"
 * skew of 1000 ns and mode_hold_ok = 0. Such a transition is found by counting, so that no measure fails.
 * A change made during HOLD must leave both lines within 10 % of their rails until P2D first falls
 * through 50 % after the release, and must reach the new rails before P2D next rises.
-define rises_inside(x, w) mean(w[1,points-1]*(x[1,points-1] - x[0,points-2] + abs(x[1,points-1] - x[0,points-2]))/2)*(points - 1)
+define rises_inside(x, w) floor(mean(w[1,points-1]*(x[1,points-1] - x[0,points-2] + abs(x[1,points-1] - x[0,points-2]))/2)*(points - 1) + 0.5)
 let active2d = larger(v(p2d) - low, high - v(p2db))
 let last_time = time[points - 1]
 let state = v(fsel) gt mid

@@ -99,8 +99,8 @@ XE2A d2 e2a VDD VSS tubscf_clkgen_inv wn=1 wp=0.42 lpmos=3.9 $ long PMOS, slow r
 XE2B e2a e2 VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=3.9 $ long NMOS, slow fall only; as XE2A
 XA2D e2 s2d VDD VSS tubscf_clkgen_inv wn=1 wp=2.4 $ as XA1
 XB2D s2d t2d VDD VSS tubscf_clkgen_inv wn=1.5 wp=3.5 $ as XB1
-XP2D s2d P2D VDD VSS tubscf_clkgen_inv wn=2 wp=5 $ as XP1
-XP2DB t2d P2DB VDD VSS tubscf_clkgen_inv wn=6 wp=14 $ as XP1B
+XP2D s2d P2D VDD VSS tubscf_clkgen_inv wn=4 wp=10 $ twice XP1: the p2d group clocks the FSEL register, and its fall must end before the mode lines move under the drawn bus's 160 fF a line
+XP2DB t2d P2DB VDD VSS tubscf_clkgen_inv wn=12 wp=28 $ twice XP1B, as XP2D
 
 * PHASE 2 FEEDBACK
 XF2A P2DB f2a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=1.3 lpmos=1.3 $ as XF1A
