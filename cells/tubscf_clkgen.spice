@@ -79,14 +79,15 @@ XP2B t2 P2B VDD VSS tubscf_clkgen_inv wn=6 wp=14 $ as XP1B
 
 * OUTPUT HOLD
 * The direct input branch makes amplifier 2 track VIN through p2 with a lag of its closed loop. The strobe
-* therefore falls 11.6 ns after p2 (9.6 to 16.9 ns over the corners), once the top plates are off and
-* amplifier 2 has settled on the held charge. Only the falling edge is slow, so p2d still rises 1.8 ns
+* therefore falls 14.2 ns after p2 (11.9 to 20.8 ns over the corners), once the top plates are off and
+* amplifier 2 has settled on the held charge. The drawn network loads amplifier 2 more than the
+* schematic did, and 3.5 um devices left the stopband at 1.04 dB at fast_hot. Only the falling edge is slow, so p2d still rises 1.8 ns
 * after p2 and only the p1 window gives up the hold. The fast process with slow passives sets the length,
 * because there the chain is fastest and amplifier 2 slowest.
-XH2A t2 h2a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.42 lpmos=3.5 $ long PMOS, slow rise only
-XH2B h2a h2b VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=3.5 $ long NMOS, slow fall only
-XH2C h2b h2c VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.42 lpmos=3.5 $ as XH2A
-XH2D h2c strobe VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=3.5 $ as XH2B
+XH2A t2 h2a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.42 lpmos=4 $ long PMOS, slow rise only
+XH2B h2a h2b VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=4 $ long NMOS, slow fall only
+XH2C h2b h2c VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.42 lpmos=4 $ as XH2A
+XH2D h2c strobe VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=4 $ as XH2B
 
 * PHASE 2 DELAYED
 * Timed from the strobe, so the switch on VOUT opens after the ADC has sampled. XE2A and XE2B are slow

@@ -118,8 +118,9 @@ proc unit {x y position} {
 }
 
 # Bottom-plate tracks in metal2 under the plates' right-hand ends, where via2 keeps clear of the MIM
-# plate: the column's first and second bottom net, then VSS
-array set track_dx {0 2.35 1 2.85 2 3.35}
+# plate: the column's first and second bottom net as far apart as the plate allows, and VSS in the
+# ring's columns
+array set track_dx {0 2.35 1 3.45 2 3.35}
 proc plate_via {x y} {
     rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
@@ -241,10 +242,16 @@ foreach {c net counts} $columns {
 # Metal2 under each column to its channel line; VSS to both channels. The plates that VIN drives stop
 # under the top ring of dummies, where metal1 joins each net's columns beneath the grounded plates, and
 # one riser a net climbs to its line left of the array, so that none crosses a top-plate line.
+# The joiners lie 0.7 um apart with VSS between nets that no mode switch joins
 set i 0
-foreach net {IN1_L CIN1L_B IN3_L IN7_L C7L_B} {
-    set joiner_y($net) [expr {$y_ring - 1.2 + 0.6 * $i}]
-    set joiner_x($net) [expr {-$pitch_x * $ring_cols - 3.0 - 0.5 * $i}]
+foreach net {CIN1L_B IN1_L VSS IN3_L VSS IN7_L C7L_B} {
+    set y [expr {$y_ring - 2.1 + 0.7 * $i}]
+    if {$net eq "VSS"} {
+        lappend joiner_shields $y
+    } else {
+        set joiner_y($net) $y
+        set joiner_x($net) [expr {-$pitch_x * $ring_cols - 3.0 - 0.5 * [llength [array names joiner_x]]}]
+    }
     incr i
 }
 set riser_windows {}
@@ -291,6 +298,14 @@ for {set c -$ring_cols} {$c <= $ring_cols} {incr c} {
         if {$net eq "VSS" && abs($c) == $ring_cols} { foreach name {VSS_B VSS_C VSS_D VSS_E VSS_F} { lappend reach($name) $x } }
         if {![info exists joiner_y($net)]} { lappend reach($net) $x }
     }
+}
+# The shields join the VSS riser of the ring's left column
+set x_ring_vss [expr {-$pitch_x * $ring_cols + $track_dx(2)}]
+foreach y $joiner_shields {
+    set x [expr {$x_ring_vss - 1.0}]
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$pitch_x * $ring_cols}] [expr {$y + 0.15}]
+    via1 $x $y
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] $x_ring_vss [expr {$y + 0.16}]
 }
 foreach net [array names joiner_y] {
     set x $joiner_x($net)
