@@ -81,8 +81,8 @@ XP2B t2 P2B VDD VSS tubscf_clkgen_inv wn=6 wp=14 $ as XP1B
 * The direct input branch makes amplifier 2 track VIN through p2 with a lag of its closed loop. The strobe
 * therefore falls 14.2 ns after p2 (11.9 to 20.8 ns over the corners), once the top plates are off and
 * amplifier 2 has settled on the held charge. The drawn network loads amplifier 2 more than the
-* schematic did, and 3.5 um devices left the stopband at 1.04 dB at fast_hot. Only the falling edge is slow, so p2d still rises 1.8 ns
-* after p2 and only the p1 window gives up the hold. The fast process with slow passives sets the length,
+* schematic did, and 3.5 um devices left the stopband at 1.04 dB at fast_hot. Only the falling edge is
+* slow, so p2d still rises 1.8 ns after p2 and only the p1 window gives up the hold. The fast process with slow passives sets the length,
 * because there the chain is fastest and amplifier 2 slowest.
 XH2A t2 h2a VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.42 lpmos=4 $ long PMOS, slow rise only
 XH2B h2a h2b VDD VSS tubscf_clkgen_inv wn=0.42 wp=0.84 lnmos=4 $ long NMOS, slow fall only
