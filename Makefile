@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tubscf.toml
 OUT := build/signoff
 
-.PHONY: filter test network signoff bench crossings layout rtl datasheet clean
+.PHONY: filter test network wiring signoff bench crossings layout rtl datasheet clean
 
 # Whole filter at the typical corner, with a plot of its output samples
 filter: layout
@@ -16,6 +16,11 @@ test:
 # Both modes' coefficients, DC gain and amplifier 1 peak from the network's unit counts
 network:
 	$(PYTHON) -m measure.network cells/tubscf_sc.spice
+
+# Wiring capacitance of the amplifier nodes in the network's extraction
+wiring: layout
+	$(SIGNOFF) extract signoff/tubscf_sc.toml tubscf_sc
+	$(PYTHON) -m measure.wiring build/extracted/tubscf_sc.spice INN1 INN2 OUT1 OUT2
 
 signoff: layout rtl
 	for config in signoff/*.toml; do \

@@ -133,6 +133,179 @@ Core layout
   typical). DC gain did not move (65.33 dB at slow_cold on both), and the least phase margin in
   ``amp_loop`` went from 70.4 to 68.8 degrees at fast_hot. No size was changed for it.
 
+Network layout
+--------------
+
+The network is drawn by ``layout/tubscf_sc.tcl`` (``make layout``) and judged by
+``signoff run signoff/tubscf_sc.toml``. Its row ``ratio_error`` runs ``benches/sc_ratio.sp`` on the extraction:
+the phase ports are held by kit inverters, INN1 and INN2 sit on 0 V ammeters, and each driven port in turn
+carries AC. Figures below are from that bench at typical unless an entry says otherwise.
+
+- **Tracks over other units.** The first array interleaved every capacitor over 29 by 21 units with up to
+  three metal4 top-plate tracks over each column, as in a hand layout where the MIM top plate shields the
+  bottom plate. Magic's sky130A extraction puts the MIM plate (``cap1``) outside the metal stack order
+  (``planeorder cap1 12``), so metal4 over a unit couples to that unit's metal3 bottom plate as if the top
+  plate were absent: 0.72 fF for one track across one unit, in a cell of one unit and one track. With
+  tracks crossing units of other capacitors the worst ratio error was 24 to 33 %. The array now gives
+  every column one top-plate net, so each track passes over its own units only, and each capacitor is
+  spread over columns drawn one from each band of the width (table below). The coupling of a track to its
+  own units, 0.96 to 0.98 fF a unit, scales with the count and leaves the ratios alone.
+- **Neighbouring columns.** A track also couples to the bottom-plate contacts of the column beside it
+  (0.06 fF a unit even 6 um away). A VSS metal4 line now stands between every two columns.
+- **Channel lines side by side.** Top-plate collector lines next to driven lines, such as C7L_T beside
+  OUT1 (26 fF) and C5L_T beside OUT2 (19 fF), moved C5 and C7 by up to 3 %. The top-plate lines now lie
+  nearest the array, so their metal4 risers cross no driven line, with VSS lines between them and the
+  driven group.
+- **C6 read through VCM.** With the first bench C6 was read from VCM, which also reaches INN1 through
+  the idle mode arrays that VCM holds, and C6 read 12.6 % high at 250 kHz. In the filter VCM is constant
+  and that coupling moves no charge. The bench now reads C6 as the filter drives it, from OUT1 in p1, less
+  CA read with C6 on VCM; C6 is then within 0.1 %.
+- **VIN beside INN2.** C3 has 7 units, so 1.2 fF from VIN into INN2 is 0.5 %. Risers of INN2 crossing the
+  lines that VIN drives, and those lines running 1.6 um from INN2's line, gave 3.6 fF (C3 1.5 %). Every
+  plate that VIN drives, amplifier 2's too, now leaves the array at the top, its switches stand in the
+  upper row, and two VSS lines separate INN1's line from them; C3 and C7 then read within 0.1 %.
+- **VIN risers across INN1's lines.** Fourteen bottom-plate risers driven by VIN crossed the six top-plate
+  lines of amplifier 1 at about 0.07 fF a crossing, and CIN1 read 0.47 % high at typical and 0.55 % at
+  fast_hot. Those risers now stop under the top ring of dummies, where metal1 joins each net's columns
+  beneath grounded plates, and one riser a net climbs to its line left of the array. The worst error is
+  then 0.31 % (C5 at fast_hot).
+- **Phase bus on the extraction.** The rows' ten phase and mode lines ran 0.6 um apart for about 300 um
+  each, out to metal3 lines on the far side of the array, and coupled about 70 fF to each neighbour
+  (P2DB to M250 72 fF, P1DB to P2 70 fF). In ``clkgen`` the phases overlapped by 0.37 ns at fast_hot, with
+  runt pulses, and the mode lines started 0.07 ns before the p2d group was off. The rows now start at the
+  array's left end, next to the metal3 lines that join them, a VSS line lies between each pair of phases
+  and between P2DB and the mode lines, and the p2d drivers of the clock generator are twice as wide
+  (each line carries about 160 fF of bus), so the mode lines leave their rails 0.13 ns after the p2d group
+  at fast_hot, as on the schematic.
+- **Counting in the clkgen bench.** A count of edges taken as a mean times the number of points came out
+  just under 4 on the extraction, so a loop bound dropped the last FSEL change and every mode-line figure
+  read -1000 ns. The counts are now rounded.
+- **Amplifier 2 slower on the drawn network.** With FSEL high at fast_hot the least phase margin fell
+  from 58.0 to 54.5 degrees, under the row's 55. A copy of the extraction with the capacitance from OUT2
+  and CBH_B to VSS taken out gave 57.6 degrees, so the load on OUT2 was the cause: the bottom plates'
+  own capacitance to the substrate, and the VSS that the first array put beside them, a VSS riser under
+  every column and shields 0.3 um from every bottom contact. The dummies now reach VSS through their
+  ties and the shields, the risers went, and the shields stand 0.56 um from the contacts. OUT2 to VSS fell
+  from 326 to 285 fF and CBH_B to VSS from 605 to 465 fF, and the margin is 55.2 degrees at fast_hot
+  (``amp_loop``, FSEL high, cases 2 and 4). A copy with the shields left out gave 245 fF on CBH_B but ratio
+  errors of 1.5 to 1.8 %, so they stay. The margin has 0.2 degrees to spare.
+- **Stopband at fast_hot.** ``stopband_2m`` read 1.10 and then 1.00 to 1.04 dB at fast_hot against 1 dB.
+  Copies of the extraction without the couplings between signal nets (0.41 dB) and without those of the
+  plates that VIN drives (0.63 dB) brought it down, but so did a longer output hold, because the error
+  is amplifier 2 not settled on the held charge when VALID falls, and the drawn network loads it more.
+  The hold chain's devices went from 3.5 to 4 um: 14.2 ns at typical (11.9 to 20.8 ns), and the stopband
+  error is 0.54, 0.16 and 0.69 dB at typical, slow_cold and fast_hot. The p1 window at slow_cold is 58.7 ns.
+- **DRC.** A side line 0.34 um from the ring's 5.86 um wide plates broke the wide-metal spacing of 0.4 um
+  (met3.3d); the side lines moved out. The metal1 step of a switch terminal was 0.01 um narrower than its
+  via pad (met1.2 notch), and vias on neighbouring channel lines met when lines were 0.8 um apart; the
+  step now covers the pad and the lines are 1.2 um apart.
+
+Every capacitor's centroid, as ``layout/tubscf_sc.tcl`` prints it, lies on the array's middle in both
+directions, to the printed 0.001 um. Each column holds its units in pairs of rows about the middle row,
+an odd capacitor taking the middle row itself, and ``layout/sc_placement.py`` chooses each capacitor's
+units per column so that the columns balance about the middle column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 16
+
+   * - Capacitor
+     - Units
+     - Columns
+     - Centroid offset (um)
+   * - CA
+     - 26
+     - 3
+     - 0, 0
+   * - CAH
+     - 13
+     - 2
+     - 0, 0
+   * - C6
+     - 22
+     - 2
+     - 0, 0
+   * - C6L
+     - 15
+     - 2
+     - 0, 0
+   * - CIN1
+     - 20
+     - 4
+     - 0, 0
+   * - C5
+     - 19
+     - 4
+     - 0, 0
+   * - CIN1L
+     - 15
+     - 2
+     - 0, 0
+   * - C5L
+     - 10
+     - 2
+     - 0, 0
+   * - CB
+     - 104
+     - 10
+     - 0, 0
+   * - CBH
+     - 245
+     - 24
+     - 0, 0
+   * - C4
+     - 61
+     - 7
+     - 0, 0
+   * - C4H
+     - 29
+     - 3
+     - 0, 0
+   * - C3
+     - 7
+     - 5
+     - 0, 0
+   * - C7
+     - 11
+     - 2
+     - 0, 0
+   * - C7L
+     - 6
+     - 2
+     - 0, 0
+
+``make wiring`` extracts the network with ``signoff extract`` and prints the wiring capacitance that the
+extraction gives each amplifier node, against the wire loads that the schematic carried before it was
+drawn. It counts every capacitor of the extraction on the net, so the coupling of each MIM unit's top
+plate to its own bottom plate (0.96 fF a unit: 25 fF between INN1 and OUT1, 100 fF between INN2 and
+OUT2) is part of it. VOUT is OUT2. The core's extraction and the top's own wire loads come on top of
+these, as before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 18
+
+   * - Net
+     - Schematic estimate (fF)
+     - Extracted, all (fF)
+     - Extracted, to VSS and VDD (fF)
+   * - INN1
+     - 15
+     - 106.0
+     - 66.4
+   * - INN2
+     - 20
+     - 256.0
+     - 115.6
+   * - OUT1
+     - 30
+     - 255.2
+     - 144.7
+   * - OUT2 (VOUT)
+     - 40
+     - 486.7
+     - 285.0
+
 Benches
 -------
 

@@ -661,7 +661,7 @@ def test_every_row_of_the_project_is_in_the_table(tmp_path, monkeypatch):
     assert [text.index(f"``{name}``") for name in names] == sorted(text.index(f"``{name}``") for name in names)
     benches = {row["name"]: row["figure"].partition(".")[0] for row in settings["spec"]}
     whole_filter = cells_of(text, next(name for name, bench in benches.items() if bench == "filter"))[7]
-    assert whole_filter.startswith("extracted tubscf_core; schematic ")
+    assert whole_filter.startswith("extracted tubscf_core, tubscf_sc; schematic ")
     assert "filter_fsel" in benches.values()
     for name, bench in benches.items():
         if bench in WHOLE_FILTER_BENCHES:
