@@ -72,7 +72,8 @@ layout:
 
 # Datasheet tables and frequency response from the last make signoff
 datasheet:
-	$(PYTHON) -m measure.datasheet $(OUT)/tubscf --core $(OUT)/tubscf_core signoff/tubscf_core.toml
+	$(PYTHON) -m measure.datasheet $(OUT)/tubscf --core $(OUT)/tubscf_core signoff/tubscf_core.toml \
+	  --network $(OUT)/tubscf_sc signoff/tubscf_sc.toml
 
 # Sequencer RTL compiled for ngspice's d_cosim
 rtl:

@@ -334,9 +334,23 @@ Layout
 
 The core (both amplifiers and the bias mirror) is drawn by ``layout/tubscf_core.tcl`` with the PDK's Magic
 device generators. Each input pair is a common-centroid ABBA array with dummies, beside its Cc and Rc.
-``signoff run signoff/tubscf_core.toml`` in that ``.ci/run`` finds zero DRC errors and an LVS match, and gives 18,916 um2. The
-network, the clock generator and the test multiplexer are not drawn. The sequencer goes through the stock
-OpenROAD flow on sky130hd (``sequencer_flow`` in the same ``.ci/run``) at 2,595 um2 of design area.
+``signoff run signoff/tubscf_core.toml`` in that ``.ci/run`` finds zero DRC errors and an LVS match, and gives 18,916 um2.
+
+.. image:: network_layout.png
+
+The network is drawn by ``layout/tubscf_sc.tcl``. Its 603 MIM units of both modes stand in one array of
+65 columns by 11 rows inside a ring of dummies, with 112 dummies inside; every column carries the units of
+one top-plate net under its own metal4 track, and each capacitor's columns are spread over the width so
+that its centroid lies on the array's middle. Amplifier 1's switches, and every switch on a plate that VIN
+drives, stand in a row above the array's left end, and amplifier 2's other switches in a row below it;
+each row carries its phase lines on its far side, each phase beside its complement with a VSS line between
+pairs, and metal3 lines at the left edge join the two rows. INN1's and INN2's lines are metal4 between VSS lines, at
+the top and bottom of the collector channels. ``signoff run signoff/tubscf_sc.toml`` finds zero DRC errors
+and an LVS match and gives AREA_SC um2 of bounding box. Its row ``ratio_error``, the worst error of a
+branch's transfer into its virtual ground against the unit counts in both modes on the extraction, reads
+RATIO_SC %, against 0.5 %. The clock generator and the test multiplexer are not drawn. The sequencer goes
+through the stock OpenROAD flow on sky130hd (``sequencer_flow`` in the same ``.ci/run``) at 2,595 um2 of
+design area.
 
 Planted faults
 --------------

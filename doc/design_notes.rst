@@ -195,6 +195,10 @@ carries AC. Figures below are from that bench at typical unless an entry says ot
   is amplifier 2 not settled on the held charge when VALID falls, and the drawn network loads it more.
   The hold chain's devices went from 3.5 to 4 um: 14.2 ns at typical (11.9 to 20.8 ns), and the stopband
   error is 0.54, 0.16 and 0.69 dB at typical, slow_cold and fast_hot. The p1 window at slow_cold is 58.7 ns.
+- **Counts from the extraction.** The model and the noise estimate read the network's unit counts from
+  the simulated netlist, and the extraction holds every unit as an instance of its own (X0 to X870), so
+  both stopped with no figures in the first CI run on the drawn network. They now read the counts and
+  the switch wiring from ``cells/tubscf_sc.spice``, which LVS ties to the drawn network.
 - **DRC.** A side line 0.34 um from the ring's 5.86 um wide plates broke the wide-metal spacing of 0.4 um
   (met3.3d); the side lines moved out. The metal1 step of a switch terminal was 0.01 um narrower than its
   via pad (met1.2 notch), and vias on neighbouring channel lines met when lines were 0.8 um apart; the

@@ -385,3 +385,32 @@ is not built yet, the line says so, and the part stands in ``signoff/pending``.
        and the system removes the offset by calibration.
      - Stretch rows ``output_offset_mismatch`` and ``output_offset_mismatch_fsel`` (``model_offset``),
        listed as unmet in ``signoff/pending``.
+   * - 53
+     - Magic's extraction of sky130A keeps the MIM plate out of the metal stack, so metal4 over a unit is
+       extracted as coupled to that unit's bottom plate (0.72 fF a unit). A top-plate track that crosses
+       units of other capacitors then moves their ratios by up to 33 %.
+     - serious
+     - Every column of the array carries one top-plate net, so each track passes over its own units only,
+       and VSS shields stand between the columns. Each capacitor's columns are spread over the width with
+       its centroid on the middle.
+     - Row ``ratio_error`` of ``signoff/tubscf_sc.toml`` (``sc_ratio`` on the extraction, both modes, three
+       corners); the centroid table of the design notes from ``layout/tubscf_sc.tcl``.
+   * - 54
+     - C3 has 7 units, so 1.2 fF of coupling from the plates that VIN drives into INN2 is the whole 0.5 %
+       budget, and lines beside INN2's line or crossed by its tracks gave 3.6 fF.
+     - serious
+     - Every plate that VIN drives leaves the array at the top, joined under the grounded ring of dummies
+       and brought to its line left of the array, and its switches stand in the upper row. INN1's and
+       INN2's lines lie between VSS lines.
+     - Row ``ratio_error``; the planted fault ``c3_plates_below`` (C3's VIN plates and switches drawn with
+       amplifier 2's) fails it at every corner while LVS still matches.
+   * - 55
+     - The drawn network loads OUT2 and the phase lines far beyond the schematic's estimates (OUT2 to VSS
+       285 fF against 40 fF, 160 fF a phase line against none), which cost amplifier 2 its phase margin and
+       settling with FSEL high and let the phases overlap.
+     - serious
+     - VSS was taken away from the bottom plates where the ratios allow, the phase lines got VSS lines
+       between pairs and shorter runs, the p2d drivers were doubled and the output hold lengthened (design
+       notes).
+     - Rows ``phase_margin``, ``stopband_2m`` and every ``clkgen`` row at the three corners on the drawn
+       network; ``make wiring`` prints the amplifier nodes' wiring.

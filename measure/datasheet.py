@@ -582,13 +582,17 @@ def main(argv=None):
     parser.add_argument("--core", nargs=2, metavar=("RUN", "CONFIG"),
                         default=("build/signoff/tubscf_core", "signoff/tubscf_core.toml"),
                         help="the drawn core's run folder and configuration, for its planted fault")
+    parser.add_argument("--network", nargs=2, metavar=("RUN", "CONFIG"),
+                        default=("build/signoff/tubscf_sc", "signoff/tubscf_sc.toml"),
+                        help="the drawn network's run folder and configuration, for its planted fault")
     parser.add_argument("--faults", default="doc/faults.rst")
     parser.add_argument("--table", default="doc/electrical.rst")
     parser.add_argument("--response", default="doc/frequency_response.png")
     arguments = parser.parse_args(argv)
     try:
         write_table(arguments.run, arguments.config, arguments.table)
-        write_faults([(arguments.run, arguments.config), tuple(arguments.core)], arguments.faults)
+        write_faults([(arguments.run, arguments.config), tuple(arguments.core), tuple(arguments.network)],
+                     arguments.faults)
         plot_response(arguments.run, arguments.response)
     except MeasureError as error:
         print(f"measure.datasheet: {error}", file=sys.stderr)

@@ -2,10 +2,10 @@ import sys
 
 from measure.samples import report, thd_db, tone_gain_db
 from model.amplifier import amplifier_speed, output_curves
-from model.bench import FS, checked_figures, read_netlist, read_settings
+from model.bench import FS, checked_figures, read_settings
 from model.icarus import model_parameters, run_model
-from model.network import (MODES, amplifier_wiring, capacitor_counts, mode_counts, phase_loads, subcircuit, top_cell,
-                           unit_capacitor)
+from model.network import (MODES, amplifier_wiring, capacitor_counts, mode_counts, network_schematic, phase_loads,
+                           subcircuit, top_cell, unit_capacitor)
 from model.offset import offset_gains
 from model.switch import switch_curve
 from model.timing import phase_timing
@@ -56,7 +56,7 @@ def model_figures(records, results):
 def characterise():
     settings = read_settings()
     directory = settings["directory"]
-    netlist = read_netlist(settings)
+    netlist = network_schematic()
 
     # NETWORK IN BOTH MODES
     counts = capacitor_counts(netlist)

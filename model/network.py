@@ -4,6 +4,7 @@ from measure.samples import MeasureError
 from model.bench import ADC_LOAD, ROOT, deck_head, printed_values, run_ngspice
 
 TOP = ROOT / "cells" / "tubscf.spice"
+NETWORK = ROOT / "cells" / "tubscf_sc.spice"
 CAP_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 SWITCH_CELL = "tubscf_tgate"
 
@@ -94,6 +95,15 @@ def instance_parameters(line):
             key, _, value = word.partition("=")
             parameters[key.lower()] = value
     return words, parameters
+
+
+def network_schematic(path=NETWORK):
+    """The network's own netlist. Its counts and switch wiring are the design's: an extraction holds
+    every unit as an instance of its own, and LVS ties it to this netlist."""
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
 
 
 def top_cell(path=TOP):

@@ -1,9 +1,9 @@
 import sys
 
 from measure.samples import MeasureError, report
-from model.bench import FS, checked_figures, deck_head, printed_values, read_netlist, read_settings, run_ngspice
+from model.bench import FS, checked_figures, deck_head, printed_values, read_settings, run_ngspice
 from model.icarus import overrides, simulate
-from model.network import CAPACITORS, capacitor_counts
+from model.network import CAPACITORS, capacitor_counts, network_schematic
 
 SETTLE_CYCLES = 100              # 2 mV from the FSEL-high poles at radius 0.80 decays below 1 nV
 OFFSET_STEP = 1e-3               # amplifier offset that the gains are read with
@@ -118,7 +118,7 @@ def offset_gains(directory, parameters, vcm):
 
 def measure():
     settings = read_settings()
-    counts = capacitor_counts(read_netlist(settings))
+    counts = capacitor_counts(network_schematic())
     offset1, offset2 = amplifier_offsets(settings)
     parameters = {CAPACITORS[name]: float(count) for name, count in counts.items()}
     parameters.update(offset1_v=offset1, offset2_v=offset2)

@@ -465,9 +465,10 @@ def test_a_whole_run_writes_every_output(tmp_path):
     run, config = response_run(tmp_path)
     core = make_fault(tmp_path)
     outputs = [tmp_path / name for name in ("t.rst", "f.rst", "r.png")]
-    assert main([str(run), "--config", str(config), "--core", *core, "--table", str(outputs[0]),
-                 "--faults", str(outputs[1]), "--response", str(outputs[2])]) == 0
+    assert main([str(run), "--config", str(config), "--core", *core, "--network", *core,
+                 "--table", str(outputs[0]), "--faults", str(outputs[1]), "--response", str(outputs[2])]) == 0
     assert all(output.stat().st_size > 0 for output in outputs)
+    assert outputs[1].read_text().count("A slip in the network.") == 2
 
 
 @pytest.mark.parametrize("corner", ["typical", "fast_hot"])

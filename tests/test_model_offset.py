@@ -104,8 +104,8 @@ def test_offset_command(tmp_path):
     assert float(printed["amp1_offset_mv"]) == pytest.approx(2.0, rel=1e-4)
     assert float(printed["amp2_offset_mv"]) == pytest.approx(-1.5, rel=1e-4)
 
-    # the case network: 19, 18, 15, 31, 4 and 9 units at 500 kHz; 11, 10, 9, 45, 4 and 5 at 250 kHz
+    # the counts are the design's, from cells/tubscf_sc.spice, whatever netlist the run simulates
     # the model's default amplifier curve has a loop gain of about 1900, hence the tolerance
-    for name, totals in (("output_offset_mv", (19, 18, 15, 31, 4, 9)), ("output_offset_fsel_mv", (11, 10, 9, 45, 4, 5))):
-        gains = hand_gains(dict(zip(("XC6", "XCIN1", "XC5", "XC4", "XC3", "XC7"), totals)))
+    for name, totals in (("output_offset_mv", LOW), ("output_offset_fsel_mv", HIGH)):
+        gains = hand_gains(totals)
         assert float(printed[name]) == pytest.approx(2.0 * gains[0] - 1.5 * gains[1], rel=2e-3)

@@ -222,3 +222,11 @@ def test_command_fails_without_a_temperature(run, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_TEMP")
     assert main([]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_counts_from_the_schematic_in_place_of_an_extraction(run, capsys):
+    (run / "cells.spice").write_text(".subckt tubscf_sc A B\nX0 A B sky130_fd_pr__cap_mim_m3_1 l=4 w=4\n.ends\n")
+    assert main([]) == 1
+    capsys.readouterr()
+    assert main(["--counts", str(NETWORK)]) == 0
+    assert "output_uvrms" in capsys.readouterr().out

@@ -126,6 +126,11 @@ cleared by two words.
 `signoff run signoff/tubscf_core.toml` judges the drawn core alone: zero DRC errors in KLayout's deck and
 Magic's rules, an LVS match, 18,916 um2, and its open-loop gain on the extraction (65.3 dB at slow_cold).
 Its planted layout fault, one finger of each input pair drawn on the other gate, fails LVS.
+`signoff run signoff/tubscf_sc.toml` judges the drawn network alone: zero DRC errors, an LVS match,
+AREA_SC um2 of bounding box, and its row `ratio_error`, the worst error of a branch's transfer into its
+virtual ground against the unit counts in both modes, read by `sc_ratio` on the extraction with the phase
+ports held: RATIO_SC % against 0.5 %. Its planted layout fault, C3's VIN-driven plates and switches drawn
+with amplifier 2's, passes LVS and fails `ratio_error` (FAULT_SC).
 
 ![Output samples of the filter at typical](doc/filter_samples.png)
 
@@ -136,6 +141,16 @@ The plot is from `make filter` (extracted core, typical): three 50 mV tones at 1
 The core layout, from `make layout` and `layout/plot_layout.py`: the two amplifiers on top, each with its
 input pair and Rc in a p-tap ring and its Cc halves beside it, over the shared array of tail, sink and bias
 fingers.
+
+![Layout of tubscf_sc](doc/network_layout.png)
+
+The network layout, from the same two scripts. The middle band is the MIM array, 65 columns by 11 rows of
+4 um by 4 um units inside a ring of dummies, each column under one metal4 top-plate track (violet) with a
+VSS metal4 shield between columns. Above and below it run the metal3 collector channels (cyan), with
+INN1's and INN2's metal4 lines in them. The two switch rows stand at the array's left end, amplifier 1's
+above and amplifier 2's below, with their metal2 phase lines (magenta) on the far side, and the metal3
+lines at the left edge join the two rows' phase lines and VDD. VIN, VCM, OUT1 and VSS enter on the left
+and OUT2 on the right.
 
 ## Set-up
 
@@ -151,13 +166,16 @@ make test      # the tests of the measurement and characterisation scripts (pyte
 ```
 
 `make network` prints both modes' coefficients from the network's counts. `make layout` builds the core's
-GDS from its script into `build/layout`, and `make rtl` compiles the
+and the network's GDS from their scripts into `build/layout`, `make wiring` prints the wiring capacitance
+that the network's extraction gives INN1, INN2, OUT1 and OUT2, and `make rtl` compiles the
 sequencer for ngspice's d_cosim into `build/rtl`. Every target that simulates builds what it needs first.
 `make bench BENCH=amp_loop CORNER=slow_cold` runs one bench at one corner, `make signoff` runs
 `signoff run` on every configuration in `signoff/`, and `make crossings` runs each block's shortest bench
 at the five crossings of the design notes. `make datasheet` writes the datasheet's electrical table, fault
 table and frequency response from the last `make signoff`. CI (`.ci/run`) runs `make test`, `make layout`,
-`make rtl` and then `signoff run` on each configuration.
+`make rtl` and then `signoff run` on each configuration. `python3 layout/sc_placement.py
+layout/tubscf_sc_columns.tcl` writes the network's column table again, which only a change of the counts
+needs.
 
 ## Ports
 
@@ -179,13 +197,13 @@ table and frequency response from the last `make signoff`. CI (`.ci/run`) runs `
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit a block; `tubscf.spice` is the top |
-| `layout/` | the Magic script of the core and the script that draws its picture |
+| `layout/` | the Magic scripts of the core and the network, their shared drawing helpers, the network's column table and the script that writes it, and the script that draws a layout's picture |
 | `rtl/` | the test-mode sequencer, SystemVerilog |
 | `model/` | the real-number model of the filter, the `model` bench that fits and runs it (one module for each block it measures), and the `model_offset` bench |
 | `benches/` | ngspice decks, one a bench, and the sequencer's Icarus benches |
 | `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints |
-| `measure/` | output sampling, coherent DFT and harmonics, power, recovery, mode change, the noise estimate, the network's counts and the datasheet tables, in Python |
-| `signoff/` | the two configurations, the locked limits and the open items |
+| `measure/` | output sampling, coherent DFT and harmonics, power, recovery, mode change, the noise estimate, the network's counts, the extracted wiring and the datasheet tables, in Python |
+| `signoff/` | the three configurations, the locked limits and the open items |
 | `crossings/` | the configuration of the passive crossing corners, kept out of CI |
 | `tests/` | pytest tests of `measure/` and `model/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and plots |
