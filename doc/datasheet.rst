@@ -346,9 +346,9 @@ drives, stand in a row above the array's left end, and amplifier 2's other switc
 each row carries its phase lines on its far side, each phase beside its complement with a VSS line between
 pairs, and metal3 lines at the left edge join the two rows. INN1's and INN2's lines are metal4 between VSS lines, at
 the top and bottom of the collector channels. ``signoff run signoff/tubscf_sc.toml`` finds zero DRC errors
-and an LVS match and gives AREA_SC um2 of bounding box. Its row ``ratio_error``, the worst error of a
+and an LVS match and gives 91,908 um2 of bounding box. Its row ``ratio_error``, the worst error of a
 branch's transfer into its virtual ground against the unit counts in both modes on the extraction, reads
-RATIO_SC %, against 0.5 %. The clock generator and the test multiplexer are not drawn. The sequencer goes
+0.22, 0.19 and 0.26 % at typical, slow_cold and fast_hot, against 0.5 %. The clock generator and the test multiplexer are not drawn. The sequencer goes
 through the stock OpenROAD flow on sky130hd (``sequencer_flow`` in the same ``.ci/run``) at 2,595 um2 of
 design area.
 

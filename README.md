@@ -127,10 +127,10 @@ cleared by two words.
 Magic's rules, an LVS match, 18,916 um2, and its open-loop gain on the extraction (65.3 dB at slow_cold).
 Its planted layout fault, one finger of each input pair drawn on the other gate, fails LVS.
 `signoff run signoff/tubscf_sc.toml` judges the drawn network alone: zero DRC errors, an LVS match,
-AREA_SC um2 of bounding box, and its row `ratio_error`, the worst error of a branch's transfer into its
+91,908 um2 of bounding box, and its row `ratio_error`, the worst error of a branch's transfer into its
 virtual ground against the unit counts in both modes, read by `sc_ratio` on the extraction with the phase
-ports held: RATIO_SC % against 0.5 %. Its planted layout fault, C3's VIN-driven plates and switches drawn
-with amplifier 2's, passes LVS and fails `ratio_error` (FAULT_SC).
+ports held: 0.22, 0.19 and 0.26 % at typical, slow_cold and fast_hot against 0.5 %. Its planted layout fault, C3's VIN-driven plates and switches drawn
+with amplifier 2's, passes LVS and fails `ratio_error` (0.72 to 0.97 % at the three corners).
 
 ![Output samples of the filter at typical](doc/filter_samples.png)
 
