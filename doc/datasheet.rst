@@ -78,8 +78,8 @@ Ports
      - amplifier 2 output, held from the end of p2 until p1 begins
    * - VALID
      - output
-     - strobe, 1.8 V logic, falls 7.1 to 18.2 ns after p2 while VOUT is held, and VOUT stays still for at
-       least 5.4 ns after it; the ADC samples there
+     - strobe, 1.8 V logic, falls 11.9 to 20.8 ns after p2 while VOUT is held, and VOUT stays still for at
+       least 7.3 ns after it at the three corners; the ADC samples there
    * - ATEST
      - inout
      - test bus to a pad, 1.5 to 2.5 kOhm from the selected amplifier
@@ -170,11 +170,10 @@ holds at them: 2 pF on VOUT (``amp_loop`` holds ``phase_margin`` there), 1 kOhm 
 ahead of VCM, the output impedance of an on-chip reference buffer at 5 MHz. The macro needs no decoupling
 of its own on VCM at 200 Ohm. Larger values were not run.
 
-VALID falls after p2 by 11.5 ns at typical, and by 7.1 ns (ff, 1.98 V, -40 C) to 18.2 ns (ss, 1.62 V, 85 C)
-over the operating conditions. The switch on VOUT starts to open 8.9 ns after VALID falls at typical and at
-least 5.47 ns after it at every corner and crossing. These figures are from ``clkgen`` at the three corners
-in ``.ci/run`` and at the five crossings of ``make crossings``, with the clock generator and network as
-schematics.
+VALID falls after p2 by 14.2 ns at typical, and by 11.9 (fast_hot) to 20.8 ns (slow_cold) at the three
+corners. The switch on VOUT starts to open 9.1 ns after VALID falls at typical and at least 7.3 ns after
+it at the three corners. These figures are from ``clkgen`` in ``.ci/run``, with the clock generator as a
+schematic loaded by the drawn network; the crossings have not been run with the longer hold.
 
 Start-up and HOLD
 -----------------
@@ -242,13 +241,14 @@ gain from a held-state error to the output grows as the poles move out, while th
 about the same.
 
 ``thd_transistors`` is the THD of the transistor output samples of the 0.8 Vpp, 100 kHz tone, read on the
-harmonic bins of two periods after settling: -73.6 dB at typical, -67.7 dB at slow_cold and -83.8 dB at
-fast_hot, and -70.5 dB with FSEL high at slow_cold (``thd_transistors_fsel``). The full-scale benches also
-print HD2, HD3 and the residue outside the harmonic bins, -72.3, -71.2 and -114.2 dB at slow_cold. The
+harmonic bins of two periods after settling: -73.7 dB at typical, -64.3 dB at slow_cold and -81.8 dB at
+fast_hot, and -70.4 dB with FSEL high at slow_cold (``thd_transistors_fsel``). The full-scale benches also
+print HD2, HD3 and the residue outside the harmonic bins, -66.6, -69.7 and -115.9 dB at slow_cold. The
 switches set the distortion: with every switch of the network replaced by a linear resistor it falls below
 -92 dB (slow_cold, core schematic, one period). The specification's THD row comes from a long coherent
-record of the model, which carries the switches' on-resistance against signal level. The model reads 3.1 dB
-low at slow_cold, 5.6 dB at fast_hot and 7.4 dB at typical, so at typical it is not a design figure. The
+record of the model, which carries the switches' on-resistance against signal level. The model reads 6.5 dB
+low at slow_cold, 7.6 dB at fast_hot and 7.3 dB at typical on the drawn network, so it is not a design
+figure. The
 model's phase and strobe timing come from the same transistor run that supplies the gain it is compared
 with in ``model_agreement``.
 

@@ -426,6 +426,14 @@ Benches
   ``.ci/run`` on a clean clone took 156.8 CPU-minutes and 31 min 35 s on 8 cores, alone on the machine.
   That misses the 120 CPU-minutes that CI aims at, and stands in ``signoff/pending`` as ``ci_cpu``. What
   remains would cost a view, a corner, a sample or a fault, or the sampling instant's accuracy.
+- **CI on the drawn network.** The network's extraction holds 871 MIM units, each an instance of the kit's
+  model with two inner nodes, 142 transistor fingers against 96 transistors, and 602 wiring capacitors.
+  ``.ci/run`` took 199.6 CPU-minutes and 36 min 57 s, against the 150 CPU-minutes and 30 minutes that CI must
+  keep to. Merging the units between the same two nets into one instance each (m and mult set to their
+  number, the dummies left out) left 15 instances, as in the schematic, and gave the same figures, but
+  ``filter_fsel`` at typical took 227 CPU s against 225 without it, so the inner nodes cost nothing and the
+  merge was not kept. The whole-filter transients take up to twice their time on the schematic network,
+  and ``wrong_phase_branch`` now rebuilds the layout before it reruns the model at three corners.
 
 Filter
 ------
@@ -776,7 +784,8 @@ Model in both modes
 Crossings
 ---------
 
-Each block's shortest bench, and the FSEL-high filter and offset benches, were run once, outside CI, at the
+These runs were made before the network was drawn, and have not been repeated on the drawn network
+(``signoff/pending``). Each block's shortest bench, and the FSEL-high filter and offset benches, were run once, outside CI, at the
 five crossings that the locked corners leave out, by ``make crossings`` (one run a bench and crossing, logs
 in ``build/crossings``), on the network with its mode arrays and the clock generator with its FSEL
 register. The core is the extracted one, the network, the clock generator and the test multiplexer are

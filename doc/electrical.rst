@@ -24,53 +24,53 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - Status
    * - ``gain_500k``
      - Gain at 500 kHz, output samples, whole filter with the extracted core
-     - -3.044
-     - -3.043
-     - -3.011
+     - -3.037
+     - -3.031
+     - -2.989
      - ≥ -3.5, ≤ -2.5
      - dB
      - typical, slow_cold, fast_hot
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``gain_100k``
      - Passband gain at 100 kHz, output samples, whole filter on transistors
-     - -0.03743
-     - -0.03484
-     - -0.02487
+     - -0.04042
+     - -0.03506
+     - -0.01748
      - ≥ -0.2, ≤ 0.2
      - dB
      - typical, slow_cold, fast_hot
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``function_typical``
      - Gain of a 0.8 Vpp 100 kHz tone, whole filter on transistors, typical corner
-     - -0.03536
-     - -0.03536
-     - -0.03536
+     - -0.03579
+     - -0.03579
+     - -0.03579
      - ≥ -0.2, ≤ 0.2
      - dB
      - typical
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``function_corners``
      - Gain of a 0.8 Vpp 100 kHz tone, whole filter on transistors, every corner
-     - -0.03735
-     - -0.03536
-     - -0.02393
+     - -0.0403
+     - -0.03579
+     - -0.01965
      - ≥ -0.2, ≤ 0.2
      - dB
      - typical, slow_cold, fast_hot
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``power``
      - Supply power while filtering, clocks running
-     - 0.9339
-     - 0.9339
-     - 0.9339
+     - 0.9536
+     - 0.9536
+     - 0.9536
      - ≤ 3
      - mW
      - typical
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``amp_dc_gain``
      - Amplifier open-loop DC gain, extracted core
@@ -84,13 +84,13 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``phase_margin``
      - Loop phase margin of each amplifier at each clock phase's feedback factor and load, extracted core
-     - 58.03
-     - 67.28
-     - 110.2
+     - 55.18
+     - 63.9
+     - 107.7
      - ≥ 55
      - deg
      - typical, slow_cold, fast_hot
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``yield_gain``
      - Amplifier DC gain at a 0.9 V common mode, 100 mismatch samples, schematic
@@ -114,23 +114,23 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``test_mode``
      - Untrimmed offset read through ATEST against the direct value, 20 mismatch samples a corner
-     - 0.1497
-     - 0.1769
-     - 0.2154
+     - 0.1489
+     - 0.1762
+     - 0.2153
      - ≤ 0.5
      - mV
      - typical, slow_cold, fast_hot, 20 samples each
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``model_agreement``
      - Model against transistors, gain at 500 kHz
-     - 0.002414
-     - 0.00427
-     - 0.03054
+     - 0.006069
+     - 0.008895
+     - 0.05214
      - ≤ 0.3
      - dB
      - typical, slow_cold, fast_hot
-     - model against extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - model against extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``thd``
      - THD of a 0.8 Vpp 100 kHz tone, from the model
@@ -140,17 +140,17 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - ≤ -60
      - dB
      - typical, slow_cold, fast_hot
-     - model against extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - model against extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met on the schematic (stretch)
    * - ``noise``
      - Integrated output noise, estimated from .noise
-     - 366.4
-     - 404.5
-     - 456.4
+     - 349.5
+     - 393.2
+     - 447.2
      - ≤ 300
      - uV
      - typical, slow_cold, fast_hot
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - missed on the schematic (stretch)
    * - ``sequencer_bench``
      - Failed checks of the test-mode sequencer's self-checking bench
@@ -214,13 +214,13 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``stopband_2m``
      - Gain at 2 MHz against the reference response (-39.06 dB), magnitude of the difference, whole filter on transistors
-     - 0.2233
-     - 0.2233
-     - 0.3672
+     - 0.163
+     - 0.5411
+     - 0.691
      - ≤ 1
      - dB
      - typical, slow_cold, fast_hot
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``loop_operating_point``
      - OUT - VCM of each amplifier with the network frozen, magnitude, at the loop bench's operating point
@@ -230,7 +230,7 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - ≤ 50
      - mV
      - typical, slow_cold, fast_hot
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``switch_on_resistance``
      - Signal switch on-resistance at 0.5, 0.9 and 1.3 V
@@ -254,13 +254,13 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``clock_gap``
      - Least non-overlap gap between the late edge of one phase group and the early edge of the other
-     - 3.456
-     - 4.249
-     - 5.863
+     - 3.311
+     - 4.103
+     - 5.778
      - ≥ 1
      - ns
      - typical, slow_cold, fast_hot
-     - schematic tubscf_clkgen, tubscf_sc
+     - extracted tubscf_sc; schematic tubscf_clkgen
      - met
    * - ``atest_path``
      - Resistance from each amplifier output to ATEST through the mux switch and the series res_high_po
@@ -284,23 +284,23 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``bottom_plate_order``
      - Time from each early phase group being off (NMOS gate under 10 %, PMOS gate over 90 %) to its delayed group starting to turn off (NMOS gate under 90 % or PMOS gate over 10 %), least over the clock and HOLD edges, each phase
-     - 0.895
-     - 1.128
-     - 29.76
+     - 0.664
+     - 0.887
+     - 34.04
      - ≥ 0
      - ns
      - typical, slow_cold, fast_hot
-     - schematic tubscf_clkgen, tubscf_sc
+     - extracted tubscf_sc; schematic tubscf_clkgen
      - met
    * - ``strobe_order``
      - Time from VALID falling (50 %) to the p2d group starting to turn off, least over every VALID fall of the run
-     - 7.238
-     - 8.903
-     - 12.96
+     - 7.385
+     - 9.101
+     - 13.24
      - ≥ 5
      - ns
      - typical, slow_cold, fast_hot
-     - schematic tubscf_clkgen, tubscf_sc
+     - extracted tubscf_sc; schematic tubscf_clkgen
      - met
    * - ``clock_runts``
      - Phase-line pulses that leave the off level (10 %) but never reach the on level (90 %), over the run with HOLD asserted and released at 1 and 0.2 ns either side of each CLK edge
@@ -310,7 +310,7 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - ≤ 0
      - pulses
      - typical, slow_cold, fast_hot
-     - schematic tubscf_clkgen, tubscf_sc
+     - extracted tubscf_sc; schematic tubscf_clkgen
      - met
    * - ``clock_pairs``
      - Missing partner pulses over the same run: each p1 pulse must have its p1d pulse, each p2 pulse its p2d and VALID pulses, and each line its complement
@@ -320,7 +320,7 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - ≤ 0
      - pulses
      - typical, slow_cold, fast_hot
-     - schematic tubscf_clkgen, tubscf_sc
+     - extracted tubscf_sc; schematic tubscf_clkgen
      - met
    * - ``hold_forces_off``
      - 1 when every phase line and VALID reach their off levels in every HOLD interval and stay there until the release
@@ -330,17 +330,17 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - ≥ 1
      - flag
      - typical, slow_cold, fast_hot
-     - schematic tubscf_clkgen, tubscf_sc
+     - extracted tubscf_sc; schematic tubscf_clkgen
      - met
    * - ``strobe_hold``
      - Time from the p2 group being off to VALID falling, least over the clock edges; 9.6 ns kept stopband_2m at 0.63 dB at ff, 1.98 V, 85 C with res and cap high, where 7.3 ns gave 1.16 dB
-     - 9.544
+     - 11.85
      - 
-     - 9.544
+     - 11.85
      - ≥ 9
      - ns
      - fast_hot
-     - schematic tubscf_clkgen, tubscf_sc
+     - extracted tubscf_sc; schematic tubscf_clkgen
      - met
    * - ``recovery_cycles``
      - Clock cycles until every later output sample lies within 2 mV of the final value, input at VCM, amplifier 1 output and VOUT started at opposite rails, both ways round
@@ -350,27 +350,27 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - ≤ 25
      - cycles
      - typical, slow_cold, fast_hot
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``function_500k``
      - Gain of a 0.8 Vpp tone at 500 kHz, where amplifier 1 swings 0.91 of the input, output samples, whole filter with the extracted core
-     - -3.045
+     - -3.042
      - 
-     - -3.045
+     - -3.042
      - ≥ -3.5, ≤ -2.5
      - dB
      - slow_cold
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``output_offset``
      - VOUT - VCM with VIN at VCM, final output samples of each recovery run
-     - -0.9496
-     - 0.7339
-     - 2.203
+     - -0.8821
+     - 0.7273
+     - 1.165
      - ≥ -5, ≤ 5
      - mV
      - typical, slow_cold, fast_hot
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``sequencer_slew``
      - Pins of the routed sequencer over their maximum transition, Liberty and SDC limits, slow and fast corners summed
@@ -404,53 +404,53 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``thd_transistors``
      - THD of a 0.8 Vpp, 100 kHz tone, harmonic bins of two periods of output samples, whole filter with the extracted core
-     - -83.83
-     - -73.6
-     - -67.65
+     - -81.78
+     - -73.67
+     - -64.3
      - ≤ -60
      - dB
      - typical, slow_cold, fast_hot
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``gain_250k_fsel``
      - Gain at 250 kHz with FSEL high, output samples, whole filter with the extracted core
-     - -3.068
-     - -3.059
-     - -3.056
+     - -3.072
+     - -3.062
+     - -3.052
      - ≥ -3.5, ≤ -2.5
      - dB
      - typical, slow_cold, fast_hot
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``passband_125k_fsel``
      - Gain at 125 kHz with FSEL high against the reference response (-0.257 dB), magnitude of the difference, whole filter on transistors
-     - 0.02508
-     - 0.02619
-     - 0.0343
+     - 0.01657
+     - 0.02867
+     - 0.0366
      - ≤ 0.2
      - dB
      - typical, slow_cold, fast_hot
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``stopband_1m_fsel``
      - Gain at 1 MHz with FSEL high against the reference response (-26.47 dB), magnitude of the difference, whole filter on transistors
-     - 0.004374
-     - 0.02352
-     - 0.02352
+     - 0.01283
+     - 0.02451
+     - 0.04043
      - ≤ 1
      - dB
      - typical, slow_cold, fast_hot
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``gain_50k_fsel``
      - Gain at 50 kHz with FSEL high, from the model fitted at the corner (a coherent 50 kHz record is too long for a transistor run)
-     - -0.009952
-     - -0.008734
-     - -0.008734
+     - -0.009953
+     - -0.008725
+     - -0.008725
      - ≥ -0.2, ≤ 0.2
      - dB
      - typical, slow_cold, fast_hot
-     - model against extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - model against extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``function_250k_fsel``
      - Gain of a 0.8 Vpp tone at 250 kHz with FSEL high, where amplifier 1 swings 0.90 of the input, output samples, whole filter with the extracted core
@@ -460,27 +460,27 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - ≥ -3.5, ≤ -2.5
      - dB
      - slow_cold
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``thd_transistors_fsel``
      - THD of a 0.8 Vpp, 100 kHz tone with FSEL high, harmonic bins of two periods of output samples, whole filter with the extracted core
-     - -70.46
+     - -70.41
      - 
-     - -70.46
+     - -70.41
      - ≤ -60
      - dB
      - slow_cold
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``output_offset_fsel``
      - VOUT - VCM with VIN at VCM and FSEL high, final output samples, nominal devices
-     - -2.02
-     - 0.1678
-     - 2.233
+     - -1.766
+     - 0.4873
+     - 2.674
      - ≥ -5, ≤ 5
      - mV
      - typical, slow_cold, fast_hot
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``mode_change``
      - Clock cycles after the retimed FSEL moves until every later output sample lies within 2 mV of the new mode's settled output, DC input 0.3 V above VCM, FSEL set and cleared by serial words through the sequencer, worse of the two changes
@@ -490,57 +490,57 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - ≤ 30
      - cycles
      - typical, slow_cold, fast_hot
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``model_agreement_fsel``
      - Model against transistors, gain at 250 kHz with FSEL high
-     - 0.004891
-     - 0.01096
-     - 0.01425
+     - 0.001195
+     - 0.00847
+     - 0.01826
      - ≤ 0.3
      - dB
      - typical, slow_cold, fast_hot
-     - model against extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - model against extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``power_fsel``
      - Supply power while filtering with FSEL high, clocks running
-     - 0.9339
-     - 0.9339
-     - 0.9339
+     - 0.9536
+     - 0.9536
+     - 0.9536
      - ≤ 3
      - mW
      - typical
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``mode_start_order``
      - Time from the p2d group being off (P2D under 10 %, P2DB over 90 %) to the first mode line leaving its rail by 10 %, least over every mode-line transition, FSEL changed with the clock running and during HOLD
-     - 0.134
-     - 0.194
-     - 0.2842
+     - 0.126
+     - 0.19
+     - 0.2826
      - ≥ 0
      - ns
      - typical, slow_cold, fast_hot
-     - schematic tubscf_clkgen, tubscf_sc
+     - extracted tubscf_sc; schematic tubscf_clkgen
      - met
    * - ``mode_end_order``
      - Time from both mode lines reaching 90 % of their new rails to the p1 early group starting to turn on (P1 over 10 % or P1B under 90 %), least over every mode-line transition
-     - 3.129
-     - 3.83
-     - 5.276
+     - 3.097
+     - 3.788
+     - 5.228
      - ≥ 0
      - ns
      - typical, slow_cold, fast_hot
-     - schematic tubscf_clkgen, tubscf_sc
+     - extracted tubscf_sc; schematic tubscf_clkgen
      - met
    * - ``mode_line_skew``
      - Largest time between the 50 % crossings of M250 and M500 in one transition
-     - 0.06
-     - 0.072
-     - 0.101
+     - 0.07
+     - 0.089
+     - 0.139
      - ≤ 0.2
      - ns
      - typical, slow_cold, fast_hot
-     - schematic tubscf_clkgen, tubscf_sc
+     - extracted tubscf_sc; schematic tubscf_clkgen
      - met
    * - ``mode_hold``
      - 1 when an FSEL change made during HOLD leaves both mode lines within 10 % of their rails until P2D first falls through 50 % after the release, and brings them to the new rails before P2D next rises
@@ -550,7 +550,7 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - ≥ 1
      - flag
      - typical, slow_cold, fast_hot
-     - schematic tubscf_clkgen, tubscf_sc
+     - extracted tubscf_sc; schematic tubscf_clkgen
      - met
    * - ``mode_junction_inn1``
      - Capacitance that the off mode switch of CA's array (XSCAHT's size) adds to INN1 at 0.9 V
@@ -590,7 +590,7 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - ≤ 100
      - mV
      - typical, slow_cold, fast_hot
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``mode_gates_noise``
      - As mode_gates_loop, at each operating point of the noise bench
@@ -600,7 +600,7 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - ≤ 100
      - mV
      - typical, slow_cold, fast_hot
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met
    * - ``output_offset_mismatch``
      - VOUT - VCM from amplifier offsets, mean and 3 sigma over 20 mismatch samples: each sample's amplifier offsets from a DC run of the extracted core, carried to VOUT by the model at 500 kHz; charge injection is not included
@@ -610,8 +610,8 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - ≥ -5, ≤ 5
      - mV
      - typical, 20 samples each, mean ± 3 sigma -22.87 to 18.72
-     - model against extracted tubscf_core; schematic tubscf_sc
-     - missed on the schematic (stretch)
+     - model against extracted tubscf_core, tubscf_sc
+     - missed (stretch)
    * - ``output_offset_mismatch_fsel``
      - As output_offset_mismatch, with FSEL high
      - -15.47
@@ -620,25 +620,25 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - ≥ -5, ≤ 5
      - mV
      - typical, 20 samples each, mean ± 3 sigma -20.68 to 16.99
-     - model against extracted tubscf_core; schematic tubscf_sc
-     - missed on the schematic (stretch)
+     - model against extracted tubscf_core, tubscf_sc
+     - missed (stretch)
    * - ``noise_fsel``
      - Integrated output noise with FSEL high, estimated from .noise
-     - 439
-     - 470.1
-     - 525.5
+     - 411
+     - 447
+     - 505
      - ≤ 300
      - uV
      - typical, slow_cold, fast_hot
-     - extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - missed on the schematic (stretch)
    * - ``thd_fsel``
      - THD of a 0.8 Vpp 50 kHz tone with FSEL high, from the model
-     - -98.67
+     - -98.68
      - -92.58
      - -82.2
      - ≤ -60
      - dB
      - typical, slow_cold, fast_hot
-     - model against extracted tubscf_core; schematic tubscf_clkgen, tubscf_sc, tubscf_testmux
+     - model against extracted tubscf_core, tubscf_sc; schematic tubscf_clkgen, tubscf_testmux
      - met on the schematic (stretch)
