@@ -265,7 +265,7 @@ two reference H(z), whose zeros at 2.5 MHz the model's sweep stops short of.
 
 .. image:: filter_samples.png
 
-Output samples of the whole filter at typical, from ``make filter`` (extracted core): three 50 mV tones at
+Output samples of the whole filter at typical, from ``make filter`` (extracted core and network): three 50 mV tones at
 100 kHz, 500 kHz and 2 MHz, read at VALID's falling edge.
 
 Test mode

@@ -134,7 +134,7 @@ with amplifier 2's, passes LVS and fails `ratio_error` (0.72 to 0.97 % at the th
 
 ![Output samples of the filter at typical](doc/filter_samples.png)
 
-The plot is from `make filter` (extracted core, typical): three 50 mV tones at 100 kHz, 500 kHz and 2 MHz.
+The plot is from `make filter` (extracted core and network, typical): three 50 mV tones at 100 kHz, 500 kHz and 2 MHz.
 
 ![Layout of tubscf_core](doc/core_layout.png)
 
