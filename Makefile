@@ -60,7 +60,9 @@ crossings: layout rtl
 	   if [ $$status -ne 0 ]; then echo "$$0 $$1: signoff sim exited with $$status, see $$log"; exit 1; fi' \
 	  || { echo "crossings: a run failed, missed a row or printed no figures" >&2; exit 1; }
 
-# Drawn blocks; Magic's cell views, logs and GDS stay in build/layout
+# Drawn blocks; Magic's cell views, logs and GDS stay in build/layout. The whole filter simulates each
+# block's extraction with its parallel fingers merged (BLOCK_merged.spice), which signoff matches
+# against the schematic and against its own extraction's capacitance.
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
@@ -68,6 +70,8 @@ layout:
 	  (cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    ../../layout/$$block.tcl > $$block.log 2>&1) || exit 1; \
 	  test -s build/layout/$$block.gds || exit 1; \
+	  $(SIGNOFF) extract signoff/$$block.toml $$block > build/layout/$$block.extract.log 2>&1 || exit 1; \
+	  $(PYTHON) -m layout.merge_fingers build/extracted/$$block.spice build/layout/$${block}_merged.spice || exit 1; \
 	done
 
 # Datasheet tables and frequency response from the last make signoff

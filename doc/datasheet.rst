@@ -210,7 +210,11 @@ samples at typical the mismatch part has a mean of -2.1 mV and a standard deviat
 (-1.8 and 6.3 mV at 250 kHz), so mean and 3 sigma span about -23 to +19 mV (stretch rows
 ``output_offset_mismatch`` and ``output_offset_mismatch_fsel``, from ``model_offset``: each sample's
 amplifier offsets from a DC run of the extracted core, carried to VOUT by the model, which leaves out
-charge injection and reads amplifier 2's share about 13 % low).
+charge injection and reads amplifier 2's share about 13 % low). The transistor benches on the extracted
+core and network, run over the same 20 draws at typical outside CI (``signoff sim signoff/tubscf.toml
+recovery --corner typical --samples 20``, and ``offset_fsel`` the same way), include the charge injection
+and read a standard deviation of 9.1 mV at 500 kHz and 7.9 mV at 250 kHz with means within 0.3 mV of
+zero, so mean and 3 sigma span about -28 to +27 mV and -24 to +24 mV.
 
 The system removes the offset by calibration. With the filter running in its final mode, the readout holds
 VIN at VCM, discards 30 samples, averages at least 64 samples and subtracts the result from every later
@@ -368,7 +372,8 @@ Not met
   amplifier currents doubled reached 381 to 410 uVrms on the schematic at up to 1.48 mW and was not taken
   (design notes).
 - **Untrimmed output offset over mismatch.** Mean and 3 sigma span about -23 to +19 mV against 5 mV
-  (``output_offset_mismatch`` and ``output_offset_mismatch_fsel``), and the system removes the offset by
+  (``output_offset_mismatch`` and ``output_offset_mismatch_fsel``, carried through the model), and about
+  -28 to +27 mV in the transistor benches on the drawn network, and the system removes the offset by
   calibration (Output offset above).
 - **Mode-switch RC.** CB's mode array and its switches have an RC of 12.2 ns at slow_cold against the 2 ns
   of the stretch row ``mode_switch_rc``, because switches fast enough cost amplifier 2 its phase margin in

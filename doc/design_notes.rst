@@ -434,6 +434,40 @@ Benches
   ``filter_fsel`` at typical took 227 CPU s against 225 without it, so the inner nodes cost nothing and the
   merge was not kept. The whole-filter transients take up to twice their time on the schematic network,
   and ``wrong_phase_branch`` now rebuilds the layout before it reruns the model at three corners.
+- **Where the time went on the drawn views.** ngspice's accounting (``.option acct``) of one test_mode sample
+  at typical on both extractions: 3,426 equations, 17,887 Newton iterations at 4,360 time points, 29.5 s
+  of analysis, of which 21.6 s loading the devices, 2.9 s factoring and 0.8 s solving. Magic extracts
+  each finger as a device of its own, so the core's 15 transistors came as 317 BSIM4 instances (27 of
+  them shorted dummies), each with inner nodes of its own, and the network's 96 as 142. In a
+  capacitance-only extraction the fingers of one transistor share all four nets, so they are one device
+  drawn in pieces. ``layout/merge_fingers.py`` now writes each extraction (``signoff extract``, in
+  ``make layout``) again with each group of fingers that share model, w, l and nets as one instance with
+  ``m`` and ``mult`` set to its number, as the schematic writes an array, so that the mismatch of the
+  group is that of its total area; each finger's junction areas follow its own nets, and every wiring
+  capacitor and MIM unit stays as extracted. The whole filter simulates these netlists (``extracted`` on
+  both cells in ``signoff/tubscf.toml``); signoff matches each against the schematic and against its own
+  extraction's capacitance, and the blocks' own configurations keep signoff's extraction. The same
+  sample took 9.4 s (1,916 equations, 6.5 s loading). ``signoff sim`` at typical, CPU seconds before and
+  after:
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 30 16 54
+
+     * - Bench
+       - CPU (s)
+       - Figures
+     * - test_mode, 20 samples
+       - 682 to 291
+       - atest_error_mv 0.170 to 0.176 before, 0.170 to 0.176 after; the offsets are other draws of the
+         same spread (sigma 2.45 and 2.52 mV)
+     * - filter
+       - 339 to 147
+       - gain_500k_db -3.0309 in both, gain_100k_db -0.03506 to -0.03493, gain_2m_error_db 0.5411 to
+         0.5397, power_mw 0.95364 in both
+     * - noise
+       - 10 in both
+       - output_uvrms 393.2 and output_fsel_uvrms 447.0 in both
 
 Filter
 ------
@@ -761,6 +795,19 @@ Output offset over mismatch
   We chose calibration by the system. The datasheet gives the mean and 3 sigma and the procedure, and the
   stretch rows ``output_offset_mismatch`` and ``output_offset_mismatch_fsel`` print the untrimmed spread in
   every run. Both stand in ``signoff/pending``.
+- **On the drawn network, with charge injection.** The figures above leave out the switches' charge
+  injection and take amplifier 2's share from the model. The transistor benches were run over the same
+  20 mismatch draws at typical, outside CI, on the extracted core and network with their fingers merged
+  (``signoff sim signoff/tubscf.toml recovery --corner typical --samples 20``, and ``offset_fsel`` the same
+  way; 54 CPU-minutes, 9 minutes on 8 cores). ``recovery`` reads VOUT - VCM each way round, and the two
+  readings of a sample agree within 0.002 mV. With FSEL low the 40 readings have a mean of -0.27 mV and a
+  standard deviation of 9.11 mV, so mean and 3 sigma span -27.6 to 27.1 mV (-11.8 to 14.5 mV over the
+  samples). With FSEL high the 20 readings have a mean of -0.19 mV and a standard deviation of 7.91 mV,
+  -23.9 to 23.5 mV (-10.4 to 12.2 mV over the samples). The spread is wider than the model carries (9.11
+  against 6.9 mV, 7.91 against 6.3 mV) and the mean nearer zero; which part comes from the model's low
+  amplifier 2 share and which from the switches was not run apart. Calibration by the system removes
+  either. The stretch rows keep the model's figures, since 20 transistor runs of
+  ``recovery`` would cost CI about 50 CPU-minutes.
 
 Model in both modes
 -------------------
@@ -784,14 +831,16 @@ Model in both modes
 Crossings
 ---------
 
-These runs were made before the network was drawn, and have not been repeated on the drawn network
-(``signoff/pending``). Each block's shortest bench, and the FSEL-high filter and offset benches, were run once, outside CI, at the
-five crossings that the locked corners leave out, by ``make crossings`` (one run a bench and crossing, logs
-in ``build/crossings``), on the network with its mode arrays and the clock generator with its FSEL
-register. The core is the extracted one, the network, the clock generator and the test multiplexer are
-schematics, and every whole-macro bench feeds VCM through 200 Ohm. The passive crossings are corners of
-``crossings/tubscf_crossings.toml``, which includes ``signoff/tubscf.toml``. The first table holds the
-benches that FSEL leaves alone or runs in FSEL low.
+Each block's shortest bench, and the FSEL-high filter and offset benches, were run once, outside CI, at
+the five crossings that the locked corners leave out, by ``make crossings`` (``JOBS=8``, one run a bench
+and crossing, logs in ``build/crossings``). The views are those of ``signoff/tubscf.toml``: the core and
+the network are their extractions with parallel fingers merged, the clock generator and the test
+multiplexer are schematics, and every whole-macro bench feeds VCM through 200 Ohm. The ``amp`` and
+``switch`` benches place their devices from the schematics, as at the locked corners. The passive
+crossings are corners of ``crossings/tubscf_crossings.toml``, which includes ``signoff/tubscf.toml``.
+Where a figure moved since these crossings ran on the schematic network (before the network was drawn),
+the earlier figure follows in brackets. The first table holds the benches that FSEL leaves alone or runs
+in FSEL low.
 
 .. list-table::
    :header-rows: 1
@@ -810,11 +859,11 @@ benches that FSEL leaves alone or runs in FSEL low.
      - 65.33, 39.0
      - 64.36, 28.6
    * - ``amp_loop``: least phase margin, FSEL low (deg)
-     - 84.3
+     - 81.8 (84.3)
      - not measured
-     - 68.2
-     - 79.9
-     - 78.9
+     - 65.5 (68.2)
+     - 77.9 (79.9)
+     - 77.0 (78.9)
    * - ``switch``: worst Ron (Ohm), leakage (pA)
      - 712, 3.6
      - 247, 0.18
@@ -822,11 +871,11 @@ benches that FSEL leaves alone or runs in FSEL low.
      - 1326, 0.18
      - 273, 3.3
    * - ``clkgen``: gap, order margin, hold, strobe aperture, p1 window (ns)
-     - 6.43, 1.65, 18.2, 13.9, 60.7
-     - 2.73, 0.75, 7.09 (unmet), 5.47, 84.2
-     - 4.97, 1.30, 14.2, 11.1, 69.0
-     - 5.86, 1.63, 16.8, 13.0, 63.5
-     - 3.46, 0.90, 9.54, 7.24, 79.2
+     - 6.21, 1.32, 22.3, 14.2, 55.7 (6.43, 1.65, 18.2, 13.9, 60.7)
+     - 2.62, 0.57, 8.74 (unmet), 5.59, 82.1 (2.73, 0.75, 7.09, 5.47, 84.2)
+     - 4.81, 1.06, 17.7, 11.4, 64.9 (4.97, 1.30, 14.2, 11.1, 69.0)
+     - 5.78, 1.40, 20.8, 13.2, 58.7 (5.86, 1.63, 16.8, 13.0, 63.5)
+     - 3.31, 0.66, 11.9, 7.38, 76.5 (3.46, 0.90, 9.54, 7.24, 79.2)
    * - ``testmux``: ATEST path (Ohm), drop (uV)
      - 2335, 210
      - 1584, 143
@@ -834,17 +883,17 @@ benches that FSEL leaves alone or runs in FSEL low.
      - 1850, 166
      - 2224, 200
    * - ``recovery``: cycles, output offset (mV)
-     - 17, 2.19
-     - 17, -0.88
-     - 17, 5.10 (unmet)
-     - 17, -1.44
-     - 17, 1.36
+     - 17, 2.11 (2.19)
+     - 17, -1.47 (-0.88)
+     - 17, 5.33 (unmet; 5.10)
+     - 17, -1.31 (-1.44)
+     - 17, 0.75 (1.36)
    * - ``filter``: stopband error, gain at 500 kHz (dB)
-     - 2.01 (unmet), -3.013
-     - 0.40, -3.046
-     - 0.06, -3.040
-     - 0.24, -3.035
-     - 0.59, -3.032
+     - 2.84 (unmet; 2.01), -2.988 (-3.013)
+     - 0.86 (0.40), -3.038 (-3.046)
+     - 0.37 (0.06), -3.032 (-3.040)
+     - 0.83 (0.24), -3.021 (-3.035)
+     - 0.52 (0.59), -3.025 (-3.032)
 
 The second table holds what FSEL high touches.
 
@@ -859,11 +908,11 @@ The second table holds what FSEL high touches.
      - ss, 1.62 V, -40 C, passives low
      - ff, 1.98 V, 85 C, passives high
    * - ``amp_loop``: least phase margin, FSEL high (deg)
-     - 73.0
+     - 68.5 (73.0)
      - not measured
-     - 59.1
-     - 68.5
-     - 68.7
+     - 54.7 (unmet; 59.1)
+     - 63.3 (68.5)
+     - 65.8 (68.7)
    * - ``switch``: CB mode array RC (ns)
      - 6.76
      - 0.66
@@ -871,49 +920,65 @@ The second table holds what FSEL high touches.
      - 8.85
      - 1.31
    * - ``clkgen``: mode lines' start and end margins, skew (ns)
-     - 0.29, 5.83, 0.11
-     - 0.13, 2.43, 0.05
-     - 0.20, 4.50, 0.09
-     - 0.28, 5.28, 0.10
-     - 0.13, 3.13, 0.06
+     - 0.29, 5.79, 0.13
+     - 0.14, 2.41, 0.07
+     - 0.19, 4.48, 0.11
+     - 0.28, 5.23, 0.14
+     - 0.13, 3.10, 0.07
    * - ``offset_fsel``: output offset (mV)
-     - 2.47
-     - -3.20
-     - 8.44 (unmet)
-     - -3.00
-     - 1.31
+     - 2.75 (2.47)
+     - -3.09 (-3.20)
+     - 9.10 (unmet; 8.44)
+     - -2.59 (-3.00)
+     - 1.71 (1.31)
    * - ``filter_fsel``: passband error at 125 kHz, stopband error at 1 MHz, gain at 250 kHz (dB)
-     - 0.015, 0.031, -3.051
-     - 0.027, 0.018, -3.060
-     - 0.039, 0.008, -3.070
-     - 0.033, 0.025, -3.063
-     - 0.031, 0.022, -3.064
+     - 0.004, 0.096, -3.044
+     - 0.029, 0.027, -3.063
+     - 0.036, 0.021, -3.065
+     - 0.030, 0.023, -3.062
+     - 0.031, 0.017, -3.064
 
-``make crossings`` exits non-zero on six runs, which stand in ``signoff/pending``.
+``make crossings`` exits non-zero on seven runs, which stand in ``signoff/pending``. The stretch row
+``mode_switch_rc`` also misses at three crossings, as it does at slow_cold, and does not fail a run.
 
-- **Stopband at ss, 1.62 V, 85 C.** ``stopband_2m`` reads 2.01 dB there, against 1 dB, where it read 0.94 dB
-  before the mode arrays. The FSEL-low parts of the two VIN sampling branches (CIN1L and C7L) reach their
-  plates through a mode switch on each side, which adds resistance to those parts only, and the slow
-  process and heat make it largest. The branches were not run apart, and no attempt was made.
-- **Output offset at ff, 1.62 V, 85 C.** It reads 5.10 mV with FSEL low and 8.44 mV with FSEL high, against
+- **Phase margin at ff, 1.62 V, 85 C.** Amplifier 2 in p1 with FSEL high, whose load holds CB's 349
+  units, has 54.7 degrees there against the 55 of ``phase_margin``; the drawn network took 4.4 degrees
+  from it (59.1 on the schematic network), as it took 2.8 degrees at fast_hot (58.0 to 55.2). The
+  extraction adds 487 fF of wiring to OUT2 (``make wiring``). One attempt, not taken: a longer nulling
+  resistor lowers the zero, which the fast process and low resistors push up. Trial copies of the merged
+  core extraction with the resistor at 10, 11, 12 and 13 um (8.95 um drawn; a schematic copy to match)
+  gave 55.4, 55.7, 55.6 and 54.9 degrees there and 56.2, 56.6, 56.4 and 55.7 at fast_hot (``amp_loop``).
+  At 11 um the slow and high-resistance corners lost margin (slow_cold 74.4 to 63.9, typical 63.9 to
+  60.9, ff, 1.98 V, 85 C with high passives 65.8 to 59.2) and amplifier 2 settled worse: ``stopband_2m``
+  read 0.48 dB at slow_cold (0.16 dB in CI) and 3.50 dB at ss, 1.62 V, 85 C (2.84 dB). The resistor was
+  left at 8.95 um.
+- **Stopband at ss, 1.62 V, 85 C.** ``stopband_2m`` reads 2.84 dB there, against 1 dB; it read 0.94 dB
+  before the mode arrays and 2.01 dB on the schematic network with them. The gain at 2 MHz is -41.90 dB
+  against -39.06, so the filter attenuates more than the reference, not less. The FSEL-low parts of the
+  two VIN sampling branches (CIN1L and C7L) reach their plates through a mode switch on each side, which
+  adds resistance to those parts only, and the slow process and heat make it largest. The longer output
+  hold that fast_hot needed on the drawn network shortened the p1 window there from 60.7 to 55.7 ns. The
+  two were not run apart, and no attempt was made.
+- **Output offset at ff, 1.62 V, 85 C.** It reads 5.33 mV with FSEL low and 9.10 mV with FSEL high, against
   5 mV. The top-plate switches' charge balance was set before the mode switches, and FSEL high changes
   C6 / C4 from 0.61 to 0.24, so the INN1 and INN2 shares no longer cancel there. No attempt was made.
 - **No operating point for amp_loop at ff, 1.98 V, -40 C without the transient fallback.** There every
   operating point of the bench fails direct Newton, gmin and source stepping, and the fallback ramps the
-  supplies. Two FSEL-low loops in p1 then find no 0 dB crossing, and in two p2 loops the FSEL register
+  supplies. Loops then settle at a rail (``out_offset_mv`` of 900) and in one p2 loop the FSEL register
   lands in the wrong state, which the bench reports (``mode_gate_error_mv`` of 1980). Copies of the bench
   with nodesets on the clock latch and the mode lines, ten times the Newton iterations, or a smaller gmin
-  all still needed the fallback.
+  all still needed the fallback (on the schematic network).
 - **Switch leakage at the fast process, 85 C and 1.62 V.** The off signal switch leaks 217 pA with 0.4 V
   across it at 1.3 V, against the 100 pA of the project row ``switch_leakage``. The lvt PMOS carries it
   (221 pA in a copy of the switch bench that prints device currents), since at 1.62 V its gate is only
   0.32 V above the 1.3 V side. A longer PMOS would cost on-resistance at slow_cold, where the switch is
   already at 1.33 kOhm against 1.5 kOhm. The leakage does not set the output offset there: 217 pA for
-  200 ns is 0.04 fC, about 40 uV at VOUT, and the 5.1 mV that ``recovery`` reads there comes from charge
+  200 ns is 0.04 fC, about 40 uV at VOUT, and the 5.3 mV that ``recovery`` reads there comes from charge
   injection (see the output offset entry).
-- **Strobe hold at ff, 1.98 V, -40 C.** The hold is 7.09 ns there, against the 9 ns that ``strobe_hold``
-  holds at fast_hot, where the fast process with slow passives sets its length. The stopband at that
-  crossing is 0.40 dB, within its 1 dB.
+- **Strobe hold at ff, 1.98 V, -40 C.** The hold is 8.74 ns there (7.09 ns before the hold chain was
+  lengthened for the drawn network), against the 9 ns that ``strobe_hold`` holds at fast_hot, where the
+  fast process with slow passives sets its length. The stopband at that crossing is 0.86 dB, within its
+  1 dB.
 
 Three cases failed on the first pass, before the switch resizing and the start gate, and were handled as
 follows.

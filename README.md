@@ -114,7 +114,9 @@ With FSEL high, the mode change from 500 kHz moves VOUT by about 0.2 V (the mode
 charge) and it settles within 2 mV in 22 cycles at every corner, and the way back takes 6 or 7. The two
 modes' settled outputs differ by 0.18 to 1.83 mV (`mode_step_rise_mv`). The untrimmed output offset over
 mismatch is carried from each sample's amplifier offsets through the model, so it leaves out charge
-injection, and the model's amplifier 2 offset gain is 13 % below the transistors'. The system removes the
+injection, and the model's amplifier 2 offset gain is 13 % below the transistors'. The transistor benches
+`recovery` and `offset_fsel`, run over the same 20 draws on the extracted core and network outside CI, span
+-27.6 to 27.1 mV and -23.9 to 23.5 mV (mean and 3 sigma, design notes). The system removes the
 offset by calibration (datasheet).
 
 In `test_mode` the sequencer's RTL runs inside ngspice through d_cosim with Icarus, and its outputs reach
