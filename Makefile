@@ -3,10 +3,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tubscf.toml
 OUT := build/signoff
 
-.PHONY: filter test network wiring signoff bench crossings layout rtl datasheet clean
+.PHONY: filter test network wiring signoff bench crossings layout merged rtl datasheet clean
 
 # Whole filter at the typical corner, with a plot of its output samples
-filter: layout
+filter: merged
 	$(SIGNOFF) sim $(CONFIG) filter --corner typical --out $(OUT)/filter
 	$(PYTHON) -m measure.plot $(OUT)/filter/spec/filter/typical/filter.dat doc/filter_samples.png
 
@@ -22,7 +22,7 @@ wiring: layout
 	$(SIGNOFF) extract signoff/tubscf_sc.toml tubscf_sc
 	$(PYTHON) -m measure.wiring build/extracted/tubscf_sc.spice INN1 INN2 OUT1 OUT2
 
-signoff: layout rtl
+signoff: merged rtl
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -31,7 +31,7 @@ signoff: layout rtl
 # One bench at one corner while designing: make bench BENCH=amp CORNER=slow_cold
 BENCH ?= filter
 CORNER ?= typical
-bench: layout rtl
+bench: merged rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT)/$(BENCH)-$(CORNER)
 
 # Each block's shortest bench once at the crossings that the three corners leave out. Every run
@@ -41,7 +41,7 @@ CROSSING_CONFIG := crossings/tubscf_crossings.toml
 CROSSING_BENCHES := amp amp_loop switch clkgen testmux recovery filter filter_fsel offset_fsel
 CROSSING_OUT ?= build/crossings
 JOBS ?= 4
-crossings: layout rtl
+crossings: merged rtl
 	mkdir -p $(CROSSING_OUT)
 	for bench in $(CROSSING_BENCHES); do \
 	  echo "$$bench slow_hot --corner slow_cold --at temp=85"; \
@@ -60,9 +60,7 @@ crossings: layout rtl
 	   if [ $$status -ne 0 ]; then echo "$$0 $$1: signoff sim exited with $$status, see $$log"; exit 1; fi' \
 	  || { echo "crossings: a run failed, missed a row or printed no figures" >&2; exit 1; }
 
-# Drawn blocks; Magic's cell views, logs and GDS stay in build/layout. The whole filter simulates each
-# block's extraction with its parallel fingers merged (BLOCK_merged.spice), which signoff matches
-# against the schematic and against its own extraction's capacitance.
+# Drawn blocks; Magic's cell views, logs and GDS stay in build/layout
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
@@ -70,7 +68,16 @@ layout:
 	  (cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    ../../layout/$$block.tcl > $$block.log 2>&1) || exit 1; \
 	  test -s build/layout/$$block.gds || exit 1; \
-	  $(SIGNOFF) extract signoff/$$block.toml $$block > build/layout/$$block.extract.log 2>&1 || exit 1; \
+	done
+
+# The drawn blocks' extractions as the whole filter simulates them: signoff's extraction of each block
+# with its parallel fingers merged into one instance (build/layout/BLOCK_merged.spice). signoff matches
+# each against the schematic and against its own extraction's capacitance. Apart from layout, because
+# the extraction runs the match and a layout that LVS refuses must still build.
+merged: layout
+	for block in tubscf_core tubscf_sc; do \
+	  $(SIGNOFF) extract signoff/$$block.toml $$block > build/layout/$$block.extract.log 2>&1 \
+	    || { cat build/layout/$$block.extract.log; exit 1; }; \
 	  $(PYTHON) -m layout.merge_fingers build/extracted/$$block.spice build/layout/$${block}_merged.spice || exit 1; \
 	done
 

@@ -173,7 +173,9 @@ of its own on VCM at 200 Ohm. Larger values were not run.
 VALID falls after p2 by 14.2 ns at typical, and by 11.9 (fast_hot) to 20.8 ns (slow_cold) at the three
 corners. The switch on VOUT starts to open 9.1 ns after VALID falls at typical and at least 7.3 ns after
 it at the three corners. These figures are from ``clkgen`` in ``.ci/run``, with the clock generator as a
-schematic loaded by the drawn network; the crossings have not been run with the longer hold.
+schematic loaded by the drawn network. At the five crossings of ``make crossings`` VALID falls 8.74 ns
+(ff, 1.98 V, -40 C) to 22.3 ns (ss, 1.62 V, 85 C) after p2, and the switch on VOUT opens at least 5.59 ns
+after it.
 
 Start-up and HOLD
 -----------------
@@ -229,8 +231,8 @@ value over the corners and mismatch samples that the row runs. The table, the fa
 frequency response were written by ``make datasheet`` from the ``signoff run`` of ``.ci/run`` on a clean
 clone of commit c283902, whose verdict was SIGNOFF PASS for both configurations. The Source column says
 what was simulated:
-the extracted core (capacitance only) with the network, clock generator and test multiplexer as
-schematics, a schematic alone, the real-number model, or the sequencer's RTL and routed netlist. Gains are
+the extracted core and network (capacitance only, each transistor's parallel fingers merged into one
+instance) with the clock generator and test multiplexer as schematics, a schematic alone, the real-number model, or the sequencer's RTL and routed netlist. Gains are
 read on the output samples at VALID's falling edge, against the source ahead of a 1 kOhm input resistance,
 with VCM fed through 200 Ohm and 2 pF on VOUT.
 
@@ -384,17 +386,21 @@ Not met
 - **Switch leakage at a crossing outside CI.** At the fast process, 85 C and 1.62 V the signal switch leaks
   217 pA with 0.4 V across it, against the project's own limit of 100 pA (``make crossings``, switch
   bench). It moves VOUT by about 40 uV. The three locked corners meet the limit.
-- **Strobe hold at a crossing outside CI.** At ff, 1.98 V, -40 C VALID falls 7.09 ns after p2, against the
-  9 ns that ``strobe_hold`` holds at fast_hot. The stopband there is 0.40 dB, within its 1 dB.
-- **Stopband and output offset at crossings outside CI.** At ss, 1.62 V, 85 C the gain at 2 MHz is 2.01 dB
+- **Strobe hold at a crossing outside CI.** At ff, 1.98 V, -40 C VALID falls 8.74 ns after p2, against the
+  9 ns that ``strobe_hold`` holds at fast_hot. The stopband there is 0.86 dB, within its 1 dB.
+- **Stopband and output offset at crossings outside CI.** At ss, 1.62 V, 85 C the gain at 2 MHz is 2.84 dB
   below the reference's -39.06 dB, against the 1 dB of ``stopband_2m``, and at ff, 1.62 V, 85 C the output
-  offset is 5.10 mV with FSEL low and 8.44 mV with FSEL high, against 5 mV. Both moved when the mode
-  arrays went in, and both stand in ``signoff/pending``.
+  offset is 5.33 mV with FSEL low and 9.10 mV with FSEL high, against 5 mV (``make crossings`` on the
+  drawn network). Both moved when the mode arrays went in and again when the network was drawn, and both
+  stand in ``signoff/pending``.
+- **Phase margin at a crossing outside CI.** At ff, 1.62 V, 85 C amplifier 2 in p1 with FSEL high has
+  54.7 degrees against the 55 of ``phase_margin`` (``make crossings``, ``amp_loop``); a longer nulling
+  resistor that would meet it cost the stopband at the slow corners and was not taken (design notes).
 - **Loop bench at ff, 1.98 V, -40 C.** There ``amp_loop`` reaches its operating points only through
-  ngspice's transient fallback, and four of its twelve loops give no figure (design notes).
+  ngspice's transient fallback, and its loops there give no trustworthy figure (design notes).
 - **Sequencer timing at 1.98 V is not run.** The PDK has no standard-cell Liberty above 1.95 V, so the
   flow's fast corner is ff at 1.95 V and -40 C, 30 mV below the macro's highest supply.
 - **The model in sequencer_bench** runs on illustrative values (zero offsets, amplifier 2's curve taken as
   amplifier 1's), not on fitted ones.
-- Only the core is drawn. The network, the clock generator and the test multiplexer are simulated as
-  schematics with estimated wire loads.
+- The clock generator, the test multiplexer and the top level are not drawn; the clock generator and the
+  test multiplexer are simulated as schematics.

@@ -441,7 +441,7 @@ Benches
   them shorted dummies), each with inner nodes of its own, and the network's 96 as 142. In a
   capacitance-only extraction the fingers of one transistor share all four nets, so they are one device
   drawn in pieces. ``layout/merge_fingers.py`` now writes each extraction (``signoff extract``, in
-  ``make layout``) again with each group of fingers that share model, w, l and nets as one instance with
+  ``make merged``) again with each group of fingers that share model, w, l and nets as one instance with
   ``m`` and ``mult`` set to its number, as the schematic writes an array, so that the mismatch of the
   group is that of its total area; each finger's junction areas follow its own nets, and every wiring
   capacitor and MIM unit stays as extracted. The whole filter simulates these netlists (``extracted`` on
@@ -468,6 +468,13 @@ Benches
      * - noise
        - 10 in both
        - output_uvrms 393.2 and output_fsel_uvrms 447.0 in both
+
+  The first ``.ci/run`` with the merge (clean clone of 29e639d) took 75.9 CPU-minutes and 15 min 37 s,
+  against 199.6 and 36 min 57 s, and every row of ``signoff/tubscf.toml`` passed. It failed the core's
+  planted fault ``pair_finger``: that fault draws one finger of each input pair on the other gate, which
+  LVS refuses, and ``make layout`` then ran ``signoff extract``, which runs the match, so the fault's copy
+  could not build. The extraction and merge moved to their own target, ``make merged``, which CI and the
+  whole filter's faults build, while the blocks' own faults build ``make layout`` alone.
 
 Filter
 ------

@@ -41,7 +41,8 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the electrical table 
 corners, the frequency response of both modes, the test-mode word and timing, and the planted faults. Every
 figure below comes from `signoff run signoff/tubscf.toml` in `.ci/run` on a clean clone of commit 73fa198.
 The core (both amplifiers and the bias mirror) and the network are drawn, and these runs simulate their
-extractions (capacitance only); the clock generator and the test multiplexer are schematics. The yield
+extractions (capacitance only, with each transistor's parallel fingers merged into one instance); the
+clock generator and the test multiplexer are schematics. The yield
 rows are held on the schematic, as the specification asks, so that bench places the core's schematic
 itself. The model rows come from the real-number model, with its parameters fitted to block simulations of
 the extracted core, the switch and the filter at each corner, in both modes. Every whole-macro bench feeds
@@ -168,13 +169,16 @@ make test      # the tests of the measurement and characterisation scripts (pyte
 ```
 
 `make network` prints both modes' coefficients from the network's counts. `make layout` builds the core's
-and the network's GDS from their scripts into `build/layout`, `make wiring` prints the wiring capacitance
+and the network's GDS from their scripts into `build/layout`, and `make merged` then extracts each with
+`signoff extract` and writes the extraction again with each transistor's parallel fingers as one instance
+(`layout/merge_fingers.py`, into `build/layout/BLOCK_merged.spice`), which the whole filter simulates.
+`make wiring` prints the wiring capacitance
 that the network's extraction gives INN1, INN2, OUT1 and OUT2, and `make rtl` compiles the
 sequencer for ngspice's d_cosim into `build/rtl`. Every target that simulates builds what it needs first.
 `make bench BENCH=amp_loop CORNER=slow_cold` runs one bench at one corner, `make signoff` runs
 `signoff run` on every configuration in `signoff/`, and `make crossings` runs each block's shortest bench
 at the five crossings of the design notes. `make datasheet` writes the datasheet's electrical table, fault
-table and frequency response from the last `make signoff`. CI (`.ci/run`) runs `make test`, `make layout`,
+table and frequency response from the last `make signoff`. CI (`.ci/run`) runs `make test`, `make merged`,
 `make rtl` and then `signoff run` on each configuration. `python3 layout/sc_placement.py
 layout/tubscf_sc_columns.tcl` writes the network's column table again, which only a change of the counts
 needs.
@@ -199,7 +203,7 @@ needs.
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit a block; `tubscf.spice` is the top |
-| `layout/` | the Magic scripts of the core and the network, their shared drawing helpers, the network's column table and the script that writes it, and the script that draws a layout's picture |
+| `layout/` | the Magic scripts of the core and the network, their shared drawing helpers, the network's column table and the script that writes it, the script that merges an extraction's parallel fingers, and the script that draws a layout's picture |
 | `rtl/` | the test-mode sequencer, SystemVerilog |
 | `model/` | the real-number model of the filter, the `model` bench that fits and runs it (one module for each block it measures), and the `model_offset` bench |
 | `benches/` | ngspice decks, one a bench, and the sequencer's Icarus benches |
@@ -207,7 +211,7 @@ needs.
 | `measure/` | output sampling, coherent DFT and harmonics, power, recovery, mode change, the noise estimate, the network's counts, the extracted wiring and the datasheet tables, in Python |
 | `signoff/` | the three configurations, the locked limits and the open items |
 | `crossings/` | the configuration of the passive crossing corners, kept out of CI |
-| `tests/` | pytest tests of `measure/` and `model/`, and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of `measure/`, `model/` and the layout scripts, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and plots |
 
 ## Benches and CPU
