@@ -964,8 +964,19 @@ The second table holds what FSEL high touches.
   against -39.06, so the filter attenuates more than the reference, not less. The FSEL-low parts of the
   two VIN sampling branches (CIN1L and C7L) reach their plates through a mode switch on each side, which
   adds resistance to those parts only, and the slow process and heat make it largest. The longer output
-  hold that fast_hot needed on the drawn network shortened the p1 window there from 60.7 to 55.7 ns. The
-  two were not run apart, and no attempt was made.
+  hold that fast_hot needed on the drawn network shortened the p1 window there from 60.7 to 55.7 ns. Two
+  trials, neither taken, show that amplifier 1's settling in the p1 window sets it (``filter`` at ss,
+  1.62 V, 85 C on the drawn network):
+
+  - The output-hold chain back at 3.5 um (a schematic copy of the clock generator) gives a 60.5 ns p1
+    window there and 1.73 dB. It left the stopband at fast_hot at 1.04 dB when the network was first
+    drawn (network layout entries), so 4 um stays.
+  - More amplifier current, tried by raising the bench's IBIAS in copies of every deck, which is the
+    same as a bias diode of fewer fingers: 15 uA gives 0.94 dB and 20 uA 0.24 dB. The whole
+    configuration at 20 uA (every row at the three corners, 9 minutes) then failed ``phase_margin`` at
+    slow_cold (40.3 degrees) and ``stopband_2m`` there (1.03 dB), and power rose to 1.64 mW at typical.
+    Rc and Cc were set for the design current (1/gm6 in Rc), so more current needs the compensation
+    designed again with it, which was not tried.
 - **Output offset at ff, 1.62 V, 85 C.** It reads 5.33 mV with FSEL low and 9.10 mV with FSEL high, against
   5 mV. The top-plate switches' charge balance was set before the mode switches, and FSEL high changes
   C6 / C4 from 0.61 to 0.24, so the INN1 and INN2 shares no longer cancel there. No attempt was made.
