@@ -208,12 +208,12 @@ Output offset
 With nominal devices VOUT - VCM is a few millivolts in both modes (``output_offset`` and
 ``output_offset_fsel``), set by the top-plate switches' charge injection. The amplifiers' input offsets add
 more: VOUT moves by about -3.4 times amplifier 1's and +2 times amplifier 2's input offset. Over 20 mismatch
-samples at typical the mismatch part has a mean of -2.1 mV and a standard deviation of 6.9 mV at 500 kHz
-(-1.8 and 6.3 mV at 250 kHz), so mean and 3 sigma span about -23 to +19 mV (stretch rows
+samples at typical the mismatch part has a mean of -2.5 mV and a standard deviation of 8.3 mV at 500 kHz
+(-2.3 and 7.5 mV at 250 kHz), so mean and 3 sigma span about -28 to +23 mV (stretch rows
 ``output_offset_mismatch`` and ``output_offset_mismatch_fsel``, from ``model_offset``: each sample's
 amplifier offsets from a DC run of the extracted core, carried to VOUT by the model, which leaves out
 charge injection and reads amplifier 2's share about 13 % low). The transistor benches on the extracted
-core and network, run over the same 20 draws at typical outside CI (``signoff sim signoff/tubscf.toml
+core and network, run over 20 mismatch samples at typical outside CI (``signoff sim signoff/tubscf.toml
 recovery --corner typical --samples 20``, and ``offset_fsel`` the same way), include the charge injection
 and read a standard deviation of 9.1 mV at 500 kHz and 7.9 mV at 250 kHz with means within 0.3 mV of
 zero, so mean and 3 sigma span about -28 to +27 mV and -24 to +24 mV.
@@ -229,7 +229,7 @@ Electrical characteristics
 Every row of the specification and of the project is in the table below, with the least and greatest
 value over the corners and mismatch samples that the row runs. The table, the fault table and the
 frequency response were written by ``make datasheet`` from the ``signoff run`` of ``.ci/run`` on a clean
-clone of commit c283902, whose verdict was SIGNOFF PASS for both configurations. The Source column says
+clone of commit 6b69a27, whose verdict was SIGNOFF PASS for all three configurations. The Source column says
 what was simulated:
 the extracted core and network (capacitance only, each transistor's parallel fingers merged into one
 instance) with the clock generator and test multiplexer as schematics, a schematic alone, the real-number model, or the sequencer's RTL and routed netlist. Gains are
@@ -240,20 +240,20 @@ with VCM fed through 200 Ohm and 2 pF on VOUT.
 
 The noise figures are estimates. ngspice has no periodic noise analysis, so the integrated ``.noise`` of
 the network frozen in each phase is combined with the sampled kT/C charges through each mode's difference
-equations. The estimate of 404 uVrms at typical (366 to 456 uVrms over the corners) gives a full-scale sine
-(0.8 Vpp, 283 mVrms) an SNR of 56.9 dB at typical and 55.9 dB at fast_hot, about 9 bits for the ADC behind
-the filter. With FSEL high the estimate is 470 uVrms at typical (439 to 525 uVrms), because the network's
+equations. The estimate of 393 uVrms at typical (349 to 447 uVrms over the corners) gives a full-scale sine
+(0.8 Vpp, 283 mVrms) an SNR of 57.1 dB at typical and 56.0 dB at fast_hot, about 9 bits for the ADC behind
+the filter. With FSEL high the estimate is 447 uVrms at typical (411 to 505 uVrms), because the network's
 gain from a held-state error to the output grows as the poles move out, while the frozen-phase noise stays
 about the same.
 
 ``thd_transistors`` is the THD of the transistor output samples of the 0.8 Vpp, 100 kHz tone, read on the
-harmonic bins of two periods after settling: -73.7 dB at typical, -64.3 dB at slow_cold and -81.8 dB at
-fast_hot, and -70.4 dB with FSEL high at slow_cold (``thd_transistors_fsel``). The full-scale benches also
-print HD2, HD3 and the residue outside the harmonic bins, -66.6, -69.7 and -115.9 dB at slow_cold. The
+harmonic bins of two periods after settling: -73.7 dB at typical, -64.3 dB at slow_cold and -81.7 dB at
+fast_hot, and -70.5 dB with FSEL high at slow_cold (``thd_transistors_fsel``). The full-scale benches also
+print HD2, HD3 and the residue outside the harmonic bins, -66.6, -69.7 and -111.7 dB at slow_cold. The
 switches set the distortion: with every switch of the network replaced by a linear resistor it falls below
 -92 dB (slow_cold, core schematic, one period). The specification's THD row comes from a long coherent
 record of the model, which carries the switches' on-resistance against signal level. The model reads 6.5 dB
-low at slow_cold, 7.6 dB at fast_hot and 7.3 dB at typical on the drawn network, so it is not a design
+low at slow_cold, 7.7 dB at fast_hot and 7.3 dB at typical on the drawn network, so it is not a design
 figure. The
 model's phase and strobe timing come from the same transistor run that supplies the gain it is compared
 with in ``model_agreement``.
@@ -373,7 +373,7 @@ Not met
   at every corner in both modes (``noise`` and ``noise_fsel`` in the table). One attempt with Cc and the
   amplifier currents doubled reached 381 to 410 uVrms on the schematic at up to 1.48 mW and was not taken
   (design notes).
-- **Untrimmed output offset over mismatch.** Mean and 3 sigma span about -23 to +19 mV against 5 mV
+- **Untrimmed output offset over mismatch.** Mean and 3 sigma span about -28 to +23 mV against 5 mV
   (``output_offset_mismatch`` and ``output_offset_mismatch_fsel``, carried through the model), and about
   -28 to +27 mV in the transistor benches on the drawn network, and the system removes the offset by
   calibration (Output offset above).

@@ -474,7 +474,8 @@ Benches
   planted fault ``pair_finger``: that fault draws one finger of each input pair on the other gate, which
   LVS refuses, and ``make layout`` then ran ``signoff extract``, which runs the match, so the fault's copy
   could not build. The extraction and merge moved to their own target, ``make merged``, which CI and the
-  whole filter's faults build, while the blocks' own faults build ``make layout`` alone.
+  whole filter's faults build, while the blocks' own faults build ``make layout`` alone. ``.ci/run`` on a
+  clean clone of 6b69a27 then passed all three configurations in 69.1 CPU-minutes and 14 min 31 s.
 
 Filter
 ------
@@ -784,7 +785,12 @@ Output offset over mismatch
   typical (the whole ``signoff run``), the amplifier offsets have a standard deviation of 1.9 and 1.8 mV,
   and VOUT - VCM has a mean of -2.1 mV and a standard deviation of 6.9 mV at 500 kHz (-1.8 and 6.3 mV at
   250 kHz), so mean and 3 sigma span -22.9 to 18.7 mV. The model's amplifier 2 gain is 13 % low (see the
-  model entries), so these figures are somewhat low. We weighed three remedies.
+  model entries), so these figures are somewhat low. Since the whole filter simulates the extractions with
+  merged fingers, each group of fingers draws one mismatch scaled to its whole area in place of one a
+  finger, so the samples are other draws of the same spread: the clean-clone run of 6b69a27 gives
+  amplifier offsets of 2.2 and 1.9 mV standard deviation, and VOUT - VCM a mean of -2.5 mV and a standard
+  deviation of 8.3 mV at 500 kHz (-2.3 and 7.5 mV at 250 kHz), -27.5 to 22.6 mV and -24.8 to 20.3 mV.
+  Twenty samples pin a standard deviation only to about 16 %. We weighed three remedies.
 
   - Larger input pair and load. Offset falls with the square root of gate area, so 3 sigma within 5 mV
     needs the standard deviation 4.2 times lower and the pair and mirror about 17 times larger. By hand,
@@ -803,17 +809,17 @@ Output offset over mismatch
   stretch rows ``output_offset_mismatch`` and ``output_offset_mismatch_fsel`` print the untrimmed spread in
   every run. Both stand in ``signoff/pending``.
 - **On the drawn network, with charge injection.** The figures above leave out the switches' charge
-  injection and take amplifier 2's share from the model. The transistor benches were run over the same
-  20 mismatch draws at typical, outside CI, on the extracted core and network with their fingers merged
+  injection and take amplifier 2's share from the model. The transistor benches were run over 20
+  mismatch samples at typical, outside CI, on the extracted core and network with their fingers merged
   (``signoff sim signoff/tubscf.toml recovery --corner typical --samples 20``, and ``offset_fsel`` the same
   way; 54 CPU-minutes, 9 minutes on 8 cores). ``recovery`` reads VOUT - VCM each way round, and the two
   readings of a sample agree within 0.002 mV. With FSEL low the 40 readings have a mean of -0.27 mV and a
   standard deviation of 9.11 mV, so mean and 3 sigma span -27.6 to 27.1 mV (-11.8 to 14.5 mV over the
   samples). With FSEL high the 20 readings have a mean of -0.19 mV and a standard deviation of 7.91 mV,
-  -23.9 to 23.5 mV (-10.4 to 12.2 mV over the samples). The spread is wider than the model carries (9.11
-  against 6.9 mV, 7.91 against 6.3 mV) and the mean nearer zero; which part comes from the model's low
-  amplifier 2 share and which from the switches was not run apart. Calibration by the system removes
-  either. The stretch rows keep the model's figures, since 20 transistor runs of
+  -23.9 to 23.5 mV (-10.4 to 12.2 mV over the samples). The spread is a little wider than the model
+  carries in the run of 6b69a27 (9.11 against 8.3 mV, 7.91 against 7.5 mV), within what 20 samples can
+  tell apart, and the mean nearer zero; the samples of the two benches are not the same draws, since
+  each simulates other instances. Calibration by the system removes either. The stretch rows keep the model's figures, since 20 transistor runs of
   ``recovery`` would cost CI about 50 CPU-minutes.
 
 Model in both modes
@@ -965,7 +971,7 @@ The second table holds what FSEL high touches.
   two VIN sampling branches (CIN1L and C7L) reach their plates through a mode switch on each side, which
   adds resistance to those parts only, and the slow process and heat make it largest. The longer output
   hold that fast_hot needed on the drawn network shortened the p1 window there from 60.7 to 55.7 ns. Two
-  trials, neither taken, show that amplifier 1's settling in the p1 window sets it (``filter`` at ss,
+  trials, neither taken, show that the amplifiers' settling in the p1 window sets it (``filter`` at ss,
   1.62 V, 85 C on the drawn network):
 
   - The output-hold chain back at 3.5 um (a schematic copy of the clock generator) gives a 60.5 ns p1

@@ -9,7 +9,8 @@ built on transistors. Findings 26 to 45 come from a review of the filter with it
 sequencer, which read every cell, bench, script and document. Findings 46 to 50 are findings 12 to 16
 of the plan's review of the second corner frequency (FSEL), read against the specification, the plan
 and the network as built before any of it was drawn, and findings 51 and 52 are two faults in what the
-distortion and offset figures measured.
+distortion and offset figures measured. Findings 53 to 55 come from drawing the network, and finding 56
+from the netlists with merged fingers that the whole filter simulates since.
 Each line names the case that failed, the fix taken and the test or run that now covers it. Where the part
 is not built yet, the line says so, and the part stands in ``signoff/pending``.
 
@@ -414,3 +415,18 @@ is not built yet, the line says so, and the part stands in ``signoff/pending``.
        notes).
      - Rows ``phase_margin``, ``stopband_2m`` and every ``clkgen`` row at the three corners on the drawn
        network; ``make wiring`` prints the amplifier nodes' wiring.
+   * - 56
+     - The whole filter simulates a netlist written from the extraction rather than the extraction itself.
+       A merge that joined fingers on different nets, dropped a wiring capacitor or lost a finger's junction
+       area would hide a layout fault from every whole-filter row, and a merged group that kept one
+       finger's mismatch would widen the offsets.
+     - moderate
+     - ``layout/merge_fingers.py`` joins only fingers of one model, w and l on the same four nets (source
+       and drain in either order), writes every other line as it is, sums each finger's junction areas on
+       its own nets, and gives each group ``m`` and ``mult``, so that its mismatch is that of its whole area.
+       signoff matches each merged netlist against the schematic and against its own extraction's
+       capacitance before any run.
+     - ``tests/test_merge_fingers.py`` (a group drawn both ways round, other lengths kept apart, lines kept
+       in place, garbled input); ``filter``, ``test_mode`` and ``noise`` at typical before and after the
+       merge (design notes); the planted faults ``half_compensation`` and ``wrong_phase_branch`` build the
+       merged netlists from their patched layouts and are caught.

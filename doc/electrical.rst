@@ -24,7 +24,7 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - Status
    * - ``gain_500k``
      - Gain at 500 kHz, output samples, whole filter with the extracted core
-     - -3.037
+     - -3.036
      - -3.031
      - -2.989
      - ≥ -3.5, ≤ -2.5
@@ -34,9 +34,9 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``gain_100k``
      - Passband gain at 100 kHz, output samples, whole filter on transistors
-     - -0.04042
-     - -0.03506
-     - -0.01748
+     - -0.04043
+     - -0.03493
+     - -0.01728
      - ≥ -0.2, ≤ 0.2
      - dB
      - typical, slow_cold, fast_hot
@@ -44,9 +44,9 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``function_typical``
      - Gain of a 0.8 Vpp 100 kHz tone, whole filter on transistors, typical corner
-     - -0.03579
-     - -0.03579
-     - -0.03579
+     - -0.03578
+     - -0.03578
+     - -0.03578
      - ≥ -0.2, ≤ 0.2
      - dB
      - typical
@@ -54,9 +54,9 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``function_corners``
      - Gain of a 0.8 Vpp 100 kHz tone, whole filter on transistors, every corner
-     - -0.0403
-     - -0.03579
-     - -0.01965
+     - -0.04031
+     - -0.03578
+     - -0.01963
      - ≥ -0.2, ≤ 0.2
      - dB
      - typical, slow_cold, fast_hot
@@ -115,8 +115,8 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
    * - ``test_mode``
      - Untrimmed offset read through ATEST against the direct value, 20 mismatch samples a corner
      - 0.1489
-     - 0.1762
-     - 0.2153
+     - 0.1758
+     - 0.2143
      - ≤ 0.5
      - mV
      - typical, slow_cold, fast_hot, 20 samples each
@@ -124,9 +124,9 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``model_agreement``
      - Model against transistors, gain at 500 kHz
-     - 0.006069
-     - 0.008895
-     - 0.05214
+     - 0.005824
+     - 0.008915
+     - 0.0523
      - ≤ 0.3
      - dB
      - typical, slow_cold, fast_hot
@@ -214,9 +214,9 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``stopband_2m``
      - Gain at 2 MHz against the reference response (-39.06 dB), magnitude of the difference, whole filter on transistors
-     - 0.163
-     - 0.5411
-     - 0.691
+     - 0.165
+     - 0.5397
+     - 0.6986
      - ≤ 1
      - dB
      - typical, slow_cold, fast_hot
@@ -364,8 +364,8 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``output_offset``
      - VOUT - VCM with VIN at VCM, final output samples of each recovery run
-     - -0.8821
-     - 0.7273
+     - -0.8819
+     - 0.7269
      - 1.165
      - ≥ -5, ≤ 5
      - mV
@@ -404,9 +404,9 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``thd_transistors``
      - THD of a 0.8 Vpp, 100 kHz tone, harmonic bins of two periods of output samples, whole filter with the extracted core
-     - -81.78
-     - -73.67
-     - -64.3
+     - -81.73
+     - -73.71
+     - -64.28
      - ≤ -60
      - dB
      - typical, slow_cold, fast_hot
@@ -424,9 +424,9 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``passband_125k_fsel``
      - Gain at 125 kHz with FSEL high against the reference response (-0.257 dB), magnitude of the difference, whole filter on transistors
-     - 0.01657
-     - 0.02867
-     - 0.0366
+     - 0.01636
+     - 0.02869
+     - 0.03637
      - ≤ 0.2
      - dB
      - typical, slow_cold, fast_hot
@@ -434,9 +434,9 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``stopband_1m_fsel``
      - Gain at 1 MHz with FSEL high against the reference response (-26.47 dB), magnitude of the difference, whole filter on transistors
-     - 0.01283
-     - 0.02451
-     - 0.04043
+     - 0.01331
+     - 0.02452
+     - 0.03997
      - ≤ 1
      - dB
      - typical, slow_cold, fast_hot
@@ -444,9 +444,9 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``gain_50k_fsel``
      - Gain at 50 kHz with FSEL high, from the model fitted at the corner (a coherent 50 kHz record is too long for a transistor run)
-     - -0.009953
-     - -0.008725
-     - -0.008725
+     - -0.009955
+     - -0.008724
+     - -0.008724
      - ≥ -0.2, ≤ 0.2
      - dB
      - typical, slow_cold, fast_hot
@@ -464,9 +464,9 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``thd_transistors_fsel``
      - THD of a 0.8 Vpp, 100 kHz tone with FSEL high, harmonic bins of two periods of output samples, whole filter with the extracted core
-     - -70.41
+     - -70.48
      - 
-     - -70.41
+     - -70.48
      - ≤ -60
      - dB
      - slow_cold
@@ -475,8 +475,8 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
    * - ``output_offset_fsel``
      - VOUT - VCM with VIN at VCM and FSEL high, final output samples, nominal devices
      - -1.766
-     - 0.4873
-     - 2.674
+     - 0.4875
+     - 2.677
      - ≥ -5, ≤ 5
      - mV
      - typical, slow_cold, fast_hot
@@ -494,9 +494,9 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``model_agreement_fsel``
      - Model against transistors, gain at 250 kHz with FSEL high
-     - 0.001195
-     - 0.00847
-     - 0.01826
+     - 0.001338
+     - 0.008462
+     - 0.01815
      - ≤ 0.3
      - dB
      - typical, slow_cold, fast_hot
@@ -604,22 +604,22 @@ statistic that the limit applies to, as one range over the corners (mean ± 3 si
      - met
    * - ``output_offset_mismatch``
      - VOUT - VCM from amplifier offsets, mean and 3 sigma over 20 mismatch samples: each sample's amplifier offsets from a DC run of the extracted core, carried to VOUT by the model at 500 kHz; charge injection is not included
-     - -16.59
-     - -2.076
-     - 10.14
+     - -23.05
+     - -2.454
+     - 10.53
      - ≥ -5, ≤ 5
      - mV
-     - typical, 20 samples each, mean ± 3 sigma -22.87 to 18.72
+     - typical, 20 samples each, mean ± 3 sigma -27.47 to 22.56
      - model against extracted tubscf_core, tubscf_sc
      - missed (stretch)
    * - ``output_offset_mismatch_fsel``
      - As output_offset_mismatch, with FSEL high
-     - -15.47
-     - -1.843
-     - 9.592
+     - -21.33
+     - -2.267
+     - 9.53
      - ≥ -5, ≤ 5
      - mV
-     - typical, 20 samples each, mean ± 3 sigma -20.68 to 16.99
+     - typical, 20 samples each, mean ± 3 sigma -24.82 to 20.29
      - model against extracted tubscf_core, tubscf_sc
      - missed (stretch)
    * - ``noise_fsel``

@@ -16,7 +16,7 @@
    * - ``wrong_phase_branch``
      - The right-hand switches of the delayed input branch (C7) are clocked on each other's phase, in the schematic and the layout alike, so C7 joins INN2 in p2 as a second direct branch instead of dumping its sample of VIN in p1. The capacitor counts are unchanged, so the model keeps the designed response while the transistors do not, and model_agreement must fail at every corner.
      - ``spec:model_agreement``
-     - caught by spec:model_agreement: 5.15984 dB (at most 0.3) at slow_cold; 3 values from 5.1374 to 5.1598, 3 outside
+     - caught by spec:model_agreement: 5.15995 dB (at most 0.3) at slow_cold; 3 values from 5.1373 to 5.16, 3 outside
    * - ``parity_unchecked``
      - The sequencer checks the key and the bit count of a word but not its parity, so a word with the parity bit inverted is acted on. sequencer_bench must count failures.
      - ``spec:sequencer_bench``

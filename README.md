@@ -39,7 +39,7 @@ are sized so that the channel charge they leave on the two virtual grounds cance
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the electrical table with every row over the
 corners, the frequency response of both modes, the test-mode word and timing, and the planted faults. Every
-figure below comes from `signoff run signoff/tubscf.toml` in `.ci/run` on a clean clone of commit 73fa198.
+figure below comes from `signoff run signoff/tubscf.toml` in `.ci/run` on a clean clone of commit 6b69a27.
 The core (both amplifiers and the bias mirror) and the network are drawn, and these runs simulate their
 extractions (capacitance only, with each transistor's parallel fingers merged into one instance); the
 clock generator and the test multiplexer are schematics. The yield
@@ -50,7 +50,7 @@ VIN through 1 kOhm and VCM through 200 Ohm, and loads VOUT with 2 pF.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain_500k (dB) | -3.5 to -2.5 | -3.031 | -2.989 | -3.037 |
+| gain_500k (dB) | -3.5 to -2.5 | -3.031 | -2.989 | -3.036 |
 | gain_100k (dB) | -0.2 to 0.2 | -0.035 | -0.017 | -0.040 |
 | function_typical, function_corners, 0.8 Vpp at 100 kHz (dB) | -0.2 to 0.2 | -0.036 | -0.020 | -0.040 |
 | function_500k, 0.8 Vpp at 500 kHz (dB, project row) | -3.5 to -2.5, at slow_cold | | -3.042 | |
@@ -59,31 +59,31 @@ VIN through 1 kOhm and VCM through 200 Ohm, and loads VOUT with 2 pF.
 | phase_margin, least of twelve loops, both modes (deg) | at least 55 | 63.9 | 74.4 | 55.2 |
 | yield_gain, 100 samples at slow_cold, schematic (dB) | at least 55 | | 65.23 to 65.41 | |
 | yield_saturation, 100 samples at slow_cold, schematic (mV) | at least 0 | | 134 to 146 | |
-| test_mode, 20 samples a corner, both amplifiers (mV) | at most 0.5 | 0.18 | 0.22 | 0.15 |
+| test_mode, 20 samples a corner, both amplifiers (mV) | at most 0.5 | 0.18 | 0.21 | 0.15 |
 | noise, estimated from .noise (uVrms, stretch) | at most 300 | 393 | 349 | 447 |
-| thd_transistors, 0.8 Vpp at 100 kHz, harmonic bins of two periods (dB, project row) | at most -60 | -73.7 | -64.3 | -81.8 |
+| thd_transistors, 0.8 Vpp at 100 kHz, harmonic bins of two periods (dB, project row) | at most -60 | -73.7 | -64.3 | -81.7 |
 | thd, the same tone in the model (dB, stretch) | at most -60 | -81.0 | -70.8 | -89.4 |
-| output_offset, VOUT - VCM with VIN at VCM (mV, project row) | -5 to 5 | 0.73 | -0.88 | 1.17 |
-| stopband_2m, against the reference's -39.06 dB (dB, project row) | at most 1 | 0.54 | 0.16 | 0.69 |
+| output_offset, VOUT - VCM with VIN at VCM (mV, project row) | -5 to 5 | 0.73 | -0.88 | 1.16 |
+| stopband_2m, against the reference's -39.06 dB (dB, project row) | at most 1 | 0.54 | 0.16 | 0.70 |
 | recovery_cycles, from opposite rails (project row) | at most 25 | 17 | 17 | 17 |
 | strobe_hold (ns, project row) | at least 9, at fast_hot | | | 11.85 |
 | strobe_order, VALID falling to p2d opening (ns, project row) | at least 5 | 9.10 | 13.24 | 7.38 |
 | clock_runts, clock_pairs, HOLD at 0.2 and 1 ns from each CLK edge (project rows) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | model_agreement, model against transistors at 500 kHz (dB) | at most 0.3 | 0.009 | 0.052 | 0.006 |
 | gain_250k_fsel, FSEL high (dB, project row) | -3.5 to -2.5 | -3.062 | -3.052 | -3.072 |
-| passband_125k_fsel, against the reference's -0.257 dB (dB, project row) | at most 0.2 | 0.029 | 0.017 | 0.037 |
+| passband_125k_fsel, against the reference's -0.257 dB (dB, project row) | at most 0.2 | 0.029 | 0.016 | 0.036 |
 | stopband_1m_fsel, against the reference's -26.47 dB (dB, project row) | at most 1 | 0.025 | 0.040 | 0.013 |
 | gain_50k_fsel, model (dB, project row) | -0.2 to 0.2 | -0.009 | -0.009 | -0.010 |
 | function_250k_fsel, 0.8 Vpp at 250 kHz (dB, project row) | -3.5 to -2.5, at slow_cold | | -3.059 | |
-| thd_transistors_fsel, 0.8 Vpp at 100 kHz (dB, project row) | at most -60, at slow_cold | | -70.4 | |
-| output_offset_fsel, VIN at VCM (mV, project row) | -5 to 5 | 0.49 | -1.77 | 2.67 |
+| thd_transistors_fsel, 0.8 Vpp at 100 kHz (dB, project row) | at most -60, at slow_cold | | -70.5 | |
+| output_offset_fsel, VIN at VCM (mV, project row) | -5 to 5 | 0.49 | -1.77 | 2.68 |
 | mode_change, both ways (cycles, project row) | at most 30 | 22 | 22 | 22 |
 | model_agreement_fsel, at 250 kHz (dB, project row) | at most 0.3 | 0.008 | 0.018 | 0.001 |
 | power_fsel (mW, project row) | at most 3, at typical | 0.95 | | |
 | noise_fsel, estimated from .noise (uVrms, stretch) | at most 300 | 447 | 411 | 505 |
 | thd_fsel, 0.8 Vpp at 50 kHz in the model (dB, stretch) | at most -60 | -92.6 | -82.2 | -98.7 |
-| output_offset_mismatch, 20 samples at typical, mean and 3 sigma (mV, stretch) | -5 to 5 | -22.9 to 18.7 | | |
-| output_offset_mismatch_fsel, as above with FSEL high (mV, stretch) | -5 to 5 | -20.7 to 17.0 | | |
+| output_offset_mismatch, 20 samples at typical, mean and 3 sigma (mV, stretch) | -5 to 5 | -27.5 to 22.6 | | |
+| output_offset_mismatch_fsel, as above with FSEL high (mV, stretch) | -5 to 5 | -24.8 to 20.3 | | |
 | mode_start_order, mode_end_order, mode lines inside the gap (ns, project rows) | at least 0 | 0.19, 3.79 | 0.28, 5.23 | 0.13, 3.10 |
 | mode_gates_loop, mode_gates_noise, frozen benches (mV, project rows) | at most 100 | 0.0002 | 0.00002 | 0.087 |
 | mode_junction_inn1, mode_junction_inn2 (fF, project rows) | at most 15, 200 | 10.9, 27.6 | 11.7, 29.6 | 10.0, 25.3 |
@@ -113,10 +113,10 @@ The PDK has no standard-cell Liberty above 1.95 V, 30 mV short of the macro's 1.
 
 With FSEL high, the mode change from 500 kHz moves VOUT by about 0.2 V (the mode arrays join with no
 charge) and it settles within 2 mV in 22 cycles at every corner, and the way back takes 6 or 7. The two
-modes' settled outputs differ by 0.18 to 1.83 mV (`mode_step_rise_mv`). The untrimmed output offset over
+modes' settled outputs differ by 0.19 to 1.83 mV (`mode_step_rise_mv`, `mode_step_fall_mv`). The untrimmed output offset over
 mismatch is carried from each sample's amplifier offsets through the model, so it leaves out charge
 injection, and the model's amplifier 2 offset gain is 13 % below the transistors'. The transistor benches
-`recovery` and `offset_fsel`, run over the same 20 draws on the extracted core and network outside CI, span
+`recovery` and `offset_fsel`, run over 20 mismatch samples on the extracted core and network outside CI, span
 -27.6 to 27.1 mV and -23.9 to 23.5 mV (mean and 3 sigma, design notes). The system removes the
 offset by calibration (datasheet).
 
@@ -216,48 +216,53 @@ needs.
 
 ## Benches and CPU
 
-Measured in `.ci/run` on a clean clone of commit 73fa198, alone on a machine with 8 cores: 36 min 57 s of wall
-time and 199.6 CPU-minutes in all (user and system time of every process), so a 2-core machine needs
-about 100 minutes. That misses the 150 CPU-minutes and 30 minutes that CI must keep to, and the open
-items say why. The extracted core holds 317 transistors (one for each finger, dummies included) against 15
-in its schematic, and the extracted network 142 transistor fingers, 871 MIM units and 602 wiring
-capacitors against 96 transistors and 15 capacitors, so every transient of the whole macro takes longer
-than on the schematics. Every whole-macro transient runs with KLU, which took 12 % less time than the
-default solver for the same samples to 3 uV. Every such deck except `filter` gives `.tran` a maximum step,
-because the print step alone caps every step at 0.5 or 1 ns, and `test_mode` and `mode_change`, whose
-figures are settled levels, run at reltol 1e-3 (design notes). Every deck starts with the phase lines and
-the FSEL register set by `.ic`, so no operating point needs ngspice's transient fallback. The times a run
-below are wall times of single-threaded runs, eight at a time, from the run folders. The planted faults
-took 591 s of the wall time. `signoff run signoff/tubscf_sc.toml` takes about a minute, most of it
-DRC, LVS and the fault's rebuild.
+Measured in `.ci/run` on a clean clone of commit 6b69a27, alone on a machine with 8 cores: 14 min 31 s of wall
+time and 69.1 CPU-minutes in all (user and system time of every process), so a 2-core machine needs
+about 35 minutes. Magic's extraction of the core holds 317 transistor fingers (dummies included) against
+15 transistors in its schematic, and that of the network 142 fingers, 871 MIM units and 602 wiring
+capacitors against 96 transistors and 15 capacitors. Loading the devices took three quarters of a
+whole-macro transient, so the whole filter simulates each extraction with the parallel fingers of each
+transistor merged into one instance (`make merged`, 18 and 96 instances), which took the time of
+`filter` and `test_mode` down 2.3 times with the same figures (design notes; the CI before it took 199.6
+CPU-minutes and 36 min 57 s). Every whole-macro transient runs with KLU, which took 12 % less time than
+the default solver for the same samples to 3 uV. Every such deck except `filter` gives `.tran` a maximum
+step, because the print step alone caps every step at 0.5 or 1 ns, and `test_mode` and `mode_change`,
+whose figures are settled levels, run at reltol 1e-3 (design notes). Every deck starts with the phase
+lines and the FSEL register set by `.ic`, so no operating point needs ngspice's transient fallback. The
+times a run below are wall times of single-threaded runs, eight at a time, from the run folders (the
+ngspice or command log's start and end). The rows of `signoff/tubscf.toml` took 531 s of the wall time and
+its planted faults 276 s. `signoff run signoff/tubscf_core.toml` and `signoff run signoff/tubscf_sc.toml`
+take under half a minute each, most of it DRC, LVS and the faults.
 
 | Bench | Runs | Time a run (s) | What it prints |
 |---|---|---|---|
-| filter | 3 | 428 to 438 | gain_100k_db, gain_500k_db, gain_2m_db, gain_2m_error_db, power_mw |
-| filter_fsel | 3 | 271 to 342 | gain_125k_db, gain_250k_db, gain_1m_db, passband_125k_fsel, stopband_1m_fsel, power_mw |
-| filter_fullscale | 3 | 573 to 657 | gain_db, thd_db, hd2_db, hd3_db, residue_db, v1_swing_ratio |
-| filter_fullscale_fsel | 1 | 451 | as filter_fullscale, FSEL high |
-| filter_fullscale_500k, filter_fullscale_250k_fsel | 1, 1 | 193, 200 | gain_db, v1_swing_ratio |
-| recovery | 3 | 344 to 379 | recovery_cycles and output_offset_mv, each way round |
-| offset_fsel | 3 | 104 to 118 | output_offset_mv with FSEL high |
-| mode_change | 3 | 139 to 151 | mode_change_cycles and mode_step_mv, each way |
-| model | 3 | 490 to 519 | gain_500k_error_db, gain_250k_error_db, gain_50k_fsel_db, thd_db, thd_fsel_db, the model's and the transistors' gains, the offset gains, the fitted parameters |
-| test_mode | 60 | 24 to 51 | atest_error_mv, offset_mv and reading_delay_us for each amplifier, the sequencer's HOLD and SEL times |
-| sequencer_flow | 1 | 83 | setup_slack_ns, hold_slack_ns, route, antenna, slew, capacitance and fanout violations |
-| amp_loop | 3 | 31 to 51 | phase_margin_deg, out_offset_mv, retimed_fsel and mode_gate_error_mv for twelve loops |
-| clkgen | 3 | 61 to 67 | gaps, order and strobe margins, hold, windows, runt and unpaired pulses, hold_ok, the mode lines' margins, skew and HOLD check |
-| noise | 3 | 5 to 6 | output_uvrms, output_fsel_uvrms, retimed_fsel, mode_gate_error_mv |
-| model_offset | 20 | 1 | each amplifier's offset, output_offset_mv, output_offset_fsel_mv |
+| filter | 3 | 120 to 126 | gain_100k_db, gain_500k_db, gain_2m_db, gain_2m_error_db, power_mw |
+| filter_fsel | 3 | 95 to 99 | gain_125k_db, gain_250k_db, gain_1m_db, passband_125k_fsel, stopband_1m_fsel, power_mw |
+| filter_fullscale | 3 | 165 to 173 | gain_db, thd_db, hd2_db, hd3_db, residue_db, v1_swing_ratio |
+| filter_fullscale_fsel | 1 | 178 | as filter_fullscale, FSEL high |
+| filter_fullscale_500k, filter_fullscale_250k_fsel | 1, 1 | 56, 70 | gain_db, v1_swing_ratio |
+| recovery | 3 | 110 to 117 | recovery_cycles and output_offset_mv, each way round |
+| offset_fsel | 3 | 35 to 38 | output_offset_mv with FSEL high |
+| mode_change | 3 | 57 to 60 | mode_change_cycles and mode_step_mv, each way |
+| model | 3 | 146 to 148 | gain_500k_error_db, gain_250k_error_db, gain_50k_fsel_db, thd_db, thd_fsel_db, the model's and the transistors' gains, the offset gains, the fitted parameters |
+| test_mode | 60 | 9 to 14 | atest_error_mv, offset_mv and reading_delay_us for each amplifier, the sequencer's HOLD and SEL times |
+| sequencer_flow | 1 | 78 | setup_slack_ns, hold_slack_ns, route, antenna, slew, capacitance and fanout violations |
+| amp_loop | 3 | 21 to 26 | phase_margin_deg, out_offset_mv, retimed_fsel and mode_gate_error_mv for twelve loops |
+| clkgen | 3 | 49 to 51 | gaps, order and strobe margins, hold, windows, runt and unpaired pulses, hold_ok, the mode lines' margins, skew and HOLD check |
+| noise | 3 | 3 | output_uvrms, output_fsel_uvrms, retimed_fsel, mode_gate_error_mv |
+| model_offset | 20 | under 1 | each amplifier's offset, output_offset_mv, output_offset_fsel_mv |
 | sequencer_bench, sequencer_reset | 1, 1 | under 2 | failures; unknown_outputs |
 | amp_mismatch | 100 | under 1 | dc_gain_db, saturation_margin_mv |
-| amp, switch, testmux | 1, 3, 3 | under 2 | dc_gain_db; ron_ohm, leak_pa, the mode switches' RC and junction; atest_path_ohm, drop_uv |
+| amp, switch, testmux | 1, 3, 3 | under 1 | dc_gain_db; ron_ohm, leak_pa, the mode switches' RC and junction; atest_path_ohm, drop_uv |
 
-The planted faults rerun their rows: `half_compensation` runs amp_loop at three corners,
-`wrong_phase_branch` rebuilds the network's layout and runs the model bench at three corners,
-`mode_line_polarity` the noise bench at three corners, and `parity_unchecked` the sequencer bench once;
-in `signoff/tubscf_sc.toml`, `c3_plates_below` rebuilds the layout and runs `sc_ratio` at three corners. `make crossings` runs each block's shortest bench
-and the FSEL-high filter and offset benches at five crossings outside CI (45 runs on 4 workers); it exits
-non-zero on the misses listed below.
+The planted faults rerun their rows: `half_compensation` rebuilds the layouts and their merged
+extractions and runs amp_loop at three corners, `wrong_phase_branch` does the same and runs the model
+bench at three corners, `mode_line_polarity` the noise bench at three corners, and `parity_unchecked` the
+sequencer bench once; in `signoff/tubscf_core.toml`, `pair_finger` rebuilds the core's layout, which LVS
+refuses, and in `signoff/tubscf_sc.toml`, `c3_plates_below` rebuilds the layout and runs `sc_ratio` at
+three corners. `make crossings` runs each block's shortest bench and the FSEL-high filter and offset
+benches at five crossings outside CI (45 runs; 12 minutes with `JOBS=8`); it exits non-zero on the misses
+listed below.
 
 ## Open items
 
@@ -266,23 +271,21 @@ specification is built and every binding row is met on the drawn core and networ
 in SIGNOFF PASS for `signoff/tubscf.toml`, `signoff/tubscf_core.toml` and `signoff/tubscf_sc.toml`, with
 all six planted faults caught.
 
-- CI takes 199.6 CPU-minutes and 36 min 57 s on 8 cores against 150 and 30 minutes. Of four levers tried, only
-  KLU was taken (design notes).
 - The noise estimates miss their stretch rows (393 uVrms at typical with FSEL low, 447 with FSEL
   high, against 300).
-- The untrimmed output offset over mismatch spans -22.9 to 18.7 mV (mean and 3 sigma, 20 samples at
-  typical) against 5 mV, and the system removes it by calibration. It is carried through the model from
-  the extracted core's offsets, and has not been measured on the drawn network with the switches' charge
-  injection.
+- The untrimmed output offset over mismatch spans -27.5 to 22.6 mV (mean and 3 sigma, 20 samples at
+  typical, carried through the model from the extracted core's offsets) against 5 mV, and -27.6 to
+  27.1 mV in the transistor benches on the drawn network with the switches' charge injection (20 samples
+  outside CI). The system removes it by calibration.
 - CB's mode array has an RC of 12.2 ns at slow_cold against 2 ns, because faster switches cost amplifier 2
   its phase margin with FSEL high. That margin is 55.2 degrees at fast_hot on the drawn network, 0.2 above
   the row.
-- The crossings of `make crossings` have not been run on the drawn network. On the schematic network they
-  found the signal switch leaking 217 pA at the fast process, 85 C and 1.62 V, against the project's
-  100 pA, the strobe hold at 7.09 ns at ff, 1.98 V, -40 C (before the longer hold), the stopband at
-  2.01 dB at ss, 1.62 V, 85 C, the output offset at 5.10 mV (FSEL low) and 8.44 mV (FSEL high) at ff,
-  1.62 V, 85 C, and at ff, 1.98 V, -40 C an operating point of `amp_loop` that only ngspice's transient
-  fallback reaches.
+- `make crossings` on the drawn network finds, outside CI: the stopband at 2.84 dB at ss, 1.62 V, 85 C,
+  where the amplifiers settle short in the p1 window; the output offset at 5.33 mV (FSEL low) and 9.10 mV
+  (FSEL high) at ff, 1.62 V, 85 C; the phase margin at 54.7 degrees there (amplifier 2 in p1, FSEL high);
+  the strobe hold at 8.74 ns at ff, 1.98 V, -40 C against 9; the signal switch leaking 217 pA at the fast
+  process, 85 C and 1.62 V against the project's 100 pA; and at ff, 1.98 V, -40 C operating points of
+  `amp_loop` that only ngspice's transient fallback reaches. The attempts so far are in the design notes.
 - The sequencer's flow has no Liberty above 1.95 V, so its timing at 1.98 V is not run.
 
 ## References
