@@ -17,9 +17,8 @@ test:
 network:
 	$(PYTHON) -m measure.network cells/tubscf_sc.spice
 
-# Wiring capacitance of the amplifier nodes in the network's extraction
-wiring: layout
-	$(SIGNOFF) extract signoff/tubscf_sc.toml tubscf_sc
+# Wiring capacitance of the amplifier nodes in the network's extraction, which make merged writes
+wiring: merged
 	$(PYTHON) -m measure.wiring build/extracted/tubscf_sc.spice INN1 INN2 OUT1 OUT2
 
 signoff: merged rtl

@@ -135,17 +135,17 @@ def main(argv=None):
         prog="python3 -m measure.noise",
         description="Output noise of the filter in each mode, estimated from the noise bench's log.")
     parser.add_argument("log", nargs="?", default="run.log", help="the deck's log, inside $SIGNOFF_DIR when relative")
-    parser.add_argument("--netlist", default="cells.spice", help="the simulated cells, inside $SIGNOFF_DIR when relative")
-    parser.add_argument("--counts", help="the network's schematic, which then gives the counts in place of the "
-                                         "simulated cells, from the current folder when relative")
+    parser.add_argument("--network", default="cells/tubscf_sc.spice",
+                        help="the network's schematic, whose counts are the design's (an extraction holds every "
+                             "unit as an instance of its own, and LVS ties it to the schematic), from the current "
+                             "folder when relative")
     arguments = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         temperature = os.environ.get("SIGNOFF_TEMP")
         if temperature is None:
             raise NoiseError("SIGNOFF_TEMP is not set")
-        source = arguments.counts or os.path.join(folder, arguments.netlist)
-        counts = capacitor_counts(read(source))
+        counts = capacitor_counts(read(arguments.network))
         figures = printed_figures(read(os.path.join(folder, arguments.log)))
         estimates = [(name, output_noise_uv(counts[mode], mode_figures(figures, mode), float(temperature)))
                      for mode, name in ESTIMATES.items()]

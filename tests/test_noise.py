@@ -177,15 +177,20 @@ def test_each_phase_figure_counts():
 
 @pytest.fixture
 def run(tmp_path, monkeypatch):
-    shutil.copy(NETWORK, tmp_path / "cells.spice")
+    shutil.copy(NETWORK, tmp_path / "network.spice")
     (tmp_path / "run.log").write_text(LOG)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.chdir(tmp_path)
     return tmp_path
 
 
+def command(*extra):
+    return main(["--network", "network.spice", *extra])
+
+
 def test_command_prints_both_estimates(run, capsys):
-    assert main([]) == 0
+    assert command() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert list(printed) == ["output_uvrms", "output_fsel_uvrms"]
     figures_printed = printed_figures(LOG)
@@ -197,22 +202,22 @@ def test_command_prints_both_estimates(run, capsys):
 
 def test_command_fails_without_its_log(run, capsys):
     (run / "run.log").unlink()
-    assert main([]) == 1
+    assert command() == 1
     assert capsys.readouterr().out == ""
 
 
 def test_command_fails_without_the_fsel_high_figures(run, capsys):
     (run / "run.log").write_text(LOG.split("out1_p1_fsel_uv")[0])
-    assert main([]) == 1
+    assert command() == 1
     output = capsys.readouterr()
     assert output.out == ""
     assert "out1_p1_fsel_uv, out2_p1_fsel_uv, out2_p2_fsel_uv" in output.err
 
 
 def test_command_fails_without_a_mode_array(run, capsys):
-    text = (run / "cells.spice").read_text()
-    (run / "cells.spice").write_text(text.replace("XC4H ", "XC4X "))
-    assert main([]) == 1
+    text = (run / "network.spice").read_text()
+    (run / "network.spice").write_text(text.replace("XC4H ", "XC4X "))
+    assert command() == 1
     output = capsys.readouterr()
     assert output.out == ""
     assert "lacks XC4H" in output.err
@@ -220,13 +225,23 @@ def test_command_fails_without_a_mode_array(run, capsys):
 
 def test_command_fails_without_a_temperature(run, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_TEMP")
-    assert main([]) == 1
+    assert command() == 1
     assert capsys.readouterr().out == ""
 
 
-def test_counts_from_the_schematic_in_place_of_an_extraction(run, capsys):
-    (run / "cells.spice").write_text(".subckt tubscf_sc A B\nX0 A B sky130_fd_pr__cap_mim_m3_1 l=4 w=4\n.ends\n")
-    assert main([]) == 1
-    capsys.readouterr()
-    assert main(["--counts", str(NETWORK)]) == 0
+def test_an_extraction_in_place_of_the_schematic_fails(run, capsys):
+    (run / "network.spice").write_text(".subckt tubscf_sc A B\nX0 A B sky130_fd_pr__cap_mim_m3_1 l=4 w=4\n.ends\n")
+    assert command() == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_the_default_network_is_the_schematic(run, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert main([]) == 0
     assert "output_uvrms" in capsys.readouterr().out
+
+
+def test_a_missing_network_fails(run, capsys):
+    (run / "network.spice").unlink()
+    assert command() == 1
+    assert capsys.readouterr().out == ""
