@@ -267,9 +267,10 @@ listed below.
 ## Open items
 
 `signoff/pending` lists every row and part that is not met, and CI prints it. Every row of the
-specification is built and every binding row is met on the drawn core and network, and the run above ends
-in SIGNOFF PASS for `signoff/tubscf.toml`, `signoff/tubscf_core.toml` and `signoff/tubscf_sc.toml`, with
-all six planted faults caught.
+specification is built, and every binding row is met at the three corners on the drawn core and network;
+at ff, 1.62 V, 85 C `phase_margin` fails (54.7 degrees against 55, below). The run above ends in SIGNOFF
+PASS for `signoff/tubscf.toml`, `signoff/tubscf_core.toml` and `signoff/tubscf_sc.toml`, with all six
+planted faults caught.
 
 - The noise estimates miss their stretch rows (393 uVrms at typical with FSEL low, 447 with FSEL
   high, against 300).
